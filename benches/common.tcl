@@ -1,0 +1,95 @@
+set ::wetcoil_root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {measure ngspice trim} {
+    source [file join $::wetcoil_root tcl $part.tcl]
+}
+
+namespace eval ::bench {}
+
+# lines "result KEY... VALUE" that a deck echoes, as a dict of KEY to VALUE
+proc ::bench::results {text} {
+    set results [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^result\s+(.+)\s+(\S+)\s*$} $line -> key value]} {
+            dict set results [string trim $key] [::measure::number $value "result $key"]
+        }
+    }
+    return $results
+}
+
+proc ::bench::need {results key} {
+    if {![dict exists $results $key]} {
+        error "the simulation gave no result '$key'"
+    }
+    return [dict get $results $key]
+}
+
+proc ::bench::code_lines {bus code vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "alter v$bus$bit dc = $level"
+    }
+    return $lines
+}
+
+# small-signal output and input amplitudes at each gain code and frequency
+proc ::bench::ac_amplitudes {context trim codes frequencies {name ac}} {
+    set vdd [dict get $context vdd]
+    set lines [list [::ngspice::preamble $context "wetcoil ac gain"]]
+    lappend lines [::ngspice::harness -gain 15 -trim $trim -source {"dc 0 ac 0.5" "dc 0 ac 0.5 180"} -vdd $vdd]
+    lappend lines ".control" "set num_threads=1"
+    foreach code $codes {
+        lappend lines {*}[code_lines gain $code $vdd]
+        foreach frequency $frequencies {
+            lappend lines "ac lin 1 $frequency $frequency"
+            lappend lines "let output = mag(v(outp) - v(outn))"
+            lappend lines "let input = mag(v(inp) - v(inn))"
+            lappend lines "echo \"result out $code $frequency \$&output\""
+            lappend lines "echo \"result in $code $frequency \$&input\""
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines ".endc"
+    set results [results [::ngspice::run $context $name [join $lines \n]]]
+    set amplitudes [dict create]
+    foreach code $codes {
+        foreach frequency $frequencies {
+            dict set amplitudes $code $frequency [list \
+                [need $results "out $code $frequency"] [need $results "in $code $frequency"]]
+        }
+    }
+    return $amplitudes
+}
+
+proc ::bench::gain_at {amplitudes code frequency} {
+    lassign [dict get $amplitudes $code $frequency] output input
+    return [::measure::gain_db $output $input]
+}
+
+# runs a bench body, turning any failure into a message and a non-zero exit
+proc ::bench::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "bench failed: $message"
+        exit 1
+    }
+}
+
+# a differential tone whose peak amplitude follows an envelope node, for stepped or burst inputs
+proc ::bench::enveloped_source {points} {
+    set lines {}
+    lappend lines "venvelope envelope 0 pwl([join $points { }])"
+    lappend lines "bsourcep sourcep 0 v = 0.5 * v(envelope) * sin(2 * pi * 2.44g * time)"
+    lappend lines "bsourcen sourcen 0 v = -0.5 * v(envelope) * sin(2 * pi * 2.44g * time)"
+    lappend lines "rsourcep sourcep inp 50"
+    lappend lines "rsourcen sourcen inn 50"
+    return [join $lines \n]
+}
+
+proc ::bench::transient {context name lines stop vectors {step 10p}} {
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "tran $step $stop 0 $step"
+    lappend lines "wrdata $name.txt $vectors"
+    lappend lines ".endc"
+    ::ngspice::run $context $name [join $lines \n]
+    return [::ngspice::read_table [file join [dict get $context dir] $name.txt]]
+}

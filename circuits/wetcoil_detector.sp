@@ -1,0 +1,34 @@
+.subckt wetcoil_detector outp outn det detref vdetb vdd gnd
+
+* follower gate bias near 0.8 vdd
+* the followers are ac coupled and biased below vdd because a gate on the output would see 1.82 v to
+* bulk at 1.32 v with 0.5 v peak a side
+xrb1 vdd bias gnd rppd w=0.5u l=39u b=0
+xrb2 bias bot1 gnd rppd w=0.5u l=39u b=0
+xrb3 bot1 bot2 gnd rppd w=0.5u l=39u b=0
+xrb4 bot2 bot3 gnd rppd w=0.5u l=39u b=0
+xrb5 bot3 gnd gnd rppd w=0.5u l=39u b=0
+xcbias bias gnd cap_cmim w=20u l=20u
+
+* input coupling
+xccp outp gatep cap_cmim w=10u l=10u
+xccn outn gaten cap_cmim w=10u l=10u
+xrgp1 bias gatep1 gnd rppd w=0.5u l=39u b=0
+xrgp2 gatep1 gatep gnd rppd w=0.5u l=39u b=0
+xrgn1 bias gaten1 gnd rppd w=0.5u l=39u b=0
+xrgn2 gaten1 gaten gnd rppd w=0.5u l=39u b=0
+
+* full-wave peak follower
+xfp vdd gatep det gnd sg13_lv_nmos w=20u l=0.13u ng=8
+xfn vdd gaten det gnd sg13_lv_nmos w=20u l=0.13u ng=8
+xsink1 det vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
+xsink2 det vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
+xhold det gnd cap_cmim w=8u l=8u
+
+* replica at zero amplitude
+xrfp vdd bias detref gnd sg13_lv_nmos w=20u l=0.13u ng=8
+xrfn vdd bias detref gnd sg13_lv_nmos w=20u l=0.13u ng=8
+xrsink1 detref vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
+xrsink2 detref vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
+xrhold detref gnd cap_cmim w=8u l=8u
+.ends

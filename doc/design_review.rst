@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, and the findings below were carried into the circuits. Each row names the failing case as found on the plan, its severity, the fix that the design carries, and the test or run that covers it now. A later finding on the trim search (T1) is listed under its own heading.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 3.75 nH tank of Q 10 with a 1 kΩ load and a bank of Q 40 moves by -0.72 and +0.66 dB after retrim at inductance -6% and +6%, against 0.5 dB, because the spiral's parallel loss goes as L² and the bank adds loss at high codes.
+     - blocks tank_gain
+     - lspread scales only the spiral's inductances. Bank bias resistors are weighted (20, 10, 5 and 2.5 kΩ), so bank loss falls as the code rises. Spiral Q is 18 at 2.44 GHz.
+     - tank_trim at lspread -6, 0 and +6 (typical). The model rows stay open until the model is built.
+   * - R2
+     - Steering units of 4 µm by 0.13 µm give -0.68 dB against 20log(c/15) at codes 7 and 8, because an on unit feeds its output conductance back into x.
+     - blocks gain_step
+     - Units of 8 µm by 0.5 µm. The array's error alone is a project row with the budget of 0.25 dB.
+     - steer (every corner), gain_range (every corner and 10 mismatch samples). steer_step is still missed and listed in signoff/pending.
+   * - R3
+     - The closed forms of the spiral paper as printed put the 4.5-turn geometry at 5.63 nH, 12.6% above 5.0 nH.
+     - fails the tool's test
+     - The tool takes turn lengths on the outer edge and uses forms derived from the paper's own sums.
+     - spiral-* tests (sums against the closed forms for n = 1 to 8, both geometries within 10%).
+   * - R4
+     - The raw det minus detref droops 4.1% peak to peak each period after a 2:1 step down, so it never stays within 2%.
+     - blocks detector_settling
+     - Settling and the search read a five-period average. The detector is full-wave with an RC to each pin.
+     - measure-settle-* tests (2:1 steps both ways with a sawtooth droop, an exponential, a drifting and a missing record), detector bench at every corner.
+   * - R5
+     - 17 mS x 300 Ω is 14.1 dB at slow, and the listed losses take it to 12.6 to 13.4 dB.
+     - gain margin
+     - Pair of 4 x 40 µm by 0.13 µm at 4 mA a side, 36 mS at slow.
+     - gain bench at slow and slow_cold (schematic).
+   * - R6
+     - At 1.32 V with 0.5 V peak a side, an off out cascode with its gate at gnd sees 1.82 V gate to drain and an open trim switch up to 1.75 V.
+     - device stress
+     - Off out gates sit at vlow, a replica of x. Open switch gates sit at vmid. The detector gates are AC coupled and biased at 0.8 vdd.
+     - The stress bench is not built yet and is listed in signoff/pending.
+   * - R7
+     - A dead detector, swapped det and detref, or a resonance outside the bank all give a pick that looks valid. The spiral tool accepts -d 140u with 4.5 turns.
+     - wrong figures pass
+     - The search fails on a missing or non-finite reading, a flat sweep, a negative largest reading, a pick at 0 or 15 and an unsettled step, and prints all readings. The tool rejects bad geometry and arguments.
+     - trim-* tests (peak at 7 and 8 both ways, tie, flat, rising, falling, non-finite, missing, swapped, garbled), spiral-* tests (-d 140u, -f 500meg, missing and garbled arguments).
+   * - R8
+     - The common mode sees 3.5 to 4 nH with 0.25 to 0.31 pF a side, resonant near 2f0, and the pair's second harmonic takes up to half the trough room.
+     - compression margin
+     - Common-mode damper of 2 x 0.16 pF to a centre node and about 115 Ω of rppd to gnd, and on-chip decoupling.
+     - cm_impedance at trim codes 0 and 15, every corner; compression prints the trough and the 2f0 common mode at 0.7 and 1.0 V.
+   * - R9
+     - 52 runs at the plan's 5-minute ceiling take 43 minutes on 8 cores.
+     - CI time
+     - Search at most 45 s, any run at most 2 min.
+     - The bench times below.
+
+Finding on the trim search
+--------------------------
+
+T1. The plan declared a step unsettled when its half-windows differed by more than a quarter of the difference to its neighbours. With a tank Q of 5.2, steps of 1.5% and the resonance 0.48 of a step from code 7, codes 7 and 8 differ by 0.05%, so a detector that just meets its settling budget and still drifts by 0.016% is rejected, and an exact tie allows no drift at all. The rule now compares the half-window difference with 0.5% of the largest reading. The case is covered by trim-pick-3, trim-pick-4 and trim-pick-5, and an unsettled step still fails in trim-fail-6.
+
+Bench times
+-----------
+
+Times are wall-clock seconds of one run of each bench at one corner through ``signoff sim``, on the schematic, with up to eight runs sharing eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds
+     - Corner

@@ -1,0 +1,155 @@
+namespace eval ::trim {
+    variable dwell 12e-9
+    variable edge 100e-12
+    variable frequency 2.44e9
+    variable amplitude 0.05
+    variable codes 16
+    # a picked step whose half-windows differ by more than this share of the largest reading is not settled
+    variable settle_share 0.005
+    # a sweep whose spread is under this share of the largest reading is flat
+    variable flat_share 0.05
+}
+
+# trim pins stepping through every code, one per dwell
+proc ::trim::sources {vdd} {
+    variable dwell
+    variable edge
+    variable codes
+    set sources {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set points "0 0"
+        set level 0
+        for {set code 1} {$code < $codes} {incr code} {
+            set next [expr {($code >> $bit) & 1}]
+            if {$next != $level} {
+                set start [expr {$code * $dwell}]
+                lappend points [format %.4g $start] [expr {$level ? $vdd : 0}]
+                lappend points [format %.4g [expr {$start + $edge}]] [expr {$next ? $vdd : 0}]
+                set level $next
+            }
+        }
+        lappend sources "pwl($points)"
+    }
+    return $sources
+}
+
+proc ::trim::deck {context} {
+    variable dwell
+    variable frequency
+    variable amplitude
+    variable codes
+    set vdd [dict get $context vdd]
+    set half [expr {$amplitude / 2.0}]
+    set source [list "dc 0 sin(0 $half $frequency)" "dc 0 sin(0 -$half $frequency)"]
+    set stop [expr {$codes * $dwell}]
+    set lines [list [::ngspice::preamble $context "wetcoil trim search"]]
+    lappend lines [::ngspice::harness -gain 15 -trim [sources $vdd] -source $source -vdd $vdd]
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "tran 20p [format %.4g $stop] 0 20p"
+    lappend lines "wrdata search.txt v(det) v(detref)"
+    lappend lines ".endc"
+    return [join $lines \n]
+}
+
+# five-period average of det minus detref at the end of each code's dwell, with its two halves
+proc ::trim::readings {times det detref} {
+    variable dwell
+    variable frequency
+    variable codes
+    set difference {}
+    foreach a $det b $detref {
+        lappend difference [expr {$a - $b}]
+    }
+    set window [expr {5.0 / $frequency}]
+    set result {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set end [expr {($code + 1) * $dwell}]
+        set start [expr {$end - $window}]
+        set middle [expr {$end - $window / 2.0}]
+        if {$end > [lindex $times end] + 1e-13} {
+            error "reading of code $code is missing, the record stops at [lindex $times end]"
+        }
+        set end [expr {min($end, [lindex $times end])}]
+        set whole [::measure::window_average $times $difference $start $end]
+        set first [::measure::window_average $times $difference $start $middle]
+        set second [::measure::window_average $times $difference $middle $end]
+        lappend result [list $whole $first $second]
+    }
+    return $result
+}
+
+# the picked code, or an error that says why the sweep is no good
+proc ::trim::evaluate {readings} {
+    variable codes
+    variable settle_share
+    variable flat_share
+    if {[llength $readings] != $codes} {
+        error "expected $codes readings, found [llength $readings]"
+    }
+    set averages {}
+    set code 0
+    foreach reading $readings {
+        if {[llength $reading] != 3} {
+            error "reading of code $code is missing its half-windows"
+        }
+        foreach value $reading {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "reading of code $code is not a finite number: '$value'"
+            }
+        }
+        lappend averages [lindex $reading 0]
+        incr code
+    }
+    set pick [::measure::peak_index $averages]
+    set largest [lindex $averages $pick]
+    set least [tcl::mathfunc::min {*}$averages]
+    if {$largest <= 0} {
+        error "no positive reading, largest [format %.4g $largest] V (dead or swapped detector)"
+    }
+    if {$largest - $least < $flat_share * $largest} {
+        error "flat sweep, readings span [format %.4g [expr {$largest - $least}]] V of [format %.4g $largest] V"
+    }
+    if {$pick == 0 || $pick == $codes - 1} {
+        error "largest reading at code $pick, the resonance lies outside the bank's range"
+    }
+    lassign [lindex $readings $pick] whole first second
+    if {abs($first - $second) > $settle_share * $largest} {
+        error "code $pick not settled, half-windows differ by [format %.4g [expr {abs($first - $second)}]] V"
+    }
+    return $pick
+}
+
+proc ::trim::report {readings} {
+    set code 0
+    foreach reading $readings {
+        set value [lindex $reading 0]
+        if {[string is double -strict $value] && $value == $value && abs($value) != Inf} {
+            ::ngspice::figure "trim_reading${code}_mv" [expr {1000.0 * $value}]
+        } else {
+            puts "trim reading of code $code: '$value'"
+        }
+        incr code
+    }
+}
+
+# one transient at code 15 of gain, every trim code in turn
+proc ::trim::search {context} {
+    ::ngspice::run $context search [deck $context]
+    set table [::ngspice::read_table [file join [dict get $context dir] search.txt]]
+    set times [::ngspice::column $table time]
+    set readings [readings $times [::ngspice::column $table v(det)] [::ngspice::column $table v(detref)]]
+    report $readings
+    set pick [evaluate $readings]
+    ::ngspice::figure trim_code $pick
+    return $pick
+}
+
+proc ::trim::main {options} {
+    if {[llength $options] % 2} {
+        error "options come in pairs: $options"
+    }
+    search [::ngspice::context $options]
+}

@@ -1,0 +1,236 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+proc spiral_relative_error {value reference} {
+    return [expr {abs($value - $reference) / abs($reference)}]
+}
+
+proc spiral_test_model {arguments} {
+    return [::spiral::model [::spiral::parse_options $arguments]]
+}
+
+# real and imaginary parts of the series branch, as written to the netlist
+proc spiral_series_impedance {model f} {
+    set omega [expr {2 * acos(-1.0) * $f}]
+    if {![dict exists $model ladder]} {
+        return [list [dict get $model rdc] [expr {$omega * [dict get $model ls]}]]
+    }
+    lassign [dict get $model ladder] l0 r0 l1 r1
+    set x [expr {$omega * $l1}]
+    set real [expr {$r0 + $r1 * $x * $x / ($r1 * $r1 + $x * $x)}]
+    set imaginary [expr {$omega * $l0 + $r1 * $r1 * $x / ($r1 * $r1 + $x * $x)}]
+    return [list $real $imaginary]
+}
+
+# inductance of the reference geometries
+
+test spiral-inductance-1 {4.5 turns, 15u wide, 250.5u outer is within 10% of 5.0 nH} -body {
+    set model [spiral_test_model {-n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g}]
+    expr {[spiral_relative_error [dict get $model ls] 5.0e-9] < 0.10}
+} -result 1
+
+test spiral-inductance-2 {4 turns, 12u wide, 293u outer is within 10% of 7.1 nH} -body {
+    set model [spiral_test_model {-n 4 -w 12u -d 293u -s 1.5u -t 2u -f 2.44g}]
+    expr {[spiral_relative_error [dict get $model ls] 7.1e-9] < 0.10}
+} -result 1
+
+test spiral-inductance-3 {fractional turns are interpolated linearly between whole turns} -body {
+    set low [::spiral::inductance 4 15e-6 250.5e-6 1.5e-6 2e-6]
+    set high [::spiral::inductance 5 15e-6 250.5e-6 1.5e-6 2e-6]
+    set quarter [::spiral::inductance 4.25 15e-6 250.5e-6 1.5e-6 2e-6]
+    list [expr {$high > $low}] [expr {[spiral_relative_error $quarter [expr {0.75 * $low + 0.25 * $high}]] < 1e-12}]
+} -result {1 1}
+
+# closed forms against the sums
+
+test spiral-sums-1 {average length matches its sum for 1 to 8 turns} -body {
+    set failures {}
+    foreach d {250.5e-6 293e-6} p {16.5e-6 13.5e-6} {
+        for {set n 1} {$n <= 8} {incr n} {
+            set sum [::spiral::sum_average_length $n $d $p]
+            set closed [::spiral::average_length $n $d $p]
+            if {[spiral_relative_error $closed $sum] > 1e-12} { lappend failures "$n $d: $closed $sum" }
+        }
+    }
+    set failures
+} -result {}
+
+test spiral-sums-2 {same-side distance matches its sum for 2 to 8 turns} -body {
+    set failures {}
+    foreach d {250.5e-6 293e-6} p {16.5e-6 13.5e-6} {
+        for {set n 2} {$n <= 8} {incr n} {
+            set sum [::spiral::sum_same_side_distance $n $d $p]
+            set closed [::spiral::same_side_distance $n $d $p]
+            if {[spiral_relative_error $closed $sum] > 1e-12} { lappend failures "$n $d: $closed $sum" }
+        }
+    }
+    set failures
+} -result {}
+
+test spiral-sums-3 {opposite-side distance matches its sum for 1 to 8 turns} -body {
+    set failures {}
+    foreach d {250.5e-6 293e-6} p {16.5e-6 13.5e-6} {
+        for {set n 1} {$n <= 8} {incr n} {
+            set sum [::spiral::sum_opposite_side_distance $n $d $p]
+            set closed [::spiral::opposite_side_distance $n $d $p]
+            if {[spiral_relative_error $closed $sum] > 1e-12} { lappend failures "$n $d: $closed $sum" }
+        }
+    }
+    set failures
+} -result {}
+
+test spiral-sums-4 {averages of the 4-turn reference geometry} -body {
+    set p 16.5e-6
+    list [format %.2f [expr {[::spiral::sum_average_length 4 250.5e-6 $p] * 1e6}]] \
+        [format %.2f [expr {[::spiral::sum_same_side_distance 4 250.5e-6 $p] * 1e6}]] \
+        [format %.1f [expr {[::spiral::sum_opposite_side_distance 4 250.5e-6 $p] * 1e6}]]
+} -result {201.00 27.50 204.4}
+
+# resistance
+
+test spiral-resistance-1 {skin effect at 2.44 GHz on 15u by 3u} -body {
+    set rho [::spiral::resistivity 27]
+    set teff [::spiral::effective_thickness 2.44e9 15e-6 3e-6 $rho]
+    set ratio [expr {[::spiral::series_resistance 2.44e9 1e-3 15e-6 3e-6 $rho]
+        / ($rho * 1e-3 / (15e-6 * 3e-6))}]
+    list [format %.3f [expr {$teff * 1e6}]] [format %.3f $ratio]
+} -result {2.371 1.265}
+
+test spiral-resistance-2 {resistance returns to its DC value at low frequency} -body {
+    set rho [::spiral::resistivity 27]
+    set dc [expr {$rho * 1e-3 / (15e-6 * 3e-6)}]
+    set results {}
+    foreach f {1e3 1e6 1e8} {
+        lappend results [expr {[spiral_relative_error [::spiral::series_resistance $f 1e-3 15e-6 3e-6 $rho] $dc] < 1e-12}]
+    }
+    set results
+} -result {1 1 1}
+
+test spiral-resistance-3 {the ladder gives the DC value at low frequency and the skin-effect value at -f and twice -f} -body {
+    set model [spiral_test_model {-n 2.5 -w 24u -d 365u -s 2u -f 2.44g}]
+    set double [::spiral::series_resistance 4.88e9 [dict get $model length] 24e-6 3e-6 [::spiral::resistivity 27]]
+    lassign [spiral_series_impedance $model 1e3] low
+    lassign [spiral_series_impedance $model 2.44e9] real imaginary
+    lassign [spiral_series_impedance $model 4.88e9] high
+    set omega [expr {2 * acos(-1.0) * 2.44e9}]
+    list [expr {[dict get $model rac] > 1.2 * [dict get $model rdc]}] \
+        [expr {[spiral_relative_error $low [dict get $model rdc]] < 1e-6}] \
+        [expr {[spiral_relative_error $real [dict get $model rac]] < 1e-9}] \
+        [expr {[spiral_relative_error [expr {$imaginary / $omega}] [dict get $model ls]] < 1e-9}] \
+        [expr {[spiral_relative_error $high $double] < 1e-9}]
+} -result {1 1 1 1 1}
+
+test spiral-resistance-4 {w and t swapped give the same resistance in both orders} -body {
+    set rho [::spiral::resistivity 27]
+    set wide [::spiral::series_resistance 10e9 1e-3 5e-6 2e-6 $rho]
+    set tall [::spiral::series_resistance 10e9 1e-3 2e-6 5e-6 $rho]
+    set dc [expr {$rho * 1e-3 / (5e-6 * 2e-6)}]
+    list [expr {$wide == $tall}] [expr {$wide > 1.15 * $dc}] \
+        [expr {[::spiral::effective_thickness 10e9 5e-6 2e-6 $rho]
+            == [::spiral::effective_thickness 10e9 2e-6 5e-6 $rho]}]
+} -result {1 1 1}
+
+test spiral-resistance-5 {temperature raises DC resistance by 22% and skin-effect resistance by less} -body {
+    set cold [spiral_test_model {-n 2.5 -w 24u -d 365u -s 2u -temp 27}]
+    set hot [spiral_test_model {-n 2.5 -w 24u -d 365u -s 2u -temp 85}]
+    set dc [expr {[dict get $hot rdc] / [dict get $cold rdc]}]
+    set ac [expr {[dict get $hot rac] / [dict get $cold rac]}]
+    list [format %.4f $dc] [expr {$ac > 1.10 && $ac < 1.19}]
+} -result {1.2204 1}
+
+# netlist
+
+test spiral-netlist-1 {header, ports and inductances scaled by lspread} -body {
+    set text [::spiral::netlist [::spiral::parse_options {-n 2.5 -w 24u -d 365u}] "tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 365u"]
+    set lines [split $text \n]
+    set inductors [lsearch -all -inline -regexp $lines {^l}]
+    set scaled [lsearch -all -inline -regexp $inductors {^l\S+ \S+ \S+ \{[0-9.e+-]+\*\(1\+lspread/100\)\}$}]
+    list [lindex $lines 0] [expr {".subckt wetcoil_spiral a b sub lspread=0" in $lines}] \
+        [llength $inductors] [expr {[llength $scaled] == [llength $inductors]}] [lindex $lines end]
+} -result {{* generated by tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 365u} 1 2 1 {.ends wetcoil_spiral}}
+
+test spiral-netlist-2 {-f 500meg writes the DC resistance as a plain resistor} -body {
+    set options [::spiral::parse_options {-n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 500meg}]
+    set model [::spiral::model $options]
+    set lines [split [::spiral::netlist $options test] \n]
+    list [dict exists $model ladder] [lsearch -inline -glob $lines {rs0 *}] \
+        [expr {[spiral_relative_error [dict get $model rac] [dict get $model rdc]] < 1e-12}] \
+        [llength [lsearch -all -regexp $lines {^l}]]
+} -result {0 {rs0 s1 b 3.7983 tc1=0.0038} 1 1}
+
+test spiral-netlist-3 {-lscale touches only inductances} -body {
+    set plain [spiral_test_model {-n 2.5 -w 24u -d 365u}]
+    set scaled [spiral_test_model {-n 2.5 -w 24u -d 365u -lscale 1.1}]
+    lassign [spiral_series_impedance $plain 2.44e9] real_plain
+    lassign [spiral_series_impedance $scaled 2.44e9] real_scaled
+    list [format %.6f [expr {[dict get $scaled ls] / [dict get $plain ls]}]] \
+        [expr {[spiral_relative_error $real_scaled $real_plain] < 1e-9}] \
+        [expr {[dict get $scaled rdc] == [dict get $plain rdc]}] \
+        [expr {[dict get $scaled cox] == [dict get $plain cox]}]
+} -result {1.100000 1 1 1}
+
+test spiral-main-1 {main writes the subcircuit to stdout} -body {
+    ::spiral::main {-n 2.5 -w 24u -d 365u -s 2u -t 3u -f 2.44g}
+} -match glob -output "* generated by tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 365u -s 2u -t 3u -f 2.44g\n*.subckt wetcoil_spiral a b sub lspread=0\n*.ends wetcoil_spiral\n"
+
+# arguments
+
+test spiral-numbers-1 {SPICE suffixes} -body {
+    lmap text {2.44g 500meg 15u 1.5U 3k 2m 7n 5p 40f 10 1e-6} {format %.6g [::spiral::parse_number $text]}
+} -result {2.44e+09 5e+08 1.5e-05 1.5e-06 3000 0.002 7e-09 5e-12 4e-14 10 1e-06}
+
+test spiral-arguments-1 {a missing value fails} -body {
+    ::spiral::main {-n 4.5 -w 15u -d 250.5u -s}
+} -returnCodes error -result {option -s needs a value}
+
+test spiral-arguments-2 {an option in place of a value fails} -body {
+    ::spiral::main {-n -w 15u -d 250.5u}
+} -returnCodes error -result {option -n needs a value}
+
+test spiral-arguments-3 {a missing geometry option fails} -body {
+    ::spiral::main {-n 4.5 -w 15u}
+} -returnCodes error -result {option -d is required}
+
+test spiral-arguments-4 {an unknown option fails} -body {
+    ::spiral::main {-n 4.5 -w 15u -d 250.5u -x 1}
+} -returnCodes error -match glob -result {unknown option "-x"*}
+
+test spiral-arguments-5 {garbled numbers fail} -body {
+    lmap text {15x abc 1.5.5u u 15uu {}} {
+        catch {::spiral::main [list -n 4.5 -w $text -d 250.5u]} message
+        set message
+    }
+} -match glob -result {{option -w: not a number*} {option -w: not a number*} {option -w: not a number*} {option -w: not a number*} {option -w: not a number*} {option -w: not a number*}}
+
+test spiral-arguments-6 {non-positive values fail} -body {
+    lmap arguments {{-n 4.5 -w 0 -d 250.5u} {-n 4.5 -w -15u -d 250.5u} {-n 4.5 -w 15u -d 250.5u -f 0}
+        {-n 0.5 -w 15u -d 250.5u}} {
+        list [catch {::spiral::main $arguments}]
+    }
+} -result {1 1 1 1}
+
+test spiral-arguments-7 {a negative temperature is allowed} -body {
+    dict get [::spiral::parse_options {-n 4.5 -w 15u -d 250.5u -temp -20}] -temp
+} -result -20.0
+
+test spiral-geometry-1 {-d 140u with 4.5 turns has no inner diameter and fails} -body {
+    ::spiral::main {-n 4.5 -w 15u -d 140u -s 1.5u -t 2u -f 2.44g}
+} -returnCodes error -match glob -result {inner diameter -5.5 um is not positive*}
+
+test spiral-substrate-1 {oxide and substrate of a two-turn spiral} -body {
+    # 2224 um of 20 um line over 11.23 um of oxide and 150 um of 50 ohm cm substrate
+    set model [spiral_test_model {-n 2 -w 20u -d 300u -s 2u}]
+    list [format %.4g [expr {[dict get $model length] * 1e6}]] [format %.3g [expr {[dict get $model cox] * 1e15}]] \
+        [format %.3g [dict get $model rsub]] [format %.3g [expr {[dict get $model csub] * 1e15}]]
+} -result {2224 71.9 3.37e+03 15.6}
+
+test spiral-temperature-coefficient-1 {a model at 27 C carries the DC coefficient of the metal on its series resistor} -body {
+    set text [::spiral::netlist [::spiral::parse_options {-n 2.5 -w 24u -d 365u -s 2u -t 3u -f 2.44g}] test]
+    regexp {rs0 \S+ \S+ \S+ tc1=(\S+)} $text -> coefficient
+    expr {abs($coefficient - 0.0038) < 0.0002}
+} -result 1
+
+test spiral-temperature-coefficient-2 {a model written at 85 C carries no coefficient} -body {
+    set text [::spiral::netlist [::spiral::parse_options {-n 2.5 -w 24u -d 365u -s 2u -t 3u -f 2.44g -temp 85}] test]
+    regexp {tc1=} $text
+} -result 0
