@@ -93,3 +93,49 @@ proc ::bench::transient {context name lines stop vectors {step 10p}} {
     ::ngspice::run $context $name [join $lines \n]
     return [::ngspice::read_table [file join [dict get $context dir] $name.txt]]
 }
+
+# stepped-amplitude transient at one gain code: source amplitudes, harmonic amplitudes at the pins and a record
+proc ::bench::compression_sweep {context trim code amplitudes} {
+    set vdd [dict get $context vdd]
+    set period [expr {1 / 2.44e9}]
+    set dwell [expr {12 * $period}]
+
+    # amplitude steps of twelve periods, each reached within one period
+    set points [list 0 [lindex $amplitudes 0]]
+    set t 0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set t [expr {$t + $dwell}]
+        lappend points [format %.10g $t] [lindex $points end]
+        lappend points [format %.10g [expr {$t + $period}]] $amplitude
+    }
+    set stop [format %.10g [expr {[llength $amplitudes] * $dwell}]]
+
+    set lines [list [::ngspice::preamble $context "wetcoil compression, gain code $code"]]
+    lappend lines [::ngspice::harness -gain $code -trim $trim -source none -vdd $vdd]
+    lappend lines [enveloped_source $points]
+    set table [transient $context compression$code $lines $stop "v(inp) v(inn) v(outp) v(outn)"]
+
+    set times [::ngspice::column $table time]
+    set input {}
+    set output {}
+    set common {}
+    set lowest {}
+    foreach a [::ngspice::column $table v(inp)] b [::ngspice::column $table v(inn)] \
+            c [::ngspice::column $table v(outp)] d [::ngspice::column $table v(outn)] {
+        lappend input [expr {$a - $b}]
+        lappend output [expr {$c - $d}]
+        lappend common [expr {0.5 * ($c + $d)}]
+        lappend lowest [expr {min($c, $d)}]
+    }
+    set inputs {}
+    set outputs {}
+    set windows {}
+    for {set k 0} {$k < [llength $amplitudes]} {incr k} {
+        set end [expr {min(($k + 1) * $dwell, [lindex $times end])}]
+        set start [expr {$end - 5 * $period}]
+        lappend inputs [::measure::harmonic $times $input $start $end 2.44e9]
+        lappend outputs [::measure::harmonic $times $output $start $end 2.44e9]
+        lappend windows [list $start $end]
+    }
+    return [dict create inputs $inputs outputs $outputs windows $windows times $times common $common lowest $lowest]
+}

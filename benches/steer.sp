@@ -42,12 +42,13 @@ cwxn xn 0 8f
 cwgp gatep 0 5f
 cwgn gaten 0 5f
 
-* Lumped tank stand-in with ideal elements. 667 ohm with the 1 kohm a side of the class-E load makes
-* 400 ohm a side, and ctank brings 3.75 nH with the load and the array close to 2.44 GHz.
+* Lumped tank stand-in with ideal elements. 300 ohm with the 1 kohm a side of the class-E load makes
+* 230 ohm a side, the loaded tank of the macro, and ctank brings 3.75 nH with the load and the array
+* close to 2.44 GHz.
 ltankp vdd outp 3.75n
 ltankn vdd outn 3.75n
-rtankp vdd outp 667
-rtankn vdd outn 667
+rtankp vdd outp 300
+rtankn vdd outn 300
 ctankp outp 0 {ctank}
 ctankn outn 0 {ctank}
 

@@ -67,6 +67,11 @@ xcn3f outn an3 cap_cmim w=3.95u l=3.95u
 xcn3g outn an3 cap_cmim w=3.95u l=3.95u
 xcn3h outn an3 cap_cmim w=3.95u l=3.95u
 
+* tank loading
+* About 1.2 kohm across the outputs takes the tank to about 0.6 of its unloaded resistance, which
+* scales the steering array's output-conductance error by the same factor.
+xrtank outp outn gnd rppd w=4u l=18.5u b=0
+
 * common-mode damper
 * the centre is a virtual ground for the differential signal, which sees the full 0.16 pF a side
 * and none of the resistor. 0.16 pF is the most the low end of the trim range leaves room for.

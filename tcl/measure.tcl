@@ -140,6 +140,11 @@ proc ::measure::monotonic {gains {first 1} {last 15}} {
 
 # output amplitude where the gain has fallen 1 dB below its small-signal value
 proc ::measure::p1db {inputs outputs} {
+    return [lindex [p1db_point $inputs $outputs] 1]
+}
+
+# input and output amplitudes where the gain has fallen 1 dB
+proc ::measure::p1db_point {inputs outputs} {
     numbers $inputs "input amplitudes"
     numbers $outputs "output amplitudes"
     set count [llength $inputs]
@@ -167,7 +172,7 @@ proc ::measure::p1db {inputs outputs} {
             set xb [expr {log10([lindex $inputs $i])}]
             set input [expr {10 ** ($xa + $share * ($xb - $xa))}]
             set gain [expr {[lindex $gains $j] + $share * ([lindex $gains $i] - [lindex $gains $j])}]
-            return [expr {$input * 10 ** ($gain / 20.0)}]
+            return [list $input [expr {$input * 10 ** ($gain / 20.0)}]]
         }
     }
     error "the gain never fell by 1 dB, the sweep stops too low"
@@ -360,4 +365,24 @@ proc ::measure::minimum {times values t0 t1} {
         error "no sample in the window $t0 to $t1"
     }
     return $least
+}
+
+# input amplitude that gives a target output amplitude, interpolated between the bracketing steps
+proc ::measure::input_for_output {inputs outputs target} {
+    numbers $inputs "input amplitudes"
+    numbers $outputs "output amplitudes"
+    number $target "target amplitude"
+    if {[llength $inputs] != [llength $outputs]} {
+        error "input and output amplitude lists differ in length"
+    }
+    for {set i 1} {$i < [llength $outputs]} {incr i} {
+        set low [lindex $outputs [expr {$i - 1}]]
+        set high [lindex $outputs $i]
+        if {$low <= $target && $target <= $high && $high > $low} {
+            set share [expr {($target - $low) / ($high - $low)}]
+            set a [lindex $inputs [expr {$i - 1}]]
+            return [expr {$a + $share * ([lindex $inputs $i] - $a)}]
+        }
+    }
+    error "no step brackets an output of $target"
 }

@@ -309,3 +309,20 @@ test measure-minimum-1 {the trough of a tone} -body {
 test measure-minimum-2 {an empty window fails} -body {
     ::measure::minimum {0 1 2} {1 2 3} 5 6
 } -returnCodes error -match glob -result {no sample*}
+
+test measure-p1db-6 {the input of the 1 dB point of a hard clip at 1 V} -body {
+    set inputs {0.01 0.02 0.05 0.08 0.1 0.11 0.12 0.15 0.2}
+    lmap value [::measure::p1db_point $inputs [::measure::test::clipped $inputs]] {format %.4f $value}
+} -result {0.1122 1.0000}
+
+test measure-reach-1 {the input that reaches 0.5 V on a gain of 10} -body {
+    format %.4f [::measure::input_for_output {0.01 0.04 0.08} {0.1 0.4 0.8} 0.5]
+} -result 0.0500
+
+test measure-reach-2 {a target above the sweep fails} -body {
+    ::measure::input_for_output {0.01 0.04 0.08} {0.1 0.4 0.8} 1.0
+} -returnCodes error -match glob -result {no step brackets*}
+
+test measure-reach-3 {a garbled amplitude fails} -body {
+    ::measure::input_for_output {0.01 x 0.08} {0.1 0.4 0.8} 0.5
+} -returnCodes error -match glob -result {*not a number*}
