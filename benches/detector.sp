@@ -1,6 +1,6 @@
 wetcoil detector, 2:1 amplitude steps at 2.44 GHz
-* the detector alone, driven by a current into a parallel rlc with the impedance of the tank at
-* resonance (3.75 nH, 400 ohm a side), so the envelope rises and falls with the tank time constant
+* the detector alone, driven by a current into a parallel rlc of 3.75 nH and 400 ohm a side, so the
+* envelope rises and falls with a tank time constant longer than that of the loaded tank (about 230 ohm)
 
 * supply
 vsup sup 0 {vdd}

@@ -1,0 +1,31 @@
+# Whole macro notes
+
+## Operation
+
+The top level, circuits/wetcoil.sp, connects the leaf cells, the two spirals and the estimated wire loads of the undrawn routing (25 fF on each output, 8 fF on each x node and 5 fF on each gate). Every bench feeds the macro from a 50 Ω source a side, loads it with the class-E gate (0.3 pF in parallel with 2 kΩ differential) and the tester (2 pF in parallel with 100 kΩ on det and on detref), and supplies it through 1 nH and 0.5 Ω. The reference current comes from a PMOS mirror on the bench supply, so that it has the compliance of a real reference and ramps with the supply. Code pins are driven through 100 Ω.
+
+The trim search runs one transient with 50 mV peak differential at 2.44 GHz and gain code 15, steps the trim code every 12 ns with 100 ps edges, and reads det minus detref over the last five RF periods of each step. It fails on a missing or non-finite reading, on a largest reading that is not positive, on a sweep whose spread is under 5% of its largest reading, on a pick at code 0 or 15, and on a picked step whose two half-windows differ by more than 0.5% of the largest reading.
+
+The macro settles within about 250 ns of a 20 ns supply ramp. The input coupling capacitors (3.3 pF) charge from the reference through the gate bias resistors, and the function bench starts its burst at 250 ns.
+
+## Design failures
+
+### Gain step error at fast
+
+gain_range at fast gave 0.504 dB of step error against the specification's 0.5 dB, with codes 8 and 9 low, and the steering array alone gave 0.485 dB. The array's output conductance, about c(15-c)/15 of one unit's, loads the tank most at mid codes, and the error scales with the tank resistance. A resistor of about 1.2 kΩ (rppd) across the outputs in wetcoil_trim takes the loaded tank from about 380 Ω to 230 Ω a side. Step error at fast fell to 0.30 dB and gain at slow to 16.2 dB. Shown by gain_range at fast and gain at slow, schematic. The array's own budget of 0.25 dB is still missed at fast and slow and stays in signoff/pending.
+
+### Supply current of 37 mA after power-up
+
+The first function run from power-up gave -25 dB, and a probe of the same transient showed 37 mA from the supply with vbn at 1.36 V and the gates of the pair at 2.5 V. The bench fed iref from an ideal 100 µA source, which at zero supply drove the iref node to 8 V in the initial operating point and charged the coupling capacitors through vbn. The bench reference is now a PMOS mirror on the bench supply with its current ramped with the supply, and the macro starts at 1.5 mA and settles at 8.6 mA. Shown by a power-up probe of the supply deck, typical, schematic.
+
+### Slow settling of the input bias
+
+With 10 kΩ from vbn to each gate and 3.3 pF of coupling, the gates were still 60 mV low 150 ns after the supply ramp, and a burst at 60 ns gave 2.2 dB. The gate resistors are now 5 kΩ, still far above the 50 Ω source, and the function bench waits 250 ns. Shown by the function bench and a power-up probe, typical, schematic.
+
+### Detector sink bias
+
+The bias cell made vdetb for 2 µm by 1 µm sinks at about 30 µA while the detector used 4 µm by 1 µm sinks meant for 40 µA, so each sink would have carried about 60 µA. The bias cell's diode is now the detector's sink device and its mirror is 2 µm wide, about 40 µA. Found by reading both cells.
+
+### Device stress past compression
+
+The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd, a detector follower sees up to 2.13 V gate to bulk and an out steering unit up to 1.90 V drain to source. Both are listed in signoff/pending. Lowering the swing that reaches the detector gates and limiting the output swing are the fixes still to be made. Shown by the stress bench at fast, schematic.
