@@ -7,8 +7,8 @@ CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.t
 
 all: circuits/wetcoil_spiral.sp
 
-circuits/wetcoil_spiral.sp: tcl/spiral.tcl wetcoil.tcl
-	tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 365u -s 2u -t 3u -f 2.44g > $@.new
+circuits/wetcoil_spiral.sp: tcl/spiral.tcl wetcoil.tcl Makefile
+	tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 355u -s 2u -t 3u -f 2.44g > $@.new
 	mv $@.new $@
 
 bench: all

@@ -94,6 +94,22 @@ proc ::bench::transient {context name lines stop vectors {step 10p}} {
     return [::ngspice::read_table [file join [dict get $context dir] $name.txt]]
 }
 
+# differential input and output, output common mode and lower output of a record of the four pins
+proc ::bench::differential {table} {
+    set input {}
+    set output {}
+    set common {}
+    set lowest {}
+    foreach a [::ngspice::column $table v(inp)] b [::ngspice::column $table v(inn)] \
+            c [::ngspice::column $table v(outp)] d [::ngspice::column $table v(outn)] {
+        lappend input [expr {$a - $b}]
+        lappend output [expr {$c - $d}]
+        lappend common [expr {0.5 * ($c + $d)}]
+        lappend lowest [expr {min($c, $d)}]
+    }
+    return [dict create times [::ngspice::column $table time] input $input output $output common $common lowest $lowest]
+}
+
 # stepped-amplitude transient at one gain code: source amplitudes, harmonic amplitudes at the pins and a record
 proc ::bench::compression_sweep {context trim code amplitudes} {
     set vdd [dict get $context vdd]
@@ -115,18 +131,10 @@ proc ::bench::compression_sweep {context trim code amplitudes} {
     lappend lines [enveloped_source $points]
     set table [transient $context compression$code $lines $stop "v(inp) v(inn) v(outp) v(outn)"]
 
-    set times [::ngspice::column $table time]
-    set input {}
-    set output {}
-    set common {}
-    set lowest {}
-    foreach a [::ngspice::column $table v(inp)] b [::ngspice::column $table v(inn)] \
-            c [::ngspice::column $table v(outp)] d [::ngspice::column $table v(outn)] {
-        lappend input [expr {$a - $b}]
-        lappend output [expr {$c - $d}]
-        lappend common [expr {0.5 * ($c + $d)}]
-        lappend lowest [expr {min($c, $d)}]
-    }
+    set signals [differential $table]
+    set times [dict get $signals times]
+    set input [dict get $signals input]
+    set output [dict get $signals output]
     set inputs {}
     set outputs {}
     set windows {}
@@ -137,5 +145,5 @@ proc ::bench::compression_sweep {context trim code amplitudes} {
         lappend outputs [::measure::harmonic $times $output $start $end 2.44e9]
         lappend windows [list $start $end]
     }
-    return [dict create inputs $inputs outputs $outputs windows $windows times $times common $common lowest $lowest]
+    return [dict merge $signals [dict create inputs $inputs outputs $outputs windows $windows]]
 }

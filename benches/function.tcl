@@ -14,14 +14,10 @@ source [file join [file dirname [info script]] common.tcl]
     set stop 265n
     set table [::bench::transient $context function $lines $stop "v(inp) v(inn) v(outp) v(outn) v(vdd)" 20p]
 
-    set times [::ngspice::column $table time]
-    set input {}
-    set output {}
-    foreach a [::ngspice::column $table v(inp)] b [::ngspice::column $table v(inn)] \
-            c [::ngspice::column $table v(outp)] d [::ngspice::column $table v(outn)] {
-        lappend input [expr {$a - $b}]
-        lappend output [expr {$c - $d}]
-    }
+    set signals [::bench::differential $table]
+    set times [dict get $signals times]
+    set input [dict get $signals input]
+    set output [dict get $signals output]
     set end 265e-9
     set start [expr {$end - 5 * $period}]
     set gain [::measure::gain_db [::measure::harmonic $times $output $start $end 2.44e9] \

@@ -11,12 +11,17 @@ xrb5 bot3 gnd gnd rppd w=0.5u l=39u b=0
 xcbias bias gnd cap_cmim w=20u l=20u
 
 * input coupling
-xccp outp gatep cap_cmim w=10u l=10u
-xccn outn gaten cap_cmim w=10u l=10u
-xrgp1 bias gatep1 gnd rppd w=0.5u l=39u b=0
-xrgp2 gatep1 gatep gnd rppd w=0.5u l=39u b=0
-xrgn1 bias gaten1 gnd rppd w=0.5u l=39u b=0
-xrgn2 gaten1 gaten gnd rppd w=0.5u l=39u b=0
+* coupling and shunt caps halve the swing at the follower gates, so a gate biased at 0.8 vdd stays
+* within 1.65 v of bulk with the output current limited at about 1 v a side. 63 fF over 24 fF and the
+* gate loads the tank with about the 32 fF of the plain 150 fF coupling.
+xccp outp gatep cap_cmim w=6.5u l=6.5u
+xccn outn gaten cap_cmim w=6.5u l=6.5u
+xcsp gatep gnd cap_cmim w=4u l=4u
+xcsn gaten gnd cap_cmim w=4u l=4u
+
+* about 10 kohm to the bias, so the gate level that the followers pump on each peak settles in about 1.3 ns
+xrgp bias gatep gnd rppd w=0.5u l=19.5u b=0
+xrgn bias gaten gnd rppd w=0.5u l=19.5u b=0
 
 * full-wave peak follower
 xfp vdd gatep det gnd sg13_lv_nmos w=20u l=0.13u ng=8

@@ -18,12 +18,12 @@ Findings on the plan
    * - R1
      - A 3.75 nH tank of Q 10 with a 1 kΩ load and a bank of Q 40 moves by -0.72 and +0.66 dB after retrim at inductance -6% and +6%, against 0.5 dB, because the spiral's parallel loss goes as L² and the bank adds loss at high codes.
      - blocks tank_gain
-     - lspread scales only the spiral's inductances. Bank bias resistors are weighted (20, 10, 5 and 2.5 kΩ), so bank loss falls as the code rises. Spiral Q is 18 at 2.44 GHz.
+     - lspread scales only the spiral's inductances. Bank bias resistors are weighted (20, 10, 5 and 2.5 kΩ), so bank loss falls as the code rises. Spiral Q is 18.2 at 2.44 GHz and 27 C, and a 1.2 kΩ tank load makes the spiral a smaller share of the tank loss.
      - tank_trim at lspread -6, 0 and +6 (typical). The model rows stay open until the model is built.
    * - R2
      - Steering units of 4 µm by 0.13 µm give -0.68 dB against 20log(c/15) at codes 7 and 8, because an on unit feeds its output conductance back into x.
      - blocks gain_step
-     - Units of 8 µm by 0.5 µm. The array's error alone is a project row with the budget of 0.25 dB.
+     - Units of 8 µm by 0.5 µm, and a 1.2 kΩ load across the tank, which scales the error with the tank resistance. The array's error alone is a project row with the budget of 0.25 dB.
      - steer (every corner), gain_range (every corner and 10 mismatch samples). steer_step is still missed and listed in signoff/pending.
    * - R3
      - The closed forms of the spiral paper as printed put the 4.5-turn geometry at 5.63 nH, 12.6% above 5.0 nH.
@@ -38,13 +38,13 @@ Findings on the plan
    * - R5
      - 17 mS x 300 Ω is 14.1 dB at slow, and the listed losses take it to 12.6 to 13.4 dB.
      - gain margin
-     - Pair of 4 x 40 µm by 0.13 µm at 4 mA a side, 36 mS at slow.
+     - Pair of 4 x 40 µm by 0.13 µm at 4 mA a side, 36 mS at slow. The tank load of R2 costs 4.4 dB, which leaves 16.2 dB at slow on the schematic.
      - gain bench at slow and slow_cold (schematic).
    * - R6
      - At 1.32 V with 0.5 V peak a side, an off out cascode with its gate at gnd sees 1.82 V gate to drain and an open trim switch up to 1.75 V.
      - device stress
-     - Off out gates sit at vlow, a replica of x. Open switch gates sit at vmid. The detector gates are AC coupled and biased at 0.8 vdd.
-     - The stress bench is not built yet and is listed in signoff/pending.
+     - Off out gates sit at vlow, a replica of x. Open switch gates sit at vmid. The detector gates are AC coupled through a capacitive divider and biased at 0.8 vdd.
+     - stress bench at fast, -20 C and 85 C: met at 1.0 V peak differential out. 3 dB past compression the out steering units still exceed both limits, listed in signoff/pending.
    * - R7
      - A dead detector, swapped det and detref, or a resonance outside the bank all give a pick that looks valid. The spiral tool accepts -d 140u with 4.5 turns.
      - wrong figures pass
@@ -69,7 +69,7 @@ T1. The plan declared a step unsettled when its half-windows differed by more th
 Bench times
 -----------
 
-Times are wall-clock seconds of one run of each bench at one corner through ``signoff sim``, on the schematic, with up to eight runs sharing eight cores.
+Times are wall-clock seconds of each run in the first CI run (``signoff run signoff/wetcoil.toml`` on the schematic, eight cores), read from the times of the files that each run wrote.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,34 @@ Times are wall-clock seconds of one run of each bench at one corner through ``si
    * - Bench
      - Seconds
      - Corner
+
+   * - gain
+     - 41 to 50
+     - each corner
+   * - gain_range
+     - 43 to 59
+     - each corner and each of 10 mismatch samples
+   * - compression
+     - 66
+     - slow
+   * - tank_trim
+     - 50 (nominal), 94 and 104 (two searches)
+     - typical at lspread 0, -6 and +6
+   * - stability
+     - 49 to 58
+     - each corner
+   * - function
+     - 79 to 85
+     - each corner
+   * - stress
+     - 41 and 44
+     - fast at -20 C and 85 C
+   * - supply
+     - 19
+     - typical
+   * - detector, steer, cm_impedance, spiral
+     - 0 to 3
+     - each corner
+
+A trim search alone took 39 to 54 s in that run and 40 s on an idle machine, against the budget of 45 s. The tank_trim runs at -6 and +6% run two searches each and stay within the 2 minutes of a run (104 s at most). The whole sign-off run took 5 minutes 13 s with its planted fault, within the 30 minutes.
+

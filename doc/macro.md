@@ -28,4 +28,8 @@ The bias cell made vdetb for 2 µm by 1 µm sinks at about 30 µA while the dete
 
 ### Device stress past compression
 
-The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd, a detector follower sees up to 2.13 V gate to bulk and an out steering unit up to 1.90 V drain to source. Both are listed in signoff/pending. Lowering the swing that reaches the detector gates and limiting the output swing are the fixes still to be made. Shown by the stress bench at fast, schematic.
+The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd. A detector follower then saw 2.13 V gate to bulk, which the detector's capacitive gate divider has brought to 1.34 V. An out steering unit still sees up to 2.06 V gate to drain and 1.90 V drain to source at fast and -20 C. The output would have to stay below x + 1.5 V, about 0.73 V a side at fast, and nothing limits its swing yet. A clamp across the outputs must add little capacitance, because the bank has only two spare codes at the low end. Both rows are listed in signoff/pending. Shown by the stress bench at fast, schematic.
+
+### Trim range after the spiral model
+
+With the generated spiral model (3.886 nH at the port against the 3.75 nH stand-in), the search picked code 0 at slow with inductance +6%, outside the bank's range. The spiral's outer diameter went from 365 µm to 355 µm (3.711 nH), which moves every pick up by about two codes. Shown by `make trim CORNER=slow LSPREAD=+6`, schematic.

@@ -2,11 +2,11 @@
 
 ## Design
 
-The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger dummies at each end of the row. Each side drains into fifteen out and fifteen dump cascode units of 8 µm by 0.5 µm. The bias cell takes vbn from a wide-swing reference (one fortieth of M1 and of the on units) so that its M1 replica runs at the voltage of x. vlow is a 50 µA replica of M1 and its cascode with the drain at vdd. vcas and vmid come from rppd dividers. vdetb is the gate of a 2 µm by 1 µm diode at about 30 µA, and the detector sinks should use the same device.
+The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger dummies at each end of the row. Each side drains into fifteen out and fifteen dump cascode units of 8 µm by 0.5 µm. The bias cell takes vbn from a wide-swing reference (one fortieth of M1 and of the on units) so that its M1 replica runs at the voltage of x. vlow is a 50 µA replica of M1 and its cascode with the drain at vdd. vcas and vmid come from rppd dividers. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode at about 40 µA, the same device as the detector's sinks.
 
 | Cell | Key devices |
 |---|---|
-| wetcoil_input | cap_cmim 47 µm by 47 µm (3.3 pF), rppd 10 kΩ a side |
+| wetcoil_input | cap_cmim 47 µm by 47 µm (3.3 pF), rppd 5 kΩ a side |
 | wetcoil_core | 4 x 40 µm / 0.13 µm a side, dummies 8 µm / 0.13 µm |
 | wetcoil_steer | 60 units of 8 µm / 0.5 µm, ng=2 |
 | wetcoil_steer_drive | pull-up 2 µm and 4 µm / 0.13 µm, pull-down 0.5 µm / 0.5 µm, 1.35 pF on vcas and vlow |
@@ -14,7 +14,7 @@ The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger d
 
 ## Results
 
-Schematic figures from the steer bench (code 15 operating point from a scratch copy of the same circuit).
+Schematic figures from the steer bench with the unloaded tank stand-in of 400 Ω a side, before the tank load resistor and the change of the gate bias resistors (code 15 operating point from a scratch copy of the same circuit). With the loaded tank of about 230 Ω a side the steer bench gives 0.205 dB at typical, 0.252 dB at slow, 0.217 dB at slow_cold and 0.273 dB at fast.
 
 | Corner | Id a side | gm a side | x | vcas | vlow | step error | least step | gain at 15 |
 |---|---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The bias cell draws 0.13 mA from vdd at typical (iref excluded) and the drivers 
 
 ## Open items
 
-- The step error of the array alone is 0.35 to 0.49 dB against a budget of 0.25 dB.
+- The step error of the array alone is 0.21 to 0.27 dB against a budget of 0.25 dB with the loaded tank, missed at slow and fast.
 - At slow_cold, x exceeds Vdsat of M1 (0.188 V) by 0.088 V, short of 0.1 V.
 - At slow, the on cascode is estimated 9 mV short of saturation at 0.5 V peak a side (operating-point estimate, not a transient).
 - Device stress at fast was checked only from operating points, without an output swing.

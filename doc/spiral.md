@@ -27,13 +27,13 @@ Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f. The tool fails wi
 
 ## Tank spiral
 
-The tank uses 2.5 turns of 24 um TopMetal2 at 2 um space and 365 um outer diameter, so the ports sit on opposite sides. The Makefile rule writes the model with
+The tank uses 2.5 turns of 24 um TopMetal2 at 2 um space and 355 um outer diameter, so the ports sit on opposite sides. The Makefile rule writes the model with
 
 ```
-tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 365u -s 2u -t 3u -f 2.44g > circuits/wetcoil_spiral.sp
+tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 355u -s 2u -t 3u -f 2.44g > circuits/wetcoil_spiral.sp
 ```
 
-The tool gives a series inductance of 3.763 nH, 1.482 ohm at DC and 2.109 ohm at 2.44 GHz and 27 C. The 2 um space relies on the inductor marker, inside which TM2.bR is not checked.
+The tool gives a series inductance of 3.599 nH, 1.436 ohm at DC and 2.044 ohm at 2.44 GHz and 27 C. The 2 um space relies on the inductor marker, inside which TM2.bR is not checked.
 
 The bench `spiral` drives port a with b and sub grounded and reads L = Im Z / omega and Q = Im Z / Re Z at 2.44 GHz. The 85 C row is the same deck on a model written with `-temp 85`.
 
@@ -41,10 +41,11 @@ A model written at 27 C carries a linear temperature coefficient (tc1) on `rs0` 
 
 | Run | Corner | Model | l_nh | q |
 |---|---|---|---|---|
-| spiral | typical | circuits/wetcoil_spiral.sp | 3.886 | 18.02 |
-| spiral (copy) | slow | written with -temp 85 | 3.885 | 16.32 |
+| spiral | typical (27 C) | circuits/wetcoil_spiral.sp | 3.711 | 18.2 |
+| spiral | slow (85 C) | circuits/wetcoil_spiral.sp | 3.713 | 16.5 |
+| spiral | fast (-20 C) | circuits/wetcoil_spiral.sp | 3.709 | 19.9 |
 
-With a tank of 400 ohm a side, the spiral's parallel loss at 85 C is 41% of the tank conductance. Within 3.5 to 4 nH at the port the model allows no geometry below 40.3%, because the substrate loss grows with the spiral area as fast as the metal loss falls.
+These figures come from `signoff sim signoff/wetcoil.toml spiral --corner CORNER` on the schematic model. At 85 C the spiral's parallel loss (about 0.93 kΩ a side) is about 25% of the conductance of the loaded tank (about 230 Ω a side), inside the budget of 40%.
 
 ## Limitations
 
@@ -55,4 +56,5 @@ With a tank of 400 ohm a side, the spiral's parallel loss at 85 C is 41% of the 
 ## Design notes
 
 - Ladder corner at the skin-effect onset. The first ladder put the corner of `ls1` and `rs1` at the frequency where the effective thickness reaches the metal thickness. The excess resistance then appeared as inductance at low frequency, 3.95 nH at 100 MHz against 3.76 nH at 2.44 GHz, and the resistance stopped rising above 2.44 GHz. The section is now fitted at `-f` and twice `-f`, which gives 3.80 nH at 100 MHz. Shown by a frequency sweep of the one-port deck at typical on the generated circuits/wetcoil_spiral.sp.
-- Tank conductance share. The chosen spiral takes 41% of a 400 ohm tank's conductance at 85 C against the 40% aimed for. The cause is substrate loss, and no geometry of 3.5 to 4 nH does better in this model. It is left open for the tank budget. Shown by the spiral bench at slow on the model written with `-temp 85`.
+- Tank conductance share. The first spiral (365 um outer diameter) took 41% of a 400 ohm tank's conductance at 85 C against the 40% aimed for, because of its substrate loss. The tank is now loaded to about 230 ohm a side (see the whole macro notes), which brings the share to about 25%. Shown by the spiral bench at slow.
+- Trim range. With 365 um outer diameter (3.886 nH at the port) the search picked code 0 at slow with inductance +6%, outside the bank's range. 355 um (3.711 nH) moves every pick up by about two codes: code 2 at slow with +6%, 3 at slow_cold with +6% and 14 at fast with -6%. Shown by `make trim` at those corners, schematic.
