@@ -22,9 +22,39 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-Figures from `signoff run signoff/wetcoil.toml` (spec/table.md of that run), all on the schematic: no block is drawn yet, so no figure comes from an extracted layout or from the model.
+The figures below come from the CI run of commit 9af798b (`.ci/run` in a fresh clone, which ran `signoff run signoff/wetcoil.toml` and ended SIGNOFF OPEN), copied from that run's spec/table.md and spec/values.csv. Every figure comes from the schematic, with estimated wire loads and the generated spiral model. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built. Rows still open are listed in signoff/pending with their reasons.
 
-RESULTS-TABLE
+| Row | Limit | Typical | Worst, where | Status |
+|---|---|---|---|---|
+| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16.2 dB, slow | met on the schematic |
+| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16.2 dB, slow | met on the schematic (stretch row) |
+| Gain range, code 15 to code 1 | at least 20 dB | 23.4 dB | 23.3 dB, slow | met on the schematic |
+| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.247 dB | 0.293 dB, fast | met on the schematic |
+| Least gain step from one code to the next | at least 0 dB | 0.672 dB | 0.651 dB, slow | met on the schematic |
+| Gain range under mismatch | at least 20 dB | 10 samples: 23.4 to 23.5 dB | 23.4 dB, typical sample 5 | met on the schematic |
+| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.21 to 0.254 dB | 0.254 dB, typical sample 4 | met on the schematic |
+| Least gain step under mismatch | at least 0 dB | 10 samples: 0.661 to 0.674 dB | 0.661 dB, typical sample 8 | met on the schematic |
+| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.12 V, slow | met on the schematic |
+| Output 1 dB compression, stretch | at least 1 V | not run at typical | 1.12 V, slow | met on the schematic (stretch row) |
+| Resonance error after trim, transistors | at most 3 % | 1.03 % (lspread=-6), 1.3 % (lspread=0), 0.976 % (lspread=6) | 1.3 %, typical lspread=0 | met on the schematic |
+| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.0855 dB (lspread=-6), 0 dB (lspread=0), 0.0177 dB (lspread=6) | 0.0855 dB, typical lspread=-6 | met on the schematic |
+| Resonance error after trim, model | at most 3 % | not built | not built | pending, the model is not built |
+| Gain change after trim against nominal inductance, model | at most 0.5 dB | not built | not built | pending, the model is not built |
+| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, slow_cold | met on the schematic |
+| Supply current, maximum code | at most 12 mA | 8.63 mA | 8.63 mA, typical | met on the schematic |
+| Peak detector settling after an amplitude step | at most 10 ns | 8.02 ns | 8.4 ns, slow | met on the schematic |
+| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.4 dB | 17.4 dB, typical | met on the schematic |
+| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.4 dB | 15.8 dB, slow | met on the schematic |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | not run at typical | not measured | not run at typical |
+| Inductance of the chosen spiral at 2.44 GHz | at least 3.5, at most 6 nH | 3.71 nH | 3.71 nH, typical | met |
+| Quality factor of the chosen spiral at 2.44 GHz, stated | no limit | 18.2 | 18.2, typical | measured (stretch row) |
+| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.205 dB | 0.273 dB, fast | missed on the schematic |
+| Least gain step of the steering array alone | at least 0 dB | 0.662 dB | 0.642 dB, slow | met on the schematic |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 168.1 ohm | 172.7 ohm, slow | met on the schematic |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 2.06 V, fast temp=-20 | missed on the schematic |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.9 V, fast temp=-20 | missed on the schematic |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | met on the schematic |
+| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.33 V, fast temp=85 | met on the schematic |
 
 ## Set-up
 
@@ -72,6 +102,6 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 | circuits/ | one hand-written subcircuit a leaf cell, the top level wetcoil.sp, and wetcoil_spiral.sp, which the spiral tool generates |
 | benches/ | ngspice decks and Tcl command benches, one a row of the specification or of the design review |
 | tcl/ | the spiral tool, the trim search and the measurements |
-| tests/ | the Tcl tests; tests/misses lists a failing test that stays in |
+| tests/ | the Tcl tests, tests/misses (a failing test that stays in, none now) and tests/faults (planted faults, applied by signoff to a copy) |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
 | doc/ | the design review table and the design notes of each block |

@@ -30,7 +30,7 @@ The bias cell draws 0.13 mA from vdd at typical (iref excluded) and the drivers 
 - The step error of the array alone is 0.21 to 0.27 dB against a budget of 0.25 dB with the loaded tank, missed at slow and fast.
 - At slow_cold, x exceeds Vdsat of M1 (0.188 V) by 0.088 V, short of 0.1 V.
 - At slow, the on cascode is estimated 9 mV short of saturation at 0.5 V peak a side (operating-point estimate, not a transient).
-- Device stress at fast was checked only from operating points, without an output swing.
+- Device stress is covered by the stress bench of the whole macro. Past compression the out units exceed the limits (see the whole macro notes).
 
 ## Failures
 
