@@ -37,7 +37,7 @@ proc ::bench::ac_amplitudes {context trim codes frequencies {name ac}} {
     set vdd [dict get $context vdd]
     set lines [list [::ngspice::preamble $context "wetcoil ac gain"]]
     lappend lines [::ngspice::harness -gain 15 -trim $trim -source {"dc 0 ac 0.5" "dc 0 ac 0.5 180"} -vdd $vdd]
-    lappend lines ".control" "set num_threads=1"
+    lappend lines {*}[::ngspice::control]
     foreach code $codes {
         lappend lines {*}[code_lines gain $code $vdd]
         foreach frequency $frequencies {
@@ -86,7 +86,7 @@ proc ::bench::enveloped_source {points} {
 }
 
 proc ::bench::transient {context name lines stop vectors {step 10p}} {
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[::ngspice::control]
     lappend lines "tran $step $stop 0 $step"
     lappend lines "wrdata $name.txt $vectors"
     lappend lines ".endc"

@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] common.tcl]
     }
     set lines [list [::ngspice::preamble $context "wetcoil stability"]]
     lappend lines [::ngspice::harness -gain 15 -trim $trim -ports 1 -vdd $vdd]
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[::ngspice::control]
     foreach code $codes {
         lappend lines {*}[::bench::code_lines gain $code $vdd]
         lappend lines "sp dec 20 100meg 10g"

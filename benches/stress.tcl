@@ -26,14 +26,13 @@ source [file join $::wetcoil_root tcl stress.tcl]
         close $channel
     }
     set cells [::stress::subcircuits $text]
-    set ports {vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref}
-    set devices [::stress::flatten $cells wetcoil xdut $ports]
+    set devices [::stress::flatten $cells wetcoil xdut $::ngspice::dut_nets]
     set saved [lmap net [::stress::nets $devices] {string cat v( $net )}]
 
     set lines [list [::ngspice::preamble $context "wetcoil device stress"]]
     lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd]
     lappend lines [::bench::enveloped_source {0 0 1n 1}]
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[::ngspice::control]
     lappend lines "save [join $saved { }]"
     foreach case {swing past} {
         foreach code {1 14} {

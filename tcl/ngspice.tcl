@@ -1,5 +1,12 @@
 namespace eval ::ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # bench nets on the macro's ports, in the order of its subcircuit
+    variable dut_nets {vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref}
+}
+
+# opening of a control block whose records wrdata writes with one scale and named columns
+proc ::ngspice::control {} {
+    return [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
 }
 
 # settings of a signoff run, from its environment or from options
@@ -100,7 +107,8 @@ proc ::ngspice::harness {args} {
         lappend lines "rsourcep sourcep inp 50"
         lappend lines "rsourcen sourcen inn 50"
     }
-    lappend lines "xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref wetcoil lspread={lspread}"
+    variable dut_nets
+    lappend lines "xdut [join $dut_nets { }] wetcoil lspread={lspread}"
     lappend lines "rload outp outn 2k"
     lappend lines "cload outp outn 0.3p"
     foreach pin {det detref} {

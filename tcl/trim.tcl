@@ -44,10 +44,7 @@ proc ::trim::deck {context} {
     set stop [expr {$codes * $dwell}]
     set lines [list [::ngspice::preamble $context "wetcoil trim search"]]
     lappend lines [::ngspice::harness -gain 15 -trim [sources $vdd] -source $source -vdd $vdd]
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
+    lappend lines {*}[::ngspice::control]
     lappend lines "tran 20p [format %.4g $stop] 0 20p"
     lappend lines "wrdata search.txt v(det) v(detref)"
     lappend lines ".endc"
