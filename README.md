@@ -22,7 +22,7 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-The figures below come from the CI run of commit 9af798b (`.ci/run` in a fresh clone, which ran `signoff run signoff/wetcoil.toml` and ended SIGNOFF OPEN), copied from that run's spec/table.md and spec/values.csv. Every figure comes from the schematic, with estimated wire loads and the generated spiral model. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built. Rows still open are listed in signoff/pending with their reasons.
+The figures below come from the CI run of commit 9af798b (`.ci/run` in a fresh clone, which ran `signoff run signoff/wetcoil.toml` and ended SIGNOFF OPEN), copied from that run's spec/table.md and spec/values.csv. The CI run of commit 49b174c gave the same spec/values.csv. Every figure comes from the schematic, with estimated wire loads and the generated spiral model. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built. Rows still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Typical | Worst, where | Status |
 |---|---|---|---|---|
