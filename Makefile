@@ -1,28 +1,48 @@
 CORNER ?= typical
 LSPREAD ?= 0
-BENCHES = gain gain_range compression tank_trim stability supply detector function spiral steer cm_impedance
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all bench trim test check datasheet clean
+.PHONY: all bench trim test check rules datasheet clean layout
 
 all: circuits/wetcoil_spiral.sp
 
 circuits/wetcoil_spiral.sp: tcl/spiral.tcl wetcoil.tcl Makefile
-	tclsh wetcoil.tcl spiral -n 2.5 -w 24u -d 355u -s 2u -t 3u -f 2.44g > $@.new
+	tclsh wetcoil.tcl spiral -n 3.5 -w 10u -d 205u -s 2u -t 3u -f 2.44g > $@.new
 	mv $@.new $@
 
-bench: all
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/wetcoil.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+# drawn cells, each a magic script run in its own folder that writes CELL.gds there
+LAYOUTS = wetcoil_core wetcoil_steer wetcoil_trim_switch
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/gds/$*.run
+	mkdir -p build/gds/$*.run
+	cd build/gds/$*.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1
+	test -s build/gds/$*.run/$*.gds || { tail -20 build/gds/$*.run/magic.log; exit 1; }
+	mv build/gds/$*.run/$*.gds $@
+
+bench: all
+	tclsh tcl/bench.tcl signoff/wetcoil.toml $(CORNER)
+
+# the spread is in percent of the tool's inductance; the value reaches the shell through the environment
+trim: export LSPREAD := $(LSPREAD)
 trim: all
+	@test -n "$$LSPREAD" || { echo "make trim: LSPREAD is empty; give the inductance spread in percent, for example LSPREAD=+6" >&2; exit 2; }
+	@printf '%s\n' "$$LSPREAD" | grep -Eqx '[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)' || { echo "make trim: LSPREAD=$$LSPREAD is not a number of percent" >&2; exit 2; }
 	signoff sim benches/trim.toml trim --corner $(CORNER) --at lspread=$(LSPREAD) --samples 0
 
 check:
 	tclsh tests/all.tcl
 
+# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn cells
+PYTHON_EXE ?= python3
+rules: $(LAYOUTS:%=build/gds/%.gds)
+	$(PYTHON_EXE) rules/layout_rules.py $^
+
 test: all check
+	$(MAKE) --no-print-directory rules
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

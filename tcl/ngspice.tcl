@@ -31,12 +31,18 @@ proc ::ngspice::context {options} {
         netlist [setting $options netlist SIGNOFF_NETLIST] \
         dir [setting $options dir SIGNOFF_DIR] \
         vdd [setting $options vdd SIGNOFF_VDD]]
+
+    # A run without the condition has no SIGNOFF_LSPREAD and sits at nominal inductance. An empty
+    # value (--at lspread=) fails, so that a run meant for a spread never runs at nominal unnoticed.
     if {[dict exists $options -lspread]} {
         dict set context lspread [dict get $options -lspread]
-    } elseif {[info exists ::env(SIGNOFF_LSPREAD)] && $::env(SIGNOFF_LSPREAD) ne ""} {
+    } elseif {[info exists ::env(SIGNOFF_LSPREAD)]} {
         dict set context lspread $::env(SIGNOFF_LSPREAD)
     } else {
         dict set context lspread 0
+    }
+    if {[string trim [dict get $context lspread]] eq ""} {
+        error "the inductance spread is empty (SIGNOFF_LSPREAD or -lspread, in percent)"
     }
     foreach key {header netlist} {
         if {![file readable [dict get $context $key]]} {
@@ -50,7 +56,7 @@ proc ::ngspice::context {options} {
 }
 
 # title, corner header, configured cells, then the top level
-proc ::ngspice::preamble {context title} {
+proc ::ngspice::preamble {context title {top {}}} {
     variable root
     set lines [list "* $title"]
 
@@ -64,7 +70,10 @@ proc ::ngspice::preamble {context title} {
     }
     lappend lines ".param lspread=[dict get $context lspread]"
     lappend lines ".include [dict get $context netlist]"
-    lappend lines ".include [file join $root circuits wetcoil.sp]"
+    if {$top eq ""} {
+        set top [file join $root circuits wetcoil.sp]
+    }
+    lappend lines ".include $top"
     return [join $lines \n]
 }
 

@@ -30,6 +30,19 @@ namespace eval ::spiral {
     # Rules), which holds inside the inductor marker where TM2.bR is not checked.
     variable defaults {-s 2u -t 3u -f 2.44g -temp 27 -lscale 1}
     variable required {-n -w -d}
+
+    # Ranges of the options, low and high as typed, and the unit. A value outside fails, so that a
+    # missing suffix (-f 2.44 read as 2.44 Hz, -w 15 as 15 m) gives no model.
+    variable ranges {
+        -n      {1 20 turns}
+        -w      {0.1u 100u m}
+        -d      {10u 1m m}
+        -s      {0.1u 100u m}
+        -t      {0.1u 100u m}
+        -f      {100meg 20g Hz}
+        -temp   {-55 150 C}
+        -lscale {0.5 2 {}}
+    }
 }
 
 proc ::spiral::parse_number {text} {
@@ -42,12 +55,44 @@ proc ::spiral::parse_number {text} {
     return [expr {double($mantissa) * $scale}]
 }
 
+# a value with an SI prefix for metres and hertz
+proc ::spiral::quantity {value unit} {
+    set prefixes [dict create m {1 1 "" 1e-3 1e-3 m 1e-7 1e-6 u 0 1e-9 n} Hz {1e9 1e9 G 1e6 1e6 M 1e3 1e3 k 0 1 ""}]
+    if {![dict exists $prefixes $unit] || $value == 0} {
+        return [string trim "[format %g $value] $unit"]
+    }
+    foreach {from scale prefix} [dict get $prefixes $unit] {
+        if {abs($value) >= $from * 0.9999999} break
+    }
+    return "[format %g [expr {$value / $scale}]] $prefix$unit"
+}
+
+proc ::spiral::check_range {option text value} {
+    variable ranges
+    lassign [dict get $ranges $option] low high unit
+    set lowest [parse_number $low]
+    set highest [parse_number $high]
+    if {$unit in {m Hz}} {
+        set range "[quantity $lowest $unit] to [quantity $highest $unit]"
+    } else {
+        set range [string trim "[format %g $lowest] to [format %g $highest] $unit"]
+    }
+
+    # a relative slack of 1e-9 keeps an edge typed with another suffix (100n for 0.1u) inside
+    set slack [expr {1e-9 * max(abs($lowest), abs($highest))}]
+    if {$value < $lowest - $slack || $value > $highest + $slack} {
+        error "option $option \"$text\" reads as [quantity $value $unit], outside $range"
+    }
+}
+
 proc ::spiral::parse_options {arguments} {
     variable defaults
     variable required
+    variable ranges
 
-    set known {-n -w -d -s -t -f -temp -lscale}
+    set known [dict keys $ranges]
     set given [dict create]
+    set typed [dict create]
     set index 0
     while {$index < [llength $arguments]} {
         set option [lindex $arguments $index]
@@ -58,10 +103,15 @@ proc ::spiral::parse_options {arguments} {
         if {$index + 1 >= [llength $arguments] || $text in $known} {
             error "option $option needs a value"
         }
+        if {[dict exists $typed $option]} {
+            error "option $option is given twice (\"[dict get $typed $option]\" and \"$text\")"
+        }
         if {[catch {parse_number $text} value]} {
             error "option $option: $value"
         }
+        check_range $option $text $value
         dict set given $option $value
+        dict set typed $option $text
         incr index 2
     }
 
@@ -75,18 +125,6 @@ proc ::spiral::parse_options {arguments} {
         dict set options $option [parse_number $text]
     }
     set options [dict merge $options $given]
-
-    dict for {option value} $options {
-        if {$option ne "-temp" && $value <= 0} {
-            error "option $option must be positive, got $value"
-        }
-    }
-    if {[dict get $options -temp] <= -273.15} {
-        error "option -temp is below absolute zero"
-    }
-    if {[dict get $options -n] < 1} {
-        error "option -n must be at least one turn"
-    }
 
     set n [dict get $options -n]
     set w [dict get $options -w]
@@ -352,16 +390,18 @@ proc ::spiral::inductor {name from to value} {
 proc ::spiral::temperature_coefficients {options} {
     set model [model $options]
     set warm [model [dict replace $options -temp [expr {[dict get $options -temp] + 50.0}]]]
-    if {[dict exists $model ladder]} {
-        set cold [lindex [dict get $model ladder] 1]
-        set hot [lindex [dict get $warm ladder] 1]
-        set first [expr {($hot / $cold - 1) / 50.0}]
-        set cold [lindex [dict get $model ladder] 3]
-        set hot [lindex [dict get $warm ladder] 3]
-        return [list $first [expr {($hot / $cold - 1) / 50.0}]]
-    }
     set first [expr {([dict get $warm rdc] / [dict get $model rdc] - 1) / 50.0}]
-    return [list $first $first]
+    if {![dict exists $model ladder]} {
+        return [list $first $first]
+    }
+
+    # The parallel section keeps its 27 C corner, so rs1 follows the skin-effect excess at -f alone.
+    # A fresh fit at the warm end can land on the other branch of the fit and give a coefficient
+    # that drives rs1 negative within the supply's temperature range.
+    set excess [expr {[dict get $model rac] - [dict get $model rdc]}]
+    set hot [expr {max(0.0, [dict get $warm rac] - [dict get $warm rdc])}]
+    set second [expr {($hot / $excess - 1) / 50.0}]
+    return [list $first $second]
 }
 
 proc ::spiral::netlist {options command} {

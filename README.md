@@ -60,16 +60,18 @@ The figures below come from the CI run of commit 9af798b (`.ci/run` in a fresh c
 
 | Command | What it does |
 |---|---|
-| `make bench` | runs every bench at the typical corner through `signoff sim` (`CORNER=slow` and so on for another corner) |
-| `make test` | runs the Tcl tests, which end with a line 'N passed, N failed', then `signoff run` on each configuration in signoff/ |
+| `make bench` | runs every bench of signoff/wetcoil.toml at the typical corner through `signoff sim` (`CORNER=slow` and so on for another corner), goes on past a missed row or a failed bench, and ends with a summary line and a non-zero status if any bench missed a row or failed |
+| `make layout` | builds the GDS of the drawn cells with Magic in build/gds/ |
+| `make rules` | measures rule LU.b and the wide-metal spacing rules on the drawn cells with the project's own KLayout script (needs `$PYTHON_EXE` with the klayout module), and fails on a violation or a GDS it cannot read |
+| `make test` | runs the Tcl tests, which end with a line 'N passed, N failed', then `make rules`, then `signoff run` on each configuration in signoff/ |
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral |
-| `make bench CORNER=slow` | every bench at one corner |
-| `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread, printing all sixteen readings and the picked code |
+| `make bench CORNER=slow` | every bench at one corner, with a summary line naming each bench that missed a row or failed |
+| `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread, printing all sixteen readings and the picked code. LSPREAD is in percent of the tool's inductance (default 0), and an empty or non-numeric value stops with a message |
 | `make datasheet` | not built yet, and stops with a message (listed in signoff/pending) |
 
 The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0], each step adds bank capacitance) are static CMOS pins. The tester reads det minus detref, averaged over five RF periods, and keeps the trim code of the largest reading.
