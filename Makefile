@@ -4,10 +4,10 @@ CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.t
 
 .PHONY: all bench trim test check rules datasheet clean layout
 
-all: circuits/wetcoil_spiral.sp
+all: circuits/wetcoil_spiral.sp layout
 
 circuits/wetcoil_spiral.sp: tcl/spiral.tcl wetcoil.tcl Makefile
-	tclsh wetcoil.tcl spiral -n 3.5 -w 10u -d 205u -s 2u -t 3u -f 2.44g > $@.new
+	tclsh wetcoil.tcl spiral -n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g > $@.new
 	mv $@.new $@
 
 # drawn cells, each a magic script run in its own folder that writes CELL.gds there

@@ -147,3 +147,27 @@ proc ::bench::compression_sweep {context trim code amplitudes} {
     }
     return [dict merge $signals [dict create inputs $inputs outputs $outputs windows $windows]]
 }
+
+# transient from power-up at one trim code: supply current over the quiet window before a 20 mV
+# burst at 2.44 GHz, and the gain over the last five periods of the burst
+proc ::bench::power_up {context trim name supply iref quiet burst} {
+    set vdd [dict get $context vdd]
+    set period [expr {1 / 2.44e9}]
+    set start [::measure::number [lindex $burst 0] "burst start"]
+    set end [::measure::number [lindex $burst 1] "burst end"]
+
+    set lines [list [::ngspice::preamble $context "wetcoil $name from power-up"]]
+    lappend lines [::ngspice::harness -gain 15 -trim $trim -source none -vdd $supply -high $supply -iref $iref]
+    lappend lines [enveloped_source [list 0 0 $start 0 [expr {$start + 100e-12}] 0.02 $end 0.02]]
+    set table [transient $context $name $lines $end "v(inp) v(inn) v(outp) v(outn) i(vsupply)" 20p]
+
+    set signals [differential $table]
+    set times [dict get $signals times]
+    set window [expr {5 * $period}]
+    set gain [::measure::gain_db \
+        [::measure::harmonic $times [dict get $signals output] [expr {$end - $window}] $end 2.44e9] \
+        [::measure::harmonic $times [dict get $signals input] [expr {$end - $window}] $end 2.44e9]]
+    set current [expr {-[::measure::window_average $times [::ngspice::column $table i(vsupply)] {*}$quiet]}]
+    set idle [::measure::harmonic $times [dict get $signals output] [expr {$start - $window}] $start 2.44e9]
+    return [dict create gain_db $gain idd_ma [expr {1000 * $current}] idle_mv [expr {1000 * $idle}]]
+}

@@ -1,6 +1,12 @@
 steering array step error at 2.44 GHz, every gain code
+* The blocks around the array come from their schematics here, because the array's own configuration
+* lists only the array. The macro's configuration replaces them with its own cells.
+.include ../circuits/wetcoil_input.sp
+.include ../circuits/wetcoil_core.sp
+.include ../circuits/wetcoil_steer_drive.sp
+.include ../circuits/wetcoil_bias.sp
 
-.param ctank=0.4p
+.param ctank=0.36p
 
 * supply
 vsupply vddsource 0 {vdd}
@@ -34,17 +40,13 @@ xsteer outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 0 wetcoil_ste
 xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd 0 wetcoil_steer_drive
 xbias iref vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias
 
-* wire loads as in the top level
+* wire loads of the routing between blocks, as in the top level
 cwop outp 0 25f
 cwon outn 0 25f
-cwxp xp 0 8f
-cwxn xn 0 8f
-cwgp gatep 0 5f
-cwgn gaten 0 5f
 
 * Lumped tank stand-in with ideal elements. 300 ohm with the 1 kohm a side of the class-E load makes
-* 230 ohm a side, the loaded tank of the macro, and ctank brings 3.75 nH with the load and the array
-* close to 2.44 GHz.
+* 230 ohm a side, the loaded tank of the macro, and ctank brings 3.75 nH with the load and the drawn
+* array close to 2.44 GHz.
 ltankp vdd outp 3.75n
 ltankn vdd outn 3.75n
 rtankp vdd outp 300

@@ -1,4 +1,4 @@
-wetcoil supply current after power-up, code 15, no input
+wetcoil supply current and headroom after power-up, code 15, no input
 .include ../circuits/wetcoil.sp
 
 * supply through the package
@@ -40,14 +40,31 @@ rtrim1 trim_drive1 trim1 100
 rtrim2 trim_drive2 trim2 100
 rtrim3 trim_drive3 trim3 100
 
+* A copy of one m1 device at the pair's own gate and drain voltages gives its saturation voltage,
+* because the drawn pair's devices lose their names in extraction.
+ecopygate copygate 0 xdut.gatep 0 1
+ecopydrain copydrain 0 xdut.xp 0 1
+xcopy copydrain copygate 0 0 sg13_lv_nmos w=40u l=0.13u ng=10
+
 .control
 set num_threads=1
-save i(vsupply) v(vdd)
+save i(vsupply) v(vdd) v(xdut.xp) v(xdut.xbias.xref) @n.xcopy.nsg13_lv_nmos[vdss] @n.xdut.xbias.xref.nsg13_lv_nmos[vdss]
 tran 50p 400n 0 50p
 meas tran idd avg i(vsupply) from=350n to=400n
 meas tran vdd_end avg v(vdd) from=350n to=400n
 let idd_ma = -1000 * idd
 echo "idd_ma = $&idd_ma"
 echo "vdd_v = $&vdd_end"
+
+* headroom of m1 and of its replica in the bias cell
+meas tran x_end avg v(xdut.xp) from=350n to=400n
+meas tran m1_vdsat avg @n.xcopy.nsg13_lv_nmos[vdss] from=350n to=400n
+meas tran replica_x avg v(xdut.xbias.xref) from=350n to=400n
+meas tran replica_vdsat avg @n.xdut.xbias.xref.nsg13_lv_nmos[vdss] from=350n to=400n
+let m1_margin = x_end - m1_vdsat
+let replica_margin = replica_x - replica_vdsat
+echo "x_v = $&x_end"
+echo "m1_headroom_v = $&m1_margin"
+echo "replica_headroom_v = $&replica_margin"
 .endc
 .end

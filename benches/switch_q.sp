@@ -33,22 +33,22 @@ xdrvp3 sw3 open3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdrvn3 sw3 open3 vmid 0 sg13_lv_nmos w=2u l=0.13u
 xrp3 ap3 open3 0 rppd w=0.5u l=4.9u b=0
 xrn3 an3 open3 0 rppd w=0.5u l=4.9u b=0
-xcp3a outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3b outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3c outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3d outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3e outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3f outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3g outp ap3 cap_cmim w=4.25u l=4.25u
-xcp3h outp ap3 cap_cmim w=4.25u l=4.25u
-xcn3a outn an3 cap_cmim w=4.25u l=4.25u
-xcn3b outn an3 cap_cmim w=4.25u l=4.25u
-xcn3c outn an3 cap_cmim w=4.25u l=4.25u
-xcn3d outn an3 cap_cmim w=4.25u l=4.25u
-xcn3e outn an3 cap_cmim w=4.25u l=4.25u
-xcn3f outn an3 cap_cmim w=4.25u l=4.25u
-xcn3g outn an3 cap_cmim w=4.25u l=4.25u
-xcn3h outn an3 cap_cmim w=4.25u l=4.25u
+xcp3a outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3b outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3c outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3d outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3e outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3f outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3g outp ap3 cap_cmim w=4.35u l=4.35u
+xcp3h outp ap3 cap_cmim w=4.35u l=4.35u
+xcn3a outn an3 cap_cmim w=4.35u l=4.35u
+xcn3b outn an3 cap_cmim w=4.35u l=4.35u
+xcn3c outn an3 cap_cmim w=4.35u l=4.35u
+xcn3d outn an3 cap_cmim w=4.35u l=4.35u
+xcn3e outn an3 cap_cmim w=4.35u l=4.35u
+xcn3f outn an3 cap_cmim w=4.35u l=4.35u
+xcn3g outn an3 cap_cmim w=4.35u l=4.35u
+xcn3h outn an3 cap_cmim w=4.35u l=4.35u
 
 * the switches: bit 3 closed, the others open
 xswitch 0 0 0 0 0 0 ap3 an3 0 0 0 sw3 0 wetcoil_trim_switch

@@ -6,14 +6,11 @@ proc resonance {amplitudes frequencies} {
     foreach frequency $frequencies {
         lappend gains [::bench::gain_at $amplitudes 15 $frequency]
     }
-    set best [::measure::peak_index $gains]
-    if {$best == 0 || $best == [llength $gains] - 1} {
-        error "the gain peaks at the edge of the sweep, [lindex $frequencies $best] Hz"
+    if {[catch {::measure::peak_position $gains} position]} {
+        error "the gain peaks at the edge of the sweep: $position"
     }
-    lassign [lrange $gains [expr {$best - 1}] [expr {$best + 1}]] left centre right
     set spacing [expr {[lindex $frequencies 1] - [lindex $frequencies 0]}]
-    set offset [expr {0.5 * ($left - $right) / ($left - 2 * $centre + $right)}]
-    return [expr {[lindex $frequencies $best] + $offset * $spacing}]
+    return [expr {[lindex $frequencies 0] + $position * $spacing}]
 }
 
 ::bench::main {

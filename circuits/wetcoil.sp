@@ -26,11 +26,8 @@ xswitch ap0 an0 ap1 an1 ap2 an2 ap3 an3 sw0 sw1 sw2 sw3 gnd wetcoil_trim_switch
 xdet outp outn det detref vdetb vdd gnd wetcoil_detector
 xdecap vdd gnd wetcoil_decap
 
-* estimated wire loads of the undrawn routing
+* estimated wire loads of the undrawn routing between cells
+* The pair and the array carry their own x and gate wiring in their extraction.
 cwop outp gnd 25f
 cwon outn gnd 25f
-cwxp xp gnd 8f
-cwxn xn gnd 8f
-cwgp gatep gnd 5f
-cwgn gaten gnd 5f
 .ends

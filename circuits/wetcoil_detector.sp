@@ -12,12 +12,12 @@ xcbias bias gnd cap_cmim w=20u l=20u
 
 * input coupling
 * coupling and shunt caps halve the swing at the follower gates, so a gate biased at 0.8 vdd stays
-* within 1.65 v of bulk with the output current limited at about 1 v a side. 63 fF over 24 fF and the
-* gate loads the tank with about the 32 fF of the plain 150 fF coupling.
-xccp outp gatep cap_cmim w=6.5u l=6.5u
-xccn outn gaten cap_cmim w=6.5u l=6.5u
-xcsp gatep gnd cap_cmim w=4u l=4u
-xcsn gaten gnd cap_cmim w=4u l=4u
+* within 1.65 v of bulk with the output current limited at about 1 v a side. 50 fF over 19 fF and the
+* gate load the tank with about 26 fF a side, which the trim range has no room for more of.
+xccp outp gatep cap_cmim w=5.8u l=5.8u
+xccn outn gaten cap_cmim w=5.8u l=5.8u
+xcsp gatep gnd cap_cmim w=3.6u l=3.6u
+xcsn gaten gnd cap_cmim w=3.6u l=3.6u
 
 * about 10 kohm to the bias, so the gate level that the followers pump on each peak settles in about 1.3 ns
 xrgp bias gatep gnd rppd w=0.5u l=19.5u b=0

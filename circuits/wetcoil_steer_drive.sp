@@ -27,6 +27,19 @@ xndump3 dump3 gain3 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
 xpon3 on3 dump3 vcas vdd sg13_lv_pmos w=4u l=0.13u
 xnon3 on3 dump3 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
 
+* gate line decoupling
+* Each line is shared by the two sides and so is a virtual ground for the differential signal only.
+* Left to its driver it floats in common mode, and the cascodes then give the input a negative
+* common-mode resistance near 0.9 GHz. 2 pF a line holds the common-mode stability factor above 1.
+xcon0 on0 gnd cap_cmim w=36.5u l=36.5u
+xcon1 on1 gnd cap_cmim w=36.5u l=36.5u
+xcon2 on2 gnd cap_cmim w=36.5u l=36.5u
+xcon3 on3 gnd cap_cmim w=36.5u l=36.5u
+xcdump0 dump0 gnd cap_cmim w=36.5u l=36.5u
+xcdump1 dump1 gnd cap_cmim w=36.5u l=36.5u
+xcdump2 dump2 gnd cap_cmim w=36.5u l=36.5u
+xcdump3 dump3 gnd cap_cmim w=36.5u l=36.5u
+
 * rail decoupling
 xcvcas vcas gnd cap_cmim w=30u l=30u $ 1.35 pF holds the cascode gates against the switching charge
 xcvlow vlow gnd cap_cmim w=30u l=30u

@@ -66,6 +66,66 @@ Finding on the trim search
 
 T1. The plan declared a step unsettled when its half-windows differed by more than a quarter of the difference to its neighbours. With a tank Q of 5.2, steps of 1.5% and the resonance 0.48 of a step from code 7, codes 7 and 8 differ by 0.05%, so a detector that just meets its settling budget and still drifts by 0.016% is rejected, and an exact tie allows no drift at all. The rule now compares the half-window difference with 0.5% of the largest reading. The case is covered by trim-pick-3, trim-pick-4 and trim-pick-5, and an unsettled step still fails in trim-fail-6.
 
+Findings on the first cut
+-------------------------
+
+The transistor-level first cut was reviewed by reading its netlists and by short runs of its own benches at the corners and crossings. Each row below gives the failing case as found, its severity, the fix the design now carries and the test or run that covers it. Figures of the fixes come from ``signoff sim signoff/wetcoil.toml BENCH --corner CORNER`` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The 2.5-turn tank spiral of 24 µm at 355 µm gives 3.60 nH in the spiral tool against 3.37 nH (modified Wheeler) and 3.36 nH (current sheet) of Mohan, Hershenson, Boyd and Lee (1999). Were the metal to follow the closed forms, the resonance would sit 3.5% high and fast at -6% would need about four codes more than the bank has.
+     - trim can miss in silicon
+     - The tank spiral is 3.5 turns of 10 µm at 2 µm space and 201.5 µm outer. The tool gives 3.49 nH, within 0.9% and 1.7% of the two closed forms. It reads 3.53 nH and Q 16.1 at the port at 27 C (spiral bench, typical). The bank was re-centred after extraction (see R14).
+     - spiral-closed-form-1 to -3 (the forms typed in with their citation, the tank within 3%, the old spiral outside), spiral bench
+   * - R11
+     - Common mode at slow_cold: the stability bench's own 4-port data gave a common-mode mu of -0.99 at 0.89 GHz, code 3, after the vcas change of R13. The gate lines on0 to on3 and dump0 to dump3 are shared by the two sides and float in common mode behind their drivers.
+     - oscillation risk with a reactive source
+     - 2 pF of MIM from each gate line to gnd in wetcoil_steer_drive. The common-mode mu is now 1.14 at slow_cold, schematic.
+     - row stability_cm (stability.mu_cc_min at least 1, every corner, every gain code); measure-mixed-4 to -6
+   * - R12
+     - Differential mu at slow_cold with 15 fF from each output to its gate fell to 0.86 at 1.74 GHz in the first cut, and the margin came only from output loss.
+     - extracted stability row at risk
+     - The drawn pair keeps each gate within 2.4 fF of any output net (the core's extraction), and the array's outputs leave its cell on the side away from x and the gate lines. The differential mu with 10 fF added is 1.033 at slow_cold (schematic, before the cells were drawn).
+     - row stability_coupled (stability_coupled.mu_min at least 1, slow_cold, every gain code)
+   * - R13
+     - vcas was 0.88 vdd from a divider. At slow, x was 0.268 V with M1 57 mV above its saturation voltage and the bias replica 36 mV, against the plan's 0.1 V.
+     - compression and gain margin at slow
+     - vcas comes from a long diode (1 µm by 8 µm) fed from vdd through about 2.7 kΩ, a wide-swing bias that holds x a share of the cascode overdrive above the pair's saturation voltage. M1 is now 0.144 V above it at slow and 0.171 V at slow_cold, the replica 0.117 V and 0.151 V (supply bench, schematic). Compression at slow rose from 1.12 V to 1.25 V.
+     - rows headroom_m1 and headroom_replica (supply bench, slow and slow_cold)
+   * - R14
+     - The search picked 14 at fast with -6% (peak near 14.4) and 2 at slow with +6%, and extraction moves every pick down.
+     - trim margin after extraction
+     - The search prints the peak interpolated by a parabola through the pick and its neighbours. After extraction the bank was re-centred (split tank load, smaller damper and detector coupling, 201.5 µm spiral, 4.35 µm MIM units), see the tank notes.
+     - rows trim_peak_fast (fast, -6%) and trim_peak_slow (slow, +6%), each between code 1.0 and 14.0; measure-peak-1 to -4
+   * - R15
+     - At slow, -6%, code 8 read between codes 7 and 9 while still rising at the end of its dwell. The node that recovered slowly was open3, the output of the bit-3 inverter, which carries the terminal current of the MSB cell through its 2.5 kΩ bias resistors. With a 0.5 µm pull-down it left the MSB terminals 22 mV off gnd at the end of the dwell, half-windows 0.21 mV apart against the 0.11 mV allowed.
+     - wrong pick, silently
+     - The bank inverters are weighted with their bias resistors (bit 3 now 8 µm and 4 µm). Code 8 now settles within 0.02 mV. The search checks every step and names the one that is not settled.
+     - trim-fail-6, trim-fail-9, trim-fail-10, trim-pick-6; ``make trim CORNER=slow LSPREAD=-6`` and ``make trim CORNER=slow_cold LSPREAD=-4.5`` (readings in the tank notes)
+   * - R16
+     - ``make bench CORNER=slow`` stopped at the first bench with a missed row, and the stress bench was not in its list.
+     - a user command fails
+     - make bench takes its benches from signoff/wetcoil.toml, goes on past a missed row or a failed bench, and ends with a summary line and a non-zero status.
+     - bench-* tests on a small configuration written by the test
+   * - R17
+     - The spiral tool took ``-f 2.44`` as 2.44 Hz and ``-w 15`` as 15 m, and a repeated option silently. ``make trim LSPREAD=`` ran at 0.
+     - bad input gives a wrong model
+     - The tool states a range for every option and rejects a value outside it or a repeated option, quoting the value as typed. make trim and the search reject an empty or non-numeric spread.
+     - spiral-range-*, spiral-repeat-*, make-trim-* and ngspice-context-* tests
+   * - R18
+     - Past compression (input 3 dB over the 1 dB point of code 14) an off out unit saw 2.06 V gate to drain and 1.90 V drain to source at fast and -20 C.
+     - device stress in overdrive
+     - Three attempts, recorded in the signal-chain notes. The vcas change of R13 brought the figures to 1.81 V and 1.65 V. Raising vlow by a wider replica cascode held every stress row but made the gain step error 4.4 dB at slow, because the off units conduct at 85 C. A smaller raise (3 µm) gave 1.68 V and 1.62 V with 0.33 dB of array step error at slow. The overdrive rows stay in signoff/pending with their best figure. At 1.0 V peak differential out every device holds.
+     - rows stress_gate, stress_drain (pending), stress_gate_swing, stress_drain_swing
+
 Bench times
 -----------
 

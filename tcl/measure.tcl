@@ -71,6 +71,20 @@ proc ::measure::peak_index {values} {
     return $best
 }
 
+# fractional index of the largest value, from a parabola through it and its two neighbours
+proc ::measure::peak_position {values} {
+    set best [peak_index $values]
+    if {$best == 0 || $best == [llength $values] - 1} {
+        error "the largest value lies at the end of the list, index $best"
+    }
+    lassign [lrange $values [expr {$best - 1}] [expr {$best + 1}]] left centre right
+    set curvature [expr {$left - 2.0 * $centre + $right}]
+    if {$curvature == 0} {
+        return [expr {double($best)}]
+    }
+    return [expr {$best + 0.5 * ($left - $right) / $curvature}]
+}
+
 proc ::measure::db {ratio} {
     number $ratio "ratio"
     if {$ratio <= 0} {
@@ -209,8 +223,11 @@ proc ::measure::complex {value what} {
     return $value
 }
 
-# differential two-port of a four-port, ports 1 and 2 the input pair, 3 and 4 the output pair
-proc ::measure::mixed_mode {s} {
+# differential (dd) or common-mode (cc) two-port of a four-port, ports 1 and 2 the input pair, 3 and 4 the output pair
+proc ::measure::mixed_mode {s {mode dd}} {
+    if {$mode ni {dd cc}} {
+        error "mode must be dd or cc, not '$mode'"
+    }
     if {[llength $s] != 4} {
         error "a four-port needs four rows of S-parameters"
     }
@@ -222,15 +239,16 @@ proc ::measure::mixed_mode {s} {
             complex $value "S-parameter"
         }
     }
-    set sdd {}
+    set sign [expr {$mode eq "dd" ? -1.0 : 1.0}]
+    set result {}
     foreach {i j} {0 0 0 2 2 0 2 2} {
         set a [lindex $s $i $j]
-        set b [lindex $s $i [expr {$j + 1}]]
-        set c [lindex $s [expr {$i + 1}] $j]
+        set b [cscale [lindex $s $i [expr {$j + 1}]] $sign]
+        set c [cscale [lindex $s [expr {$i + 1}] $j] $sign]
         set d [lindex $s [expr {$i + 1}] [expr {$j + 1}]]
-        lappend sdd [cscale [cadd [csub [csub $a $b] $c] $d] 0.5]
+        lappend result [cscale [cadd [cadd [cadd $a $b] $c] $d] 0.5]
     }
-    return $sdd
+    return $result
 }
 
 # Edwards-Sinsky stability factor of a two-port {s11 s12 s21 s22}

@@ -4,7 +4,7 @@ namespace eval ::trim {
     variable frequency 2.44e9
     variable amplitude 0.05
     variable codes 16
-    # a picked step whose half-windows differ by more than this share of the largest reading is not settled
+    # a step whose half-windows differ by more than this share of the largest reading is not settled
     variable settle_share 0.005
     # a sweep whose spread is under this share of the largest reading is flat
     variable flat_share 0.05
@@ -112,9 +112,15 @@ proc ::trim::evaluate {readings} {
     if {$pick == 0 || $pick == $codes - 1} {
         error "largest reading at code $pick, the resonance lies outside the bank's range"
     }
-    lassign [lindex $readings $pick] whole first second
-    if {abs($first - $second) > $settle_share * $largest} {
-        error "code $pick not settled, half-windows differ by [format %.4g [expr {abs($first - $second)}]] V"
+
+    # every step, because a step that reads low for want of settling is never picked and hides the peak
+    set code 0
+    foreach reading $readings {
+        lassign $reading whole first second
+        if {abs($first - $second) > $settle_share * $largest} {
+            error "code $code not settled, half-windows differ by [format %.4g [expr {abs($first - $second)}]] V"
+        }
+        incr code
     }
     return $pick
 }
@@ -141,6 +147,7 @@ proc ::trim::search {context} {
     report $readings
     set pick [evaluate $readings]
     ::ngspice::figure trim_code $pick
+    ::ngspice::figure trim_peak [::measure::peak_position [lmap reading $readings {lindex $reading 0}]]
     return $pick
 }
 

@@ -203,6 +203,30 @@ test measure-mu-4 {a missing parameter fails} -body {
     ::measure::mu {{0.5 0} {0.1 0} {2 0}}
 } -returnCodes error -match glob -result {*two-port*}
 
+test measure-peak-1 {a parabola sampled off its vertex gives the vertex back} -body {
+    set values {}
+    foreach k {0 1 2 3 4 5} {
+        lappend values [expr {10.0 - ($k - 3.3) ** 2}]
+    }
+    format %.4f [::measure::peak_position $values]
+} -result 3.3000
+
+test measure-peak-2 {the same parabola reversed gives the mirrored vertex} -body {
+    set values {}
+    foreach k {5 4 3 2 1 0} {
+        lappend values [expr {10.0 - ($k - 3.3) ** 2}]
+    }
+    format %.4f [::measure::peak_position $values]
+} -result 1.7000
+
+test measure-peak-3 {a peak at the end of the list fails} -body {
+    ::measure::peak_position {1 2 3 4}
+} -returnCodes error -match glob -result {*end of the list*}
+
+test measure-peak-4 {a garbled value fails} -body {
+    ::measure::peak_position {1 2 x 2}
+} -returnCodes error -match glob -result {*not a number*}
+
 test measure-mixed-1 {a balanced four-port gives back its differential two-port} -body {
     set a {0.5 0.1}
     set b {0.1 0}
@@ -235,6 +259,39 @@ test measure-mixed-2 {a common-mode signal does not reach the differential gain}
 test measure-mixed-3 {a short row fails} -body {
     ::measure::mixed_mode {{{0 0} {0 0} {0 0}} {} {} {}}
 } -returnCodes error -match glob -result {*four columns*}
+
+test measure-mixed-4 {a four-port driven alike on both pins gives back its common-mode two-port} -body {
+    set a {0.3 -0.2}
+    set b {0.05 0}
+    set c {1.5 0.5}
+    set d {-0.4 0.1}
+    set s {}
+    foreach {x y} [list $a $b $c $d] {
+        set hx [::measure::cscale $x 0.5]
+        set hy [::measure::cscale $y 0.5]
+        lappend s [list $hx $hx $hy $hy] [list $hx $hx $hy $hy]
+    }
+    set result {}
+    foreach value [::measure::mixed_mode $s cc] {
+        lappend result [format {%.3f %.3f} {*}$value]
+    }
+    lappend result [format {%.3f %.3f} {*}[lindex [::measure::mixed_mode $s dd] 2]]
+} -result {{0.300 -0.200} {0.050 0.000} {1.500 0.500} {-0.400 0.100} {0.000 0.000}}
+
+test measure-mixed-5 {the common-mode conversion keeps the sign of a differential signal out of it} -body {
+    set a {0.5 0.1}
+    set s {}
+    set px [::measure::cscale $a 0.5]
+    set nx [::measure::cscale $a -0.5]
+    set zero {0 0}
+    lappend s [list $px $nx $zero $zero] [list $nx $px $zero $zero] \
+        [list $zero $zero $zero $zero] [list $zero $zero $zero $zero]
+    list [lindex [::measure::mixed_mode $s cc] 0] [format {%.3f %.3f} {*}[lindex [::measure::mixed_mode $s dd] 0]]
+} -result {{0.0 0.0} {0.500 0.100}}
+
+test measure-mixed-6 {an unknown mode fails} -body {
+    ::measure::mixed_mode {} dc
+} -returnCodes error -match glob -result {mode must be dd or cc*}
 
 test measure-settle-1 {a 2:1 step down settles after 0.98 of the window} -body {
     lassign [::measure::test::record ::measure::test::step_down 0 60e-9] times values

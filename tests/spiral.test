@@ -333,7 +333,7 @@ test spiral-closed-form-2 {the tank spiral lies within 3% of both closed forms} 
     set sheet [spiral_current_sheet $n $w $d $s]
     list [format %.3f [expr {$tool * 1e9}]] [expr {[spiral_relative_error $tool $wheeler] < 0.03}] \
         [expr {[spiral_relative_error $tool $sheet] < 0.03}]
-} -result {3.595 1 1}
+} -result {3.492 1 1}
 
 test spiral-closed-form-3 {the old tank spiral lies outside 3% of the closed forms} -body {
     set tool [dict get [spiral_test_model {-n 2.5 -w 24u -d 355u -s 2u -t 3u -f 2.44g}] ls]

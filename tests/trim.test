@@ -61,9 +61,31 @@ test trim-fail-5 {a missing reading fails} -body {
     ::trim::evaluate [lrange [::trim::test::sweep 7.3] 0 14]
 } -returnCodes error -match glob -result {expected 16 readings*}
 
-test trim-fail-6 {a step still moving fails as not settled} -body {
+test trim-fail-6 {a sweep whose every step still moves fails at its first step} -body {
     ::trim::evaluate [::trim::test::sweep 7.3 5.2 0.02]
-} -returnCodes error -match glob -result {code 7 not settled*}
+} -returnCodes error -match glob -result {code 0 not settled*}
+
+test trim-fail-9 {an unsettled step that reads low beside the peak fails, naming it} -body {
+    set readings [::trim::test::sweep 7.3]
+    lassign [lindex $readings 8] value
+    lset readings 8 [list [expr {0.97 * $value}] [expr {0.96 * $value}] [expr {0.98 * $value}]]
+    ::trim::evaluate $readings
+} -returnCodes error -match glob -result {code 8 not settled*}
+
+test trim-fail-10 {an unsettled step far from the peak fails as well} -body {
+    set readings [::trim::test::sweep 7.3]
+    lassign [lindex $readings 2] value
+    lset readings 2 [list $value [expr {0.99 * $value}] [expr {1.01 * $value}]]
+    ::trim::evaluate $readings
+} -returnCodes error -match glob -result {code 2 not settled*}
+
+test trim-pick-6 {a step drifting just under the settling share still picks the peak} -body {
+    set readings [::trim::test::sweep 7.7]
+    lassign [lindex $readings 3] value
+    set drift [expr {0.0049 * 0.2}]
+    lset readings 3 [list $value [expr {$value + $drift / 2}] [expr {$value - $drift / 2}]]
+    ::trim::evaluate $readings
+} -result 8
 
 test trim-fail-7 {swapped detector outputs fail} -body {
     set readings {}

@@ -2,44 +2,52 @@
 
 ## Design
 
-The trim bank has four differential cells of 1, 2, 4 and 8 units. A unit is a cap_cmim of 3.95 µm by 3.95 µm (23 fF) on each side and an NMOS switch of 7.5 µm by 0.13 µm between them. A closed cell adds about 20 fF a side per unit, which moves the resonance by 0.7 to 1.0% a code. The common-mode damper is a pair of 0.16 pF cap_cmim to a centre node with about 115 Ω of rppd to gnd.
+The trim bank has four differential cells of 1, 2, 4 and 8 units. A unit is a cap_cmim of 4.35 µm by 4.35 µm (28 fF) on each side and an NMOS switch of 9 µm by 0.13 µm between them. A closed cell adds about 20 fF a side per unit, which moves the resonance by about 0.75% a code. The bank's inverters are weighted with its bias resistors, because each carries the terminal current of its cell.
 
-A rppd of about 1.2 kΩ across the outputs loads the tank to about 230 Ω a side, which scales down the steering array's step error (see the whole macro notes).
+The tank is loaded by about 1.2 kΩ of rppd across the outputs, split into two halves about a centre that 1 pF holds at vdd. The differential signal sees the whole 1.2 kΩ, which loads the tank to about 230 Ω a side and scales down the steering array's step error (see the whole macro notes). The common mode sees 600 Ω a side. The common-mode damper is a pair of 0.12 pF cap_cmim to a centre node with about 115 Ω of rppd to gnd.
 
-The detector is a pair of 20 µm by 0.13 µm followers with two 4 µm by 1 µm sinks on det. Each gate is coupled to its output through 63 fF with 24 fF to gnd, which halves the swing at the gate, and is biased at 0.8 vdd through about 10 kΩ of rppd. The replica on detref is identical with its gates on the bias. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode carrying 40 µA in the bias cell, which gives 80 µA on each of det and detref.
+The detector is a pair of 20 µm by 0.13 µm followers with two 4 µm by 1 µm sinks on det. Each gate is coupled to its output through 50 fF with 19 fF to gnd, which halves the swing at the gate, and is biased at 0.8 vdd through about 10 kΩ of rppd. The replica on detref is identical with its gates on the bias. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode carrying 40 µA in the bias cell, which gives 80 µA on each of det and detref.
 
 | Cell | Key sizes |
 |---|---|
-| wetcoil_trim_switch | 15 units, w=7.5u l=0.13u ng=3 each |
-| wetcoil_trim | 30 MIM units of 23 fF, bias rppd 20k, 10k, 5k and 2.5k, damper 2 x 0.16 pF and 115 Ω, tank load 1.2 kΩ |
-| wetcoil_detector | followers w=20u l=0.13u, sinks 2 x w=4u l=1u, 0.1 pF hold cap per pin, gate coupling 63 fF with 24 fF to gnd |
+| wetcoil_trim_switch | 15 units, w=9u l=0.13u ng=3 each |
+| wetcoil_trim | 30 MIM units of 28 fF, bias rppd 20k, 10k, 5k and 2.5k, inverters weighted 1, 2, 4, 8, damper 2 x 0.12 pF and 115 Ω, tank load 2 x 600 Ω about a centre at vdd |
+| wetcoil_detector | followers w=20u l=0.13u, sinks 2 x w=4u l=1u, 0.1 pF hold cap per pin, gate coupling 50 fF with 19 fF to gnd |
 | wetcoil_decap | 10.8 pF direct and 21.6 pF through a short wide rppd |
 
 ## Results
 
-Figures are from the schematic, through `signoff sim signoff/wetcoil.toml BENCH --corner CORNER`, with the generated spiral model (3.711 nH at the port).
+Figures are from `signoff sim signoff/wetcoil.toml BENCH --corner CORNER` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted and the generated spiral model (3.53 nH at the port). The slow corner carries MIM at 1.1 of nominal and the fast corner at 0.9.
 
-The trim search picks these codes (trim bench through `make trim`, and tank_trim at typical). The slow corner carries MIM at 1.1 of nominal and the fast corner at 0.9.
+The interpolated trim peak (trim bench) lies at these codes at the two ends of the range:
 
-| Corner | L -6% | L 0 | L +6% |
-|---|---|---|---|
-| typical | 11 | 7 | 4 |
-| slow | | 5 | 2 |
-| slow_cold | | | 3 |
-| fast | 14 | 10 | |
+| Corner | L -6% | L +6% |
+|---|---|---|
+| slow | 7.44 | 1.91 |
+| fast | 12.80 | 5.03 |
 
-Codes 2 to 14 are used at these points, so two codes are spare at the low end and one at the high end. The step is 0.7 to 1.0% of frequency a code.
+The bank so has about 0.9 of a code spare below slow with +6% and 1.2 above fast with -6%, besides the end codes 0 and 15, which the search never picks.
 
 | Quantity | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| MSB cell Q closed at 2.44 GHz | 63 | 41 | | |
-| worst common-mode impedance, 4 to 6 GHz, codes 0 and 15 (cm_impedance) | 168 Ω | 173 Ω | 168 Ω | 167 Ω |
-| det minus detref at 0.5 V peak differential (detector) | 54.3 mV | 55.4 mV | 60.0 mV | 52.4 mV |
-| settling of the five-period average, worse of 2:1 down and up (detector) | 8.0 ns | 8.4 ns | 8.0 ns | 7.7 ns |
+| MSB cell Q closed at 2.44 GHz (switch_q, wetcoil_trim_switch extracted) | 62.9 | 41.3 | 48.3 | 84.2 |
+| worst common-mode impedance, 4 to 6 GHz, codes 0 and 15 (cm_impedance) | 173.8 Ω | 180.6 Ω | 188.0 Ω | 172.4 Ω |
 
-The MSB Q figures are from a scratch sweep with the placeholder spiral and were not rerun. The detector bench drives the detector alone from a tank stand-in of 400 Ω a side, slower than the loaded tank, so its settling is pessimistic.
+The common-mode impedance at typical and fast was taken with the 9.3 µm damper, one step before the 9 µm that the bank now carries, and was not rerun.
+
+`make trim CORNER=slow LSPREAD=-6` and `make trim CORNER=slow_cold LSPREAD=-4.5` were run after the inverters were weighted, on the schematic with the 201.5 µm spiral not yet chosen (205 µm, 4.25 µm MIM units). Every step settled, code 8 included:
+
+| Run | Readings of codes 0 to 15 (mV) | Pick |
+|---|---|---|
+| slow, -6% | 15.52 16.49 17.56 18.50 19.55 20.35 21.14 21.69 22.13 22.32 22.31 22.07 21.58 20.97 20.20 19.37 | 9 (peak 9.44) |
+| slow_cold, -4.5% | 28.82 30.69 32.80 34.68 36.75 38.34 39.91 41.02 41.69 42.18 41.97 41.36 40.05 38.58 36.67 34.58 | 9 (peak 9.20) |
 
 ## Design failures met
+
+- Slow recovery after the 7 to 8 carry. At slow with -6%, code 8 read 21.82 mV between 21.69 mV (7) and 22.32 mV (9), with half-windows 0.21 mV apart against the 0.11 mV allowed. A probe of the search transient showed ap3 at 0.26 V 5 ns into the dwell and 22 mV at its end. The bit-3 inverter's 0.5 µm pull-down sinks the terminal current of the MSB cell through its 2.5 kΩ bias resistors and was current limited. The inverters are now weighted with the resistors (bit 3 8 µm and 4 µm), and code 8 settles within 0.02 mV. Search probe, slow, -6%, schematic.
+- Bank range after the spiral change. The narrower spiral of 205 µm has a third of the oxide capacitance of the old one, and with 23 fF units the search picked code 15 at fast with -6%, outside the bank. Larger units widen the range in frequency. Trim bench, fast, -6%, schematic.
+- Common mode after the spiral change. With the same damper the common-mode impedance rose from 170 Ω to 221 Ω at slow and 229 Ω at fast, because the new spiral's smaller oxide capacitance no longer damps the common mode through the substrate. A larger damper would have taken the low end of the trim range. The tank load is now split about a centre held at vdd, which adds 600 Ω a side for the common mode and nothing for the differential signal. The damper could then shrink from 0.16 pF to 0.12 pF, with 188 Ω at slow_cold. cm_impedance, every corner, extracted cells.
+- Trim range after extraction. With the three cells extracted the nominal pick at typical fell by about four codes, and slow with +6% peaked below code 0. The tank was re-centred by the split load and smaller damper above, by a detector coupling of 50 fF instead of 63 fF, by a spiral of 201.5 µm outer (3.53 nH at the port, against the specification's least 3.5 nH), and by units of 4.35 µm, whose larger step keeps the span of the range to about 11 codes. Trim bench, slow and fast, extracted cells.
 
 - Detector gate stress. With the gates coupled through 150 fF, a follower saw 2.13 V gate to bulk at fast and -20 C when the output was driven 3 dB past compression. A 63 fF coupling cap with 24 fF to gnd halves the gate swing and keeps the tank load of the detector near 32 fF a side. With the gate resistors at 39 kΩ the gate level pumped by the followers then settled slowly and the detector took 12 to 13 ns, so the resistors are now about 10 kΩ. The follower now sees 1.34 V at most. Stress and detector benches, schematic.
 
@@ -50,4 +58,4 @@ The MSB Q figures are from a scratch sweep with the placeholder spiral and were 
 
 ## Open points
 
-The fixed capacitance a side is above the 0.8 pF of the budget once the damper is counted, and the damper size is bound by the low end of the trim range. Extraction will add capacitance and move every pick down, which the two spare codes at the low end must absorb. The detector current is a design value (two 40 µA mirrors a pin and about 12 µA in the divider) and was not measured on its own.
+The fixed capacitance a side is above the 0.8 pF of the budget, and the damper size is bound by the low end of the trim range. The top-level routing between the cells is not drawn, and its estimate (25 fF on each output) decides the last code of margin at the low end. The detector current is a design value (two 40 µA mirrors a pin and about 12 µA in the divider) and was not measured on its own.
