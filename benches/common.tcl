@@ -85,9 +85,12 @@ proc ::bench::enveloped_source {points} {
     return [join $lines \n]
 }
 
-proc ::bench::transient {context name lines stop vectors {step 10p}} {
+proc ::bench::transient {context name lines stop vectors {step 10p} {largest {}}} {
+    if {$largest eq ""} {
+        set largest $step
+    }
     lappend lines {*}[::ngspice::control]
-    lappend lines "tran $step $stop 0 $step"
+    lappend lines "tran $step $stop 0 $largest"
     lappend lines "wrdata $name.txt $vectors"
     lappend lines ".endc"
     ::ngspice::run $context $name [join $lines \n]
@@ -150,7 +153,7 @@ proc ::bench::compression_sweep {context trim code amplitudes} {
 
 # transient from power-up at one trim code: supply current over the quiet window before a 20 mV
 # burst at 2.44 GHz, and the gain over the last five periods of the burst
-proc ::bench::power_up {context trim name supply iref quiet burst} {
+proc ::bench::power_up {context trim name supply iref quiet burst {largest 20p}} {
     set vdd [dict get $context vdd]
     set period [expr {1 / 2.44e9}]
     set start [::measure::number [lindex $burst 0] "burst start"]
@@ -159,7 +162,7 @@ proc ::bench::power_up {context trim name supply iref quiet burst} {
     set lines [list [::ngspice::preamble $context "wetcoil $name from power-up"]]
     lappend lines [::ngspice::harness -gain 15 -trim $trim -source none -vdd $supply -high $supply -iref $iref]
     lappend lines [enveloped_source [list 0 0 $start 0 [expr {$start + 100e-12}] 0.02 $end 0.02]]
-    set table [transient $context $name $lines $end "v(inp) v(inn) v(outp) v(outn) i(vsupply)" 20p]
+    set table [transient $context $name $lines $end "v(inp) v(inn) v(outp) v(outn) i(vsupply)" 20p $largest]
 
     set signals [differential $table]
     set times [dict get $signals times]

@@ -1,20 +1,23 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# the supply ramped in 20 ns and in 2 us, and the reference arriving 500 ns after the supply
+# the supply ramped in 20 ns and in 2 us, and the reference arriving 500 ns after the supply, each
+# read 480 ns after its last event because the input bias takes about 300 ns to settle
 ::bench::main {
     set context [::ngspice::context {}]
     set trim [::trim::search $context]
     set vdd [dict get $context vdd]
     set cases [dict create \
-        ramp20n [list "pwl(0 0 20n $vdd)" "pwl(0 0 20n 100u)" {230e-9 250e-9} {250e-9 265e-9}] \
-        ramp2u [list "pwl(0 0 2u $vdd)" "pwl(0 0 2u 100u)" {2.23e-6 2.25e-6} {2.25e-6 2.265e-6}] \
-        iref_late [list "pwl(0 0 20n $vdd)" "pwl(0 0 520n 0 530n 100u)" {760e-9 780e-9} {780e-9 795e-9}]]
+        ramp20n [list "pwl(0 0 20n $vdd)" "pwl(0 0 20n 100u)" {480e-9 500e-9} {500e-9 515e-9}] \
+        ramp2u [list "pwl(0 0 2u $vdd)" "pwl(0 0 2u 100u)" {2.48e-6 2.5e-6} {2.5e-6 2.515e-6}] \
+        iref_late [list "pwl(0 0 20n $vdd)" "pwl(0 0 520n 0 530n 100u)" {1.0e-6 1.02e-6} {1.02e-6 1.035e-6}]]
 
     set least_gain Inf
     set least_current Inf
     set most_current -Inf
+    # The step is left to the truncation error within 200 ps, because a 2 us record at a fixed 20 ps
+    # takes several minutes. The burst keeps the step at a few tens of ps by itself.
     dict for {name case} $cases {
-        set result [::bench::power_up $context $trim $name {*}$case]
+        set result [::bench::power_up $context $trim $name {*}$case 200p]
         ::ngspice::figure ${name}_idd_ma [dict get $result idd_ma]
         ::ngspice::figure ${name}_gain_db [dict get $result gain_db]
         set least_gain [expr {min($least_gain, [dict get $result gain_db])}]

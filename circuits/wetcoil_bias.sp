@@ -12,11 +12,11 @@ xlowcas vdd vcas vlow gnd sg13_lv_nmos w=1.5u l=0.5u $ 1/80 of the on units
 xlow vlow vbn gnd gnd sg13_lv_nmos w=2u l=0.13u $ 1/80 of m1, 50 uA
 
 * vcas
-* A long diode sets vcas (wide-swing bias), so x sits a share of the cascode overdrive above
-* the pair's saturation voltage and tracks it over process and temperature. A resistor feeds it
-* because vcas comes within 40 mV of vdd at slow, where no current source has the headroom.
-xrcastop vdd vcas gnd rppd w=0.5u l=5u b=0 $ about 2.7 kohm, 30 to 50 uA
-xcasdiode vcas vcas gnd gnd sg13_lv_nmos w=1u l=8u $ aspect 1/64 of a unit finger, x at vdsat of m1 plus 0.14 v at slow
+* vcas sits 30 to 70 mV below vdd, where a long diode under a resistor from vdd holds it, so x
+* follows the supply and keeps 0.14 V above the pair's saturation voltage at slow. A resistor feeds
+* the diode because no current source has the headroom there.
+xrcastop vdd vcas gnd rppd w=0.5u l=5u b=0 $ about 2.7 kohm, 10 to 30 uA
+xcasdiode vcas vcas gnd gnd sg13_lv_nmos w=1u l=8u $ threshold sets the drop below vdd over process and temperature
 
 * detector sink bias
 xdetsink pdet vbn gnd gnd sg13_lv_nmos w=2u l=0.13u $ 1/80 of m1, about 40 uA

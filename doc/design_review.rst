@@ -98,7 +98,7 @@ The transistor-level first cut was reviewed by reading its netlists and by short
    * - R13
      - vcas was 0.88 vdd from a divider. At slow, x was 0.268 V with M1 57 mV above its saturation voltage and the bias replica 36 mV, against the plan's 0.1 V.
      - compression and gain margin at slow
-     - vcas comes from a long diode (1 µm by 8 µm) fed from vdd through about 2.7 kΩ, a wide-swing bias that holds x a share of the cascode overdrive above the pair's saturation voltage. M1 is now 0.144 V above it at slow and 0.171 V at slow_cold, the replica 0.117 V and 0.151 V (supply bench, schematic). Compression at slow rose from 1.12 V to 1.25 V.
+     - vcas comes from a long diode (1 µm by 8 µm) fed from vdd through about 2.7 kΩ, which holds it 30 to 70 mV below vdd. M1 is now 0.144 V above its saturation voltage at slow and 0.171 V at slow_cold, the replica 0.117 V and 0.151 V (supply bench, schematic). Compression at slow rose from 1.12 V to 1.24 V.
      - rows headroom_m1 and headroom_replica (supply bench, slow and slow_cold)
    * - R14
      - The search picked 14 at fast with -6% (peak near 14.4) and 2 at slow with +6%, and extraction moves every pick down.
@@ -123,8 +123,48 @@ The transistor-level first cut was reviewed by reading its netlists and by short
    * - R18
      - Past compression (input 3 dB over the 1 dB point of code 14) an off out unit saw 2.06 V gate to drain and 1.90 V drain to source at fast and -20 C.
      - device stress in overdrive
-     - Three attempts, recorded in the signal-chain notes. The vcas change of R13 brought the figures to 1.81 V and 1.65 V. Raising vlow by a wider replica cascode held every stress row but made the gain step error 4.4 dB at slow, because the off units conduct at 85 C. A smaller raise (3 µm) gave 1.68 V and 1.62 V with 0.33 dB of array step error at slow. The overdrive rows stay in signoff/pending with their best figure. At 1.0 V peak differential out every device holds.
+     - Four attempts, recorded in the signal-chain notes. The vcas change of R13 brought the figures to 1.81 V and 1.65 V (1.77 V and 1.62 V with the cells extracted). Raising vlow by a wider replica cascode lowered the gate figure but made the gain step error 4.4 dB at slow, because the off units conduct at 85 C. A smaller raise (3 µm) gave 1.68 V and 1.62 V with 0.33 dB of array step error at slow. An output clamp (V2 below) holds both rows but takes the trim range past its low end. The overdrive rows stay in signoff/pending with their best figure. At 1.0 V peak differential out every device holds.
      - rows stress_gate, stress_drain (pending), stress_gate_swing, stress_drain_swing
+
+Review of the repairs
+---------------------
+
+The repairs of R10 to R18 (the vcas bias, the gate-line decoupling, the trim inverters and search, the tank and bank, the overdrive attempts and the start-up bench) were reviewed by a reviewer who had no part in them, by reading the specification, the plan, the earlier findings and the changed netlists, and by short ngspice runs of operating points and of the project's own benches on copies, with the three drawn cells extracted. The coupled stability, the common-mode impedance, the gain benches and mismatch were not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - Fast, -20 C, code 14, 3 dB past compression, extracted: the output reaches 1.96 V peak differential, an off out unit sees 1.76 V gate to drain and the out units 1.61 V drain to source.
+     - the overdrive stress rows fail
+     - None taken, see V2. The rows stay in signoff/pending with these figures.
+     - stress bench at fast, -20 C and 85 C
+   * - V2
+     - vlow moves only the gate row. Drain to source on the out units is the output less x, and across the open MSB trim switch 0.72 to 0.82 of the differential output, neither of which depends on vlow. A differential clamp of two anti-parallel stacks of three diode-connected 80 µm PMOS held both rows in a trial deck (1.59 V and 1.44 V) at a cost of 0.04 V of compression at slow.
+     - the three attempts do not show the rows out of reach
+     - Tried as a fourth attempt. With the clamp at 80 µm or 40 µm the search at slow with +6% peaks at code 0, outside the bank, before the clamp's well capacitance is counted. The bank has no room for it, so the clamp is not taken and the rows stay pending.
+     - trim search at slow, +6%, with the clamp in a scratch copy of the top level (signal-chain notes)
+   * - V3
+     - The vcas diode carries 10 to 30 µA and holds vcas 31 to 71 mV below vdd, so x follows the supply rather than the saturation voltage of M1 (0.143 V above it at slow, 0.440 V at fast). At typical and fast the bias reference's cascode is in triode, the reference no longer replicates x, and the pair draws 4.31 mA a side at fast instead of 4.0 mA.
+     - margin and documentation
+     - The comments and notes now describe vcas as referred to the supply, with the measured current. The headroom rows still hold at slow and slow_cold. The 8% of extra pair current at fast is within the supply row (9.1 mA against 12 mA) and was left.
+     - rows headroom_m1 and headroom_replica; supply bench at ff, 1.08 V and 85 C (crossings notes)
+   * - V4
+     - After extraction slow with +6% peaked at 1.51 and fast with -6% at 12.40, half a step from the end at the low end. The bank comment still gave the old unit.
+     - trim margin
+     - The damper went from 9.3 µm to 9 µm and the units to 4.35 µm. The peaks are now 1.91 and 12.80, and the comment gives 28 fF.
+     - rows trim_peak_slow and trim_peak_fast
+   * - V5
+     - The start-up bench held its 2 µs ramp to a 20 ps step, 113,531 points, and took 322 s for that transient alone at slow_cold.
+     - CI time
+     - The start-up transients leave the step to the truncation error within 200 ps. The whole bench, search included, took 144 s at typical and 197 s at slow_cold. The gain of the 20 ns case agrees with the function bench's fixed 20 ps step within 0.08 dB at typical.
+     - the bench times below
 
 Bench times
 -----------

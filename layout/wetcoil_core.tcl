@@ -1,20 +1,6 @@
-# wetcoil_core: the common-source pair of the wetcoil macro, drawn from the kit's device generator.
-#
-# Run by make in build/gds/wetcoil_core.run with the kit's magicrc; writes wetcoil_core.gds there.
-#
-# One row: a dummy, then the eight 40 um units of m1 (a) and m2 (b) as a b b a a b b a, then a dummy.
-# Every unit is the generator's sg13_lv_nmos with ten 4 um fingers and its gate contacts at the bottom.
-# Of the eleven diffusion columns of a unit, the six even ones (both ends among them) are sources on
-# gnd and the five odd ones are the drain, so that the drain carries the least junction.
-#
-#   above the row: the drains. A metal2 strap over the upper half of each unit, a metal3 riser from
-#                  its middle, and the two metal2 buses xp (nearer) and xn.
-#   across the row: a metal2 gnd strap over the lower half of every unit, joined to the ring at both ends.
-#   below the row: the gates. A metal1 stub down from each unit's gate bar to the metal2 buses gatep
-#                  (nearer) and gaten.
-#   around it all: a ptap ring on gnd.
-#
-# Coordinates are in um, with the first unit's centre at the origin.
+# row of a dummy, a b b a a b b a (m1 a, m2 b) and a dummy; drains above, gates below, gnd strap between
+# The odd diffusion columns of each unit are its drain, so the drain carries the least junction.
+# Coordinates in um, the first unit's centre at the origin.
 
 load wetcoil_core
 select top cell
@@ -92,7 +78,7 @@ set ring_x2 [expr {$dummyright + $dummyhalf + 1.2 + $ring_w}]
 set ring_y1 [expr {[lindex $gaten_bus 0] - 0.9 - $ring_w}]
 set ring_y2 [expr {[lindex $xn_bus 1] + 0.9 + $ring_w}]
 
-# --- devices
+# devices
 set n 0
 foreach unit $units {
     lassign $unit side x
@@ -102,7 +88,7 @@ foreach unit $units {
 nmos DUMMY1 $dummyleft 0 4.0 2 $dummyhalf $halfheight
 nmos DUMMY2 $dummyright 0 4.0 2 $dummyhalf $halfheight
 
-# --- drains, sources and gates of the units
+# drains, sources and gates of the units
 foreach unit $units {
     lassign $unit side x
     set left [expr {$x - 5 * $pitch}]
@@ -128,7 +114,7 @@ foreach unit $units {
     via via1 metal1 metal2 [expr {$x - 0.15}] [expr {[lindex $bus 0] + 0.1}] [expr {$x + 0.15}] [expr {[lindex $bus 1] - 0.1}] 0.05
 }
 
-# --- dummies: every column on the gnd strap, the gate bar out to the ring
+# dummies: every column on the gnd strap, the gate bar out to the ring
 foreach x [list $dummyleft $dummyright] {
     for {set k -1} {$k <= 1} {incr k} {
         set cx [expr {$x + $k * $pitch}]
@@ -138,18 +124,18 @@ foreach x [list $dummyleft $dummyright] {
 rect metal1 [expr {$ring_x1 + $ring_w / 2}] $barbottom [expr {$dummyleft + 0.3}] $bartop
 rect metal1 [expr {$dummyright - 0.3}] $barbottom [expr {$ring_x2 - $ring_w / 2}] $bartop
 
-# --- gnd strap across the row, onto the ring's metal1 at both ends
+# gnd strap across the row, onto the ring's metal1 at both ends
 rect metal2 [expr {$ring_x1 + 0.05}] [lindex $gnd_y 0] [expr {$ring_x2 - 0.05}] [lindex $gnd_y 1]
 foreach x1 [list [expr {$ring_x1 + 0.2}] [expr {$ring_x2 - $ring_w + 0.2}]] {
     rect via1 $x1 [expr {[lindex $gnd_y 0] + 0.1}] [expr {$x1 + $ring_w - 0.4}] [expr {[lindex $gnd_y 1] - 0.1}]
 }
 
-# --- buses
+# buses
 foreach bus [list $xp_bus $xn_bus $gatep_bus $gaten_bus] {
     rect metal2 $bus_x1 [lindex $bus 0] $bus_x2 [lindex $bus 1]
 }
 
-# --- ptap ring on gnd: p+ diffusion, contacts and metal1
+# ptap ring on gnd: p+ diffusion, contacts and metal1
 proc ring_side {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -160,7 +146,7 @@ ring_side $ring_x1 [expr {$ring_y2 - $ring_w}] $ring_x2 $ring_y2
 ring_side $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_w}] $ring_y2
 ring_side [expr {$ring_x2 - $ring_w}] $ring_y1 $ring_x2 $ring_y2
 
-# --- ports, in the schematic's order
+# ports, in the schematic's order
 set mid [expr {3.5 * $unitpitch}]
 port_label xp metal2 $mid [lindex $xp_bus 0] [expr {$mid + 1}] [lindex $xp_bus 1] 1
 port_label xn metal2 $mid [lindex $xn_bus 0] [expr {$mid + 1}] [lindex $xn_bus 1] 2

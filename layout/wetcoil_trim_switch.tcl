@@ -1,18 +1,7 @@
-# wetcoil_trim_switch: the switches of the 4-bit trim bank, drawn from the kit's device generator.
-#
-# Run by make in build/gds/wetcoil_trim_switch.run with the kit's magicrc; writes wetcoil_trim_switch.gds there.
-#
-# Four bit cells side by side, bit 0 on the left. Bit K is one generator sg13_lv_nmos of three fingers
-# (one schematic unit, unit_w below) repeated 2^K times upwards (the generator's m), so neighbouring units share
-# their gate contact bars, which the generator carries on metal1 and metal2.
-#
-# A unit's four diffusion columns are ap, an, ap, an from the left. Each bit cell is drawn so that a half
-# turn about its centre line, between its ap bus (metal2, left) and its an bus (metal2, right), maps it onto
-# itself with ap and an exchanged: the ap strap (metal2) takes columns 0 and 2 over the upper half of each
-# unit to the left bus, the an strap takes columns 1 and 3 over the lower half to the right bus, and the gate
-# line (metal3) runs up the centre line over both. ap and an so see the same junction, wiring and coupling.
-#
-# Coordinates are in um: bit cell K has its centre line at x = K * pitch and its lowest gate bar at y = 0.
+# Each bit cell maps onto itself with ap and an exchanged under a half turn about its centre line, so ap
+# and an see the same junction, wiring and gate coupling. A true mirror cannot swap them, because each
+# net holds a diffusion column on both sides of the line.
+# Coordinates in um: bit cell K has its centre line at x = K * pitch and its lowest gate bar at y = 0.
 
 load wetcoil_trim_switch
 select top cell
@@ -92,7 +81,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     }
 }
 
-# --- ptap ring and strips on gnd: p+ diffusion, contacts and metal1
+# ptap ring and strips on gnd: p+ diffusion, contacts and metal1
 set ring_w 0.8
 set ring_gap [expr {($pitch - 2 * $bus_out - $ring_w) / 2}]  ;# bus to ring or strip, the same on every side
 set ring_x1 [expr {-$bus_out - $ring_gap - $ring_w}]
@@ -114,7 +103,7 @@ for {set bit 0} {$bit < 3} {incr bit} {
     ring_side [expr {$xs - $ring_w / 2}] $ring_y1 [expr {$xs + $ring_w / 2}] $ring_y2
 }
 
-# --- ports, in the schematic's order
+# ports, in the schematic's order
 set index 1
 for {set bit 0} {$bit < 4} {incr bit} {
     set xc [expr {$bit * $pitch}]

@@ -69,10 +69,23 @@ The figures below come from the CI run of commit 9af798b (`.ci/run` in a fresh c
 
 | Command | What it does |
 |---|---|
-| `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral |
+| `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral (this example geometry is not the tank's, which the Makefile writes to circuits/wetcoil_spiral.sp from `-n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g`) |
 | `make bench CORNER=slow` | every bench at one corner, with a summary line naming each bench that missed a row or failed |
 | `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread, printing all sixteen readings and the picked code. LSPREAD is in percent of the tool's inductance (default 0), and an empty or non-numeric value stops with a message |
 | `make datasheet` | not built yet, and stops with a message (listed in signoff/pending) |
+
+The spiral tool takes these options. Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f. A value outside its range, a repeated option, an unknown option or a missing value stops the tool with a message that quotes the value as typed.
+
+| Option | Meaning | Default | Range |
+|---|---|---|---|
+| -n | turns, fractional allowed | required | 1 to 20 |
+| -w | line width | required | 0.1 µm to 100 µm |
+| -d | outer diameter | required | 10 µm to 1 mm |
+| -s | line space | 2u | 0.1 µm to 100 µm |
+| -t | metal thickness | 3u | 0.1 µm to 100 µm |
+| -f | frequency of the skin-effect fit | 2.44g | 100 MHz to 20 GHz |
+| -temp | temperature in degrees C | 27 | -55 to 150 |
+| -lscale | factor on every inductance, resistances kept | 1 | 0.5 to 2 |
 
 The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0], each step adds bank capacitance) are static CMOS pins. The tester reads det minus detref, averaged over five RF periods, and keeps the trim code of the largest reading.
 
@@ -95,15 +108,19 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 | ngspice 45 | every simulation, through signoff |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd) |
 | tclsh 8.6 with tcltest | the spiral tool, the trim search, the measurements and the tests |
-| GNU make | builds the generated spiral model and runs the benches and tests |
+| GNU make | builds the generated spiral model and the layouts, and runs the benches and tests |
+| Magic 8.3 with the kit's magicrc | runs the layout scripts, which place the kit's device generators |
+| Python with the klayout module (`$PYTHON_EXE`) | the project's own measurement of rule LU.b and the wide-metal spacing rules |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf cell, the top level wetcoil.sp, and wetcoil_spiral.sp, which the spiral tool generates |
+| layout/ | one Magic Tcl script a drawn cell (wetcoil_core, wetcoil_steer, wetcoil_trim_switch) |
+| rules/ | the project's own KLayout script for rule LU.b and the wide-metal spacing rules |
 | benches/ | ngspice decks and Tcl command benches, one a row of the specification or of the design review |
-| tcl/ | the spiral tool, the trim search and the measurements |
-| tests/ | the Tcl tests, tests/misses (a failing test that stays in, none now) and tests/faults (planted faults, applied by signoff to a copy) |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| doc/ | the design review table and the design notes of each block |
+| tcl/ | the spiral tool, the trim search, the bench runner of make bench and the measurements |
+| tests/ | the Tcl tests, tests/cases (planted rule violations for the rule script's tests), tests/misses (a failing test that stays in, none now) and tests/faults (planted faults, applied by signoff to a copy) |
+| signoff/ | the macro's sign-off configuration, one analog configuration a drawn cell, the locked limits and corners, and the pending list |
+| doc/ | the design review table, the design notes of each block, the layout and rule script notes, and the crossings runs |

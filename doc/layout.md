@@ -27,73 +27,31 @@ Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surro
 | gaten | metal2 | the lower bus farther from the row, 0.5 µm wide |
 | gnd | metal1 | the ptap ring, also the substrate |
 
-Area and capacitance. The signoff run of 2026-12-25 07:03 UTC (`signoff run signoff/wetcoil_core.toml`, SIGNOFF PASS in 8 s, on commit afce63d plus the working tree) gave these figures:
-- Area: 904.7 µm² (wetcoil_core.area_um2). The box is 58.8 µm by 15.3 µm.
-- Wiring capacitance: 103.9 fF in all (wetcoil_core.wiring_fF).
+Area and capacitance. The signoff run of 2026-12-25 07:26 UTC (`signoff run signoff/wetcoil_trim_switch.toml`, 6 s, on commit afce63d plus the working tree, with the 9 µm switch units and the 4.35 µm MIM units of wetcoil_trim) gave these figures. DRC and LVS passed and the row was met at every corner.
+- Area: 792.5 µm² (wetcoil_trim_switch.area_um2). The box is 24.9 µm by 31.9 µm.
+- Wiring capacitance: 63.2 fF in all (wetcoil_trim_switch.wiring_fF).
 
-Wiring capacitance on each port net, from build/extracted/wetcoil_core.spice:
+Wiring capacitance on each port net, from build/extracted/wetcoil_trim_switch.spice of the same run:
 
-| Net | Total | To gnd | To the other nets |
-|---|---|---|---|
-| xp | 39.7 fF | 31.2 fF | 6.0 fF xn, 2.4 fF gatep, 0.07 fF gaten |
-| xn | 41.0 fF | 32.6 fF | 6.0 fF xp, 2.3 fF gaten, 0.02 fF gatep |
-| gatep | 20.8 fF | 10.7 fF | 7.7 fF gaten, 2.4 fF xp |
-| gaten | 21.0 fF | 10.9 fF | 7.7 fF gatep, 2.3 fF xn |
-
-Each gate line sees at most 2.4 fF from an output net (the budget is 5 fF).
-
-Most of the drain capacitance is inside the units. Halving the width of the drain buses saved about 1 fF a side. Narrowing the drain straps to the top 1 µm of each unit saved about 1.7 fF more. Both were tried and dropped, because a 1 µm bus would carry all 4 mA at its end.
-
-The row met at every corner: transconductance a side from 32.5 mS (slow, x at 0.34 V) to 40.7 mS (fast, x at 0.63 V), with 4.07 to 4.35 mA a side, against a minimum of 27 mS. Typical gave 36.8 mS at 4.17 mA with x at 0.49 V. The schematic gives the same figures to within 0.01 mS.
-
-## wetcoil_trim_switch
-
-Script layout/wetcoil_trim_switch.tcl, configuration signoff/wetcoil_trim_switch.toml, bench benches/switch_q.sp.
-
-Placement. Four bit cells stand side by side on a 6 µm pitch, bit 0 on the left. Bit K is one generator device of three 2.5 µm fingers (one schematic unit of 7.5 µm), repeated 2^K times upwards with the generator's m. Neighbouring units share their gate contact bars, which the generator carries on metal1 and metal2 (viagate). The bit cells are 2.9, 5.9, 11.8 and 23.5 µm tall, and their lowest gate bars are aligned.
-
-Symmetry. A unit's four diffusion columns are ap, an, ap, an from the left, so ap and an each hold one end column and one inner column. Each bit cell has its ap bus (metal2, 0.9 µm) on the left and its an bus on the right, at 1.1 µm either side of its centre line. The wiring of each unit is as follows:
-- The ap strap (metal2) takes columns 0 and 2 over the upper half of the unit to the left bus.
-- The an strap takes columns 1 and 3 over the lower half to the right bus.
-- The gate line swK (metal3, 0.6 µm) runs up the centre line. It lands on every shared gate bar through a via2 over the generator's via1.
-
-A mirror across the centre line cannot hold with ap and an exchanged, because each net has a column on both sides of that line and would have to cross it where its image crosses. The cell is drawn instead to be unchanged by a half turn about its centre, with ap and an exchanged. That gives ap and an the same junction, wiring and coupling to the gate line. The extraction shows it: the two nets of each bit agree within 0.02 fF in total.
-
-Ties. A ptap ring (0.8 µm) on gnd surrounds the cell, and a ptap strip of the same width stands between each pair of neighbouring bit cells. Each bus so has gnd metal1 0.6 µm from its outer side.
-
-| Port | Layer | Where |
-|---|---|---|
-| ap0 to ap3 | metal2 | the left bus of bit cell K, full height |
-| an0 to an3 | metal2 | the right bus of bit cell K, full height |
-| sw0 to sw3 | metal3 | the centre line of bit cell K, full height |
-| gnd | metal1 | the ptap ring and strips, also the substrate |
-
-Area and capacitance. The signoff run of 2026-12-25 07:03 UTC (`signoff run signoff/wetcoil_trim_switch.toml`, 6 s, on commit afce63d plus the working tree) gave these figures. DRC and LVS passed; the row is discussed below.
-- Area: 693.1 µm² (wetcoil_trim_switch.area_um2). The box is 24.8 µm by 27.8 µm.
-- Wiring capacitance: 56.0 fF in all (wetcoil_trim_switch.wiring_fF).
-
-Wiring capacitance on each port net, from build/extracted/wetcoil_trim_switch.spice:
-
-| Net | Total | Across the switch (ap to an) | To its gate line | To gnd |
+| Net | Total | Across the switch (ap to an) | To its gate line, each | To gnd |
 |---|---|---|---|---|
-| ap0, an0 | 2.45 fF, 2.45 fF | 1.38 fF | 0.64 fF | 0.42 fF, 0.35 fF |
-| ap1, an1 | 4.74 fF, 4.75 fF | 2.77 fF | 1.25 fF | 0.65 fF, 0.59 fF |
-| ap2, an2 | 9.32 fF, 9.34 fF | 5.54 fF | 2.45 fF | 1.19 fF, 1.07 fF |
-| ap3, an3 | 18.49 fF, 18.48 fF | 11.08 fF | 4.86 fF | 2.29 fF, 2.54 fF |
-| sw0 to sw3 | 2.11, 3.66, 6.79, 13.23 fF | | | 0.79, 1.08, 1.71, 3.39 fF |
+| ap0, an0 | 2.81 fF, 2.82 fF | 1.66 fF | 0.68 fF | 0.47 fF, 0.40 fF |
+| ap1, an1 | 5.47 fF, 5.48 fF | 3.32 fF | 1.32 fF | 0.75 fF, 0.68 fF |
+| ap2, an2 | 10.78 fF, 10.79 fF | 6.63 fF | 2.59 fF | 1.39 fF, 1.25 fF |
+| ap3, an3 | 21.40 fF, 21.38 fF | 13.26 fF | 5.14 fF | 2.68 fF, 2.98 fF |
+| sw0 to sw3 | 2.22, 3.88, 7.22, 14.13 fF | | | 0.83, 1.14, 1.83, 3.70 fF |
 
 The small differences to gnd between ap and an of one bit are made up by their coupling to the neighbouring bit's bus.
 
-The row (msb cell closed, Q at 2.44 GHz, at least 40) depends on the MIM unit of circuits/wetcoil_trim.sp, which benches/switch_q.sp copies for bit 3. With the 3.95 µm units of commit afce63d, the extraction gave 41.0 at slow (15.1 Ω in series) up to 84.1 at fast, and 62.7 at typical (10.8 Ω with 96 fF), so the row was met. The 4.25 µm units of the working tree add about 16% of capacitance at the same on-resistance. With them the extraction gives 35.5 at slow, 41.4 at slow_cold, 54.2 at typical and 72.8 at fast, so the row is missed at slow. The schematic gives the same figures, since the extraction holds no wire resistance.
+The row (msb cell closed, Q at 2.44 GHz, at least 40) gave 41.3 at slow, 48.3 at slow_cold, 62.9 at typical and 84.2 at fast on the extraction. It depends on the MIM unit of circuits/wetcoil_trim.sp, which benches/switch_q.sp copies for bit 3, so the two must change together.
 
-Units of 9 µm (three 3 µm fingers, `set unit_w 9.0` in the script, w=9u in the schematic) gave these results in a trial, with the 4.25 µm MIM units:
-- DRC and LVS passed.
-- Q was 43.2 at slow on the extraction.
-- Area was 792.5 µm², and wiring capacitance 63.2 fF.
+### Design failure: Q of the MSB cell
+
+The first cut of the switch had units of 7.5 µm and gave Q 41.0 at slow with the 3.95 µm MIM units. The trim range later needed 4.25 µm units, 16% more capacitance at the same on-resistance, and Q fell to 35.5 at slow. The switch units are now 9 µm (`set unit_w 9.0` in the script, w=9u in the schematic), which gave 43.2 at slow with 4.25 µm units and 41.3 with the 4.35 µm units that the bank carries now. Shown by `signoff run signoff/wetcoil_trim_switch.toml`, extracted.
 
 ## wetcoil_steer
 
-Script layout/wetcoil_steer.tcl, configuration signoff/wetcoil_steer.toml, bench benches/steer_array.sp, planted fault tests/faults/steer_layout_gate_on_wrong_line.patch.
+Script layout/wetcoil_steer.tcl, configuration signoff/wetcoil_steer.toml, bench benches/steer.sp, planted fault tests/faults/steer_layout_gate_on_wrong_line.patch.
 
 Placement. The sixty units stand in one row on a 2.8 µm pitch, with one dummy at each end. Every unit and both dummies are instances of one generator cell (two 4 µm fingers, L = 0.5 µm, gate contacted below the row only), all in the same orientation. The middle diffusion column of a unit is its drain and the two outer columns are its source, so an output sees 1.52 µm² of drain junction per unit against 2.72 µm² of source junction on x.
 
@@ -154,7 +112,7 @@ Coupling from each output to the input side, from the same netlist:
 
 The coupling to onK is in proportion to the 2^K out units on that line, so it is a coupling of each unit's drain column to its own gate.
 
-Row. The configuration holds one row, steer_array_monotonic: the least gain step from one code to the next (steer_array.min_step_db), at least 0 dB at every corner on the extraction. benches/steer_array.sp is benches/steer.sp with the schematics of the input network, core, drivers and bias included, because the array's own configuration lists only the array. The same run gave these figures, and `signoff sim signoff/wetcoil_steer.toml steer_array --schematic` gave the schematic columns:
+Row. The configuration holds one row, steer_array_monotonic: the least gain step from one code to the next (steer.min_step_db), at least 0 dB at every corner on the extraction. benches/steer.sp includes the schematics of the input network, core, drivers and bias, because the array's own configuration lists only the array, and the macro's configuration replaces them with its own cells. These figures came from a copy of that deck in the first layout runs, with the tank stand-in at 0.4 pF, and `signoff sim signoff/wetcoil_steer.toml steer --schematic` gave the schematic columns:
 
 | Corner | Least step, extracted | Least step, schematic | Step error, extracted | Step error, schematic | Gain at code 15, extracted | Gain at code 15, schematic |
 |---|---|---|---|---|---|---|
@@ -163,7 +121,7 @@ Row. The configuration holds one row, steer_array_monotonic: the least gain step
 | slow_cold | 0.657 dB | 0.671 dB | 0.246 dB | 0.242 dB | 17.43 dB | 17.60 dB |
 | fast | 0.670 dB | 0.686 dB | 0.238 dB | 0.300 dB | 17.89 dB | 18.05 dB |
 
-The step error is no row of this configuration. It rises at typical and slow because the bench's lumped tank is fixed (ctank 0.4 pF) and the array's output capacitance tunes it below 2.44 GHz. ngspice on copies of the typical and slow run decks with ctank at 0.36 pF gave 0.212 and 0.244 dB on the extraction. Mismatch is not simulated in this configuration.
+The step error is no row of this configuration. It rose at typical and slow because the bench's lumped tank was fixed at 0.4 pF and the array's extracted output capacitance tuned it below 2.44 GHz. ngspice on copies of the typical and slow run decks with ctank at 0.36 pF gave 0.212 and 0.244 dB on the extraction, and the bench now carries 0.36 pF. Mismatch is not simulated in this configuration.
 
 The planted fault moves the out unit of bit 3 in place 17 onto on2. The run caught it by LVS (bit 2 of side p has 40 µm of out units in the layout against 32 µm in the schematic, bit 3 56 µm against 64 µm).
 
@@ -171,4 +129,4 @@ Design notes:
 - The first cut had metal2 on every column and full contact coverage. Its extraction (`signoff run signoff/wetcoil_steer.toml --only drc,lvs,pex` on that script) gave 14.4 fF from each output to its x, nearly all from drain and source metal running side by side inside the units. The drain lost its metal2 and the sources kept theirs only at the lower end, which gave 6.3 fF in a run on a scratch configuration, and half contact coverage gave 3.6 fF.
 - Until then the gate lines lay between the row and the x buses, so every source stub ran past all eight gate lines beside the stubs of the other side. x carried 195 to 197 fF with 53 fF from xp to xn in the first cut, and 161 to 163 fF with 46 fF after the change above. With the x buses next to the row, x carries 86 to 104 fF.
 - With the source via1 moved to the lower end of the column, the source stubs first started below it. LVS found the sources open, and DRC found metal2 spaces (M2.b) and areas (M2.d) at each via, in a run on a scratch configuration. The stubs now start over the via, and the dummies' idle vias carry a metal2 patch for the minimum area.
-- `signoff sim signoff/wetcoil_steer.toml steer` with benches/steer.sp stopped on "unknown subckt ... wetcoil_input", because an analog configuration supplies only its listed cells. benches/steer_array.sp includes the others from circuits/.
+- `signoff sim signoff/wetcoil_steer.toml steer` with benches/steer.sp stopped on "unknown subckt ... wetcoil_input", because an analog configuration supplies only its listed cells. benches/steer.sp now includes the others from circuits/.

@@ -2,11 +2,11 @@
 
 ## Operation
 
-The top level, circuits/wetcoil.sp, connects the leaf cells, the two spirals and the estimated wire loads of the undrawn routing (25 fF on each output, 8 fF on each x node and 5 fF on each gate). Every bench feeds the macro from a 50 Ω source a side, loads it with the class-E gate (0.3 pF in parallel with 2 kΩ differential) and the tester (2 pF in parallel with 100 kΩ on det and on detref), and supplies it through 1 nH and 0.5 Ω. The reference current comes from a PMOS mirror on the bench supply, so that it has the compliance of a real reference and ramps with the supply. Code pins are driven through 100 Ω.
+The top level, circuits/wetcoil.sp, connects the leaf cells, the two spirals and the estimated wire loads of the undrawn routing between cells (25 fF on each output). wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every bench of signoff/wetcoil.toml simulates their extraction, which carries the wiring of x and of the pair's gates. Every bench feeds the macro from a 50 Ω source a side, loads it with the class-E gate (0.3 pF in parallel with 2 kΩ differential) and the tester (2 pF in parallel with 100 kΩ on det and on detref), and supplies it through 1 nH and 0.5 Ω. The reference current comes from a PMOS mirror on the bench supply, so that it has the compliance of a real reference and ramps with the supply. Code pins are driven through 100 Ω.
 
 The trim search runs one transient with 50 mV peak differential at 2.44 GHz and gain code 15, steps the trim code every 12 ns with 100 ps edges, and reads det minus detref over the last five RF periods of each step. It fails on a missing or non-finite reading, on a largest reading that is not positive, on a sweep whose spread is under 5% of its largest reading, on a pick at code 0 or 15, and on a picked step whose two half-windows differ by more than 0.5% of the largest reading.
 
-The macro settles within about 250 ns of a 20 ns supply ramp. The input coupling capacitors (3.3 pF) charge from the reference through the gate bias resistors, and the function bench starts its burst at 250 ns.
+The macro settles within about 300 ns of a 20 ns supply ramp. The input coupling capacitors (3.3 pF) charge from the reference through the gate bias resistors, and the function bench starts its burst at 250 ns, when the supply current is still about 2% short of its final value. The start-up bench reads the current and the gain 480 ns after a 20 ns or a 2 µs ramp and after the reference arrives 500 ns late.
 
 ## Design failures
 
@@ -33,3 +33,7 @@ The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 d
 ### Trim range after the spiral model
 
 With the generated spiral model (3.886 nH at the port against the 3.75 nH stand-in), the search picked code 0 at slow with inductance +6%, outside the bank's range. The spiral's outer diameter went from 365 µm to 355 µm (3.711 nH), which moves every pick up by about two codes. Shown by `make trim CORNER=slow LSPREAD=+6`, schematic.
+
+### Start-up bench reading too early
+
+The first start-up bench read the supply current 230 ns after a 20 ns ramp and after the reference, and gave a spread of 2.16% over the three cases at typical against its 2%. The 20 ns case was still rising (8.50 mA at 230 ns, 8.57 mA at 245 ns) while the 2 µs case had settled at 8.74 mA. Each case is now read 480 ns after its last event, and slow_cold gave 0.04%. The 2 µs record at a fixed 20 ps step had also taken over five minutes, so the start-up transients leave the step to the truncation error within 200 ps. Start-up bench, typical and slow_cold, cells extracted.

@@ -2,7 +2,7 @@
 
 ## Design
 
-The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger dummies at each end of the row. Each side drains into fifteen out and fifteen dump cascode units of 8 µm by 0.5 µm. The bias cell takes vbn from a wide-swing reference (one fortieth of M1 and of the on units) so that its M1 replica runs at the voltage of x. vcas is the gate of a long diode (1 µm by 8 µm) fed from vdd through about 2.7 kΩ of rppd, so that x sits a share of the cascode overdrive above the saturation voltage of M1 at every corner. vlow is a 50 µA replica of M1 and its cascode with the drain at vdd. vmid comes from an rppd divider. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode at about 40 µA, the same device as the detector's sinks.
+The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger dummies at each end of the row. Each side drains into fifteen out and fifteen dump cascode units of 8 µm by 0.5 µm. The bias cell takes vbn from a wide-swing reference (one fortieth of M1 and of the on units) so that its M1 replica runs at the voltage of x. vcas is the gate of a long diode (1 µm by 8 µm) fed from vdd through about 2.7 kΩ of rppd. The diode carries 10 to 30 µA and holds vcas 30 to 70 mV below vdd, so x follows the supply (0.35 V at slow, 0.63 V at fast) and keeps at least 0.14 V above the saturation voltage of M1 at slow and slow_cold. vlow is a 50 µA replica of M1 and its cascode with the drain at vdd. vmid comes from an rppd divider. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode at about 40 µA, the same device as the detector's sinks.
 
 Each of the eight gate lines (on0 to on3, dump0 to dump3) carries 2 pF of MIM to gnd. The lines are shared by the two sides, so they are a virtual ground for the differential signal only, and without the capacitance they float in common mode behind their drivers.
 
@@ -48,7 +48,7 @@ With 8 µm by 0.5 µm units and vcas at 0.85 vdd, x was 0.055 V above Vdsat of M
 
 ### Headroom with vcas from a divider
 
-With vcas at 0.88 vdd from an rppd divider, x was 0.268 V at slow with M1 57 mV above its saturation voltage (the bias replica 36 mV), because the divider follows the supply and not the cascode's gate voltage. A long diode fed from vdd through about 2.7 kΩ now sets vcas. A resistor feeds it because vcas comes within 40 mV of vdd at slow, where no current source has the headroom. The diode size was swept with an operating-point copy of the macro: 1 µm by 4 µm under 5.2 kΩ left M1 83 mV above at slow, 1 µm by 8 µm under 2.7 kΩ gives 0.143 V. Compression at slow rose from 1.12 V to 1.25 V, because the cascodes no longer enter triode at the trough. Shown by the supply and compression benches, slow and slow_cold, schematic.
+With vcas at 0.88 vdd from an rppd divider, x was 0.268 V at slow with M1 57 mV above its saturation voltage (the bias replica 36 mV), because the divider follows the supply and not the cascode's gate voltage. A long diode fed from vdd through about 2.7 kΩ now sets vcas 30 to 70 mV below vdd. A resistor feeds it because no current source has the headroom there. vcas so follows the supply more closely than the divider did, which suits the stress at fast, where x rises to 0.63 V. The bias reference no longer replicates x at typical and fast, where its cascode enters triode, and the pair then draws about 8% more than 4 mA a side at fast. The diode size was swept with an operating-point copy of the macro: 1 µm by 4 µm under 5.2 kΩ left M1 83 mV above at slow, 1 µm by 8 µm under 2.7 kΩ gives 0.143 V. Compression at slow rose from 1.12 V to 1.25 V, because the cascodes no longer enter triode at the trough. Shown by the supply and compression benches, slow and slow_cold, schematic.
 
 ### Common-mode instability of the gate lines
 
@@ -64,8 +64,9 @@ Past compression the output swings about 1.1 V a side above vdd, and an off out 
 | 1: vcas from the long diode (kept) | 1.81 V | 1.65 V | none; compression at slow 1.25 V |
 | 2: vlow raised by a 12 µm replica cascode | 1.60 V | 1.49 V | array step error 4.36 dB at slow, 1.52 dB at typical, compression at slow 1.13 V |
 | 3: vlow raised by a 3 µm replica cascode | 1.68 V | 1.62 V | array step error 0.33 dB at slow |
+| 4: two anti-parallel stacks of three diode-connected PMOS across the outputs | 1.59 V | 1.44 V | the search at slow with +6% peaks at code 0, outside the bank, with 80 µm or 40 µm devices |
 
-Raising vlow puts the off units' gates above their sources. At 85 C they then conduct enough to upset the code law, so attempts 2 and 3 were dropped. A clamp on the outputs would have to start above the 0.62 V a side of the 1.25 V compression point and hold the overdrive to about 0.9 V a side, and every clamp device adds capacitance that the trim range has no room for. The overdrive rows stay in signoff/pending with the figures of attempt 1. At 1.0 V peak differential out every device holds (1.35 V gate, 1.34 V drain to source).
+Raising vlow puts the off units' gates above their sources. At 85 C they then conduct enough to upset the code law, so attempts 2 and 3 were dropped. Raising vlow cannot mend the drain row in any case, because drain to source on the out units is the output less x. The clamp of attempt 4 (each device 80 µm by 0.13 µm, its well on its own source) held both rows at the overdrive of code 14 with 0.04 V less compression at slow, in a trial deck of the review with the cells extracted. Its capacitance moved the trim peak at slow with +6% below code 0, with 40 µm devices as well, and the kit's model does not even count the wells, so it was dropped. The overdrive rows stay in signoff/pending with the figures of attempt 1, now 1.77 V and 1.62 V with the cells extracted (stress bench, fast, -20 C). At 1.0 V peak differential out every device holds (1.34 V gate, 1.32 V drain to source).
 
 ### Step error of the array alone, third attempt
 
