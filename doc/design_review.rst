@@ -169,7 +169,7 @@ The repairs of R10 to R18 (the vcas bias, the gate-line decoupling, the trim inv
 Bench times
 -----------
 
-Times are wall-clock seconds of each run in the first CI run (``signoff run signoff/wetcoil.toml`` on the schematic, eight cores), read from the times of the files that each run wrote.
+Times are wall-clock seconds of each run in the CI run of commit fa484c5 (``.ci/run`` in a fresh clone, ``signoff run signoff/wetcoil.toml`` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted, eight cores), read from the times of the files that each run wrote. The spec check took 613 s in all. That run's planted fault did not yet rebuild the layout and was not caught, so its time is not given.
 
 .. list-table::
    :header-rows: 1
@@ -177,34 +177,41 @@ Times are wall-clock seconds of each run in the first CI run (``signoff run sign
    * - Bench
      - Seconds
      - Corner
-
    * - gain
-     - 41 to 50
+     - 67 to 88
      - each corner
    * - gain_range
-     - 43 to 59
-     - each corner and each of 10 mismatch samples
+     - 69 to 96
+     - each corner, 10 mismatch samples at typical and 10 at fast
    * - compression
-     - 66
+     - 103
      - slow
    * - tank_trim
-     - 50 (nominal), 94 and 104 (two searches)
+     - 75 (nominal), 142 and 142 (two searches)
      - typical at lspread 0, -6 and +6
    * - stability
-     - 49 to 58
+     - 71 to 96
      - each corner
+   * - stability_coupled
+     - 99
+     - slow_cold
+   * - trim
+     - 69 and 73
+     - fast at -6%, slow at +6%
    * - function
-     - 79 to 85
+     - 112 to 135
      - each corner
+   * - startup
+     - 159 and 177
+     - fast and slow_cold
    * - stress
-     - 41 and 44
+     - 60 and 65
      - fast at -20 C and 85 C
    * - supply
-     - 19
-     - typical
+     - 27 to 29
+     - typical, slow and slow_cold
    * - detector, steer, cm_impedance, spiral
-     - 0 to 3
+     - 0 to 5
      - each corner
 
-A trim search alone took 39 to 54 s in that run and 40 s on an idle machine, against the budget of 45 s. The tank_trim runs at -6 and +6% run two searches each and stay within the 2 minutes of a run (104 s at most). The whole sign-off run took 5 minutes 13 s with its planted fault, within the 30 minutes.
-
+With the cells extracted a trim search takes about 55 to 65 s, above the plan's 45 s, and the tank_trim runs at -6 and +6%, which search twice, and the start-up runs take longer than the plan's 2 minutes for one run. That CI run stopped at the failed fault check of the macro's configuration, 13 minutes after it started, before the three analog configurations.
