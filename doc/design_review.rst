@@ -214,4 +214,4 @@ Times are wall-clock seconds of each run in the CI run of commit fa484c5 (``.ci/
      - 0 to 5
      - each corner
 
-With the cells extracted a trim search takes about 55 to 65 s, above the plan's 45 s, and the tank_trim runs at -6 and +6%, which search twice, and the start-up runs take longer than the plan's 2 minutes for one run. That CI run stopped at the failed fault check of the macro's configuration, 13 minutes after it started, before the three analog configurations.
+With the cells extracted a trim search takes about 55 to 65 s, above the plan's 45 s, and the tank_trim runs at -6 and +6%, which search twice, and the start-up runs take longer than the plan's 2 minutes for one run. That CI run stopped at the failed fault check of the macro's configuration, 13 minutes after it started. The CI run of commit d7d7dbd, whose fault rebuilds the layout and was caught in 103 s, took 12 minutes 30 seconds in all (layouts, Tcl tests, the rule script and the four configurations), within the 30 minutes, and gave the same spec/values.csv.

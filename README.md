@@ -22,39 +22,50 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-The figures below come from the CI run of commit 9af798b (`.ci/run` in a fresh clone, which ran `signoff run signoff/wetcoil.toml` and ended SIGNOFF OPEN), copied from that run's spec/table.md and spec/values.csv. The CI run of commit 49b174c gave the same spec/values.csv. Every figure comes from the schematic, with estimated wire loads and the generated spiral model. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built. Rows still open are listed in signoff/pending with their reasons.
+The figures below come from the CI run of commit d7d7dbd (`.ci/run` in a fresh clone, 12 minutes 30 seconds on eight cores), copied from the spec/table.md and spec/values.csv of its `signoff run signoff/wetcoil.toml`, which ended SIGNOFF OPEN. The CI run of commit fa484c5 gave the same spec/values.csv. wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every row simulates their extraction (capacitance only), with every other cell as its schematic, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the three cells extracted" instead. The Verilog-A model is not built, so no figure comes from it. The three analog configurations (signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml and signoff/wetcoil_trim_switch.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. Rows still open are listed in signoff/pending with their reasons and attempts.
 
-| Row | Limit | Typical | Worst, where | Status |
-|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16.2 dB, slow | met on the schematic |
-| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16.2 dB, slow | met on the schematic (stretch row) |
-| Gain range, code 15 to code 1 | at least 20 dB | 23.4 dB | 23.3 dB, slow | met on the schematic |
-| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.247 dB | 0.293 dB, fast | met on the schematic |
-| Least gain step from one code to the next | at least 0 dB | 0.672 dB | 0.651 dB, slow | met on the schematic |
-| Gain range under mismatch | at least 20 dB | 10 samples: 23.4 to 23.5 dB | 23.4 dB, typical sample 5 | met on the schematic |
-| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.21 to 0.254 dB | 0.254 dB, typical sample 4 | met on the schematic |
-| Least gain step under mismatch | at least 0 dB | 10 samples: 0.661 to 0.674 dB | 0.661 dB, typical sample 8 | met on the schematic |
-| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.12 V, slow | met on the schematic |
-| Output 1 dB compression, stretch | at least 1 V | not run at typical | 1.12 V, slow | met on the schematic (stretch row) |
-| Resonance error after trim, transistors | at most 3 % | 1.03 % (lspread=-6), 1.3 % (lspread=0), 0.976 % (lspread=6) | 1.3 %, typical lspread=0 | met on the schematic |
-| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.0855 dB (lspread=-6), 0 dB (lspread=0), 0.0177 dB (lspread=6) | 0.0855 dB, typical lspread=-6 | met on the schematic |
-| Resonance error after trim, model | at most 3 % | not built | not built | pending, the model is not built |
-| Gain change after trim against nominal inductance, model | at most 0.5 dB | not built | not built | pending, the model is not built |
-| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, slow_cold | met on the schematic |
-| Supply current, maximum code | at most 12 mA | 8.63 mA | 8.63 mA, typical | met on the schematic |
-| Peak detector settling after an amplitude step | at most 10 ns | 8.02 ns | 8.4 ns, slow | met on the schematic |
-| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.4 dB | 17.4 dB, typical | met on the schematic |
-| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.4 dB | 15.8 dB, slow | met on the schematic |
-| Model gain against transistors at 2.44 GHz | at most 0.5 dB | not run at typical | not measured | not run at typical |
-| Inductance of the chosen spiral at 2.44 GHz | at least 3.5, at most 6 nH | 3.71 nH | 3.71 nH, typical | met |
-| Quality factor of the chosen spiral at 2.44 GHz, stated | no limit | 18.2 | 18.2, typical | measured (stretch row) |
-| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.205 dB | 0.273 dB, fast | missed on the schematic |
-| Least gain step of the steering array alone | at least 0 dB | 0.662 dB | 0.642 dB, slow | met on the schematic |
-| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 168.1 ohm | 172.7 ohm, slow | met on the schematic |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 2.06 V, fast temp=-20 | missed on the schematic |
-| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.9 V, fast temp=-20 | missed on the schematic |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | met on the schematic |
-| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.33 V, fast temp=85 | met on the schematic |
+| Row | Limit | Typical | Worst, where | Bench | Status |
+|---|---|---|---|---|---|
+| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | gain | met with the three cells extracted |
+| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.1 dB | 15.5 dB, slow | gain | met with the three cells extracted (stretch row) |
+| Gain range, code 15 to code 1 | at least 20 dB | 23.4 dB | 23.3 dB, slow | gain_range | met with the three cells extracted |
+| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.249 dB | 0.326 dB, fast | gain_range | met with the three cells extracted |
+| Least gain step from one code to the next | at least 0 dB | 0.673 dB | 0.648 dB, slow | gain_range | met with the three cells extracted |
+| Gain range under mismatch | at least 20 dB | 10 samples: 23.3 to 23.5 dB | 23.3 dB, typical sample 4 | gain_range | met with the three cells extracted |
+| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.217 to 0.264 dB | 0.264 dB, typical sample 10 | gain_range | met with the three cells extracted |
+| Least gain step under mismatch | at least 0 dB | 10 samples: 0.666 to 0.678 dB | 0.666 dB, typical sample 4 | gain_range | met with the three cells extracted |
+| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.24 V, slow | compression | met with the three cells extracted |
+| Output 1 dB compression, stretch | at least 1 V | not run at typical | 1.24 V, slow | compression | met with the three cells extracted (stretch row) |
+| Resonance error after trim, transistors | at most 3 % | 1.5 % (lspread=-6), 1.93 % (lspread=0), 1.85 % (lspread=6) | 1.93 %, typical lspread=0 | tank_trim | met with the three cells extracted |
+| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.0637 dB (lspread=-6), 0 dB (lspread=0), 0.0975 dB (lspread=6) | 0.0975 dB, typical lspread=6 | tank_trim | met with the three cells extracted |
+| Resonance error after trim, model | at most 3 % | not run at typical | not measured | tank_model | pending, the model is not built |
+| Gain change after trim against nominal inductance, model | at most 0.5 dB | not run at typical | not measured | tank_model | pending, the model is not built |
+| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, slow_cold | stability | met with the three cells extracted |
+| Supply current, maximum code | at most 12 mA | 8.73 mA | 8.73 mA, typical | supply | met with the three cells extracted |
+| Peak detector settling after an amplitude step | at most 10 ns | 8.01 ns | 8.39 ns, slow | detector | met with the three cells extracted |
+| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 16.9 dB | 16.9 dB, typical | function | met with the three cells extracted |
+| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 16.9 dB | 15.1 dB, slow | function | met with the three cells extracted |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | not run at typical | not measured | model | pending, the model is not built |
+| Inductance of the chosen spiral at 2.44 GHz | at least 3.5, at most 6 nH | 3.53 nH | 3.53 nH, typical | spiral | met (the spiral tool's model) |
+| Quality factor of the chosen spiral at 2.44 GHz, stated | no limit | 16.1 | 16.1, typical | spiral | measured (the spiral tool's model, stretch row) |
+| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.208 dB | 0.269 dB, slow | steer | missed with the three cells extracted |
+| Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.642 dB, slow | steer | met with the three cells extracted |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 177.9 ohm | 188 ohm, slow_cold | cm_impedance | met with the three cells extracted |
+| Gain step error under mismatch at the fast corner | at most 0.5 dB | 10 samples: 0.278 to 0.338 dB | 0.338 dB, fast sample 9 | gain_range | met with the three cells extracted |
+| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.16 | 1.14, fast | stability | met with the three cells extracted |
+| Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03, slow_cold | stability_coupled | met with the three cells extracted |
+| Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.144 V, slow | supply | met with the three cells extracted |
+| Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.117 V, slow | supply | met with the three cells extracted |
+| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 12.8, fast lspread=-6 | trim | met with the three cells extracted |
+| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 1.91, slow lspread=6 | trim | met with the three cells extracted |
+| Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 17.8 dB, slow_cold | startup | met with the three cells extracted |
+| Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.0393 %, slow_cold | startup | met with the three cells extracted |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.77 V, fast temp=-20 | stress | missed with the three cells extracted |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.62 V, fast temp=-20 | stress | missed with the three cells extracted |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the three cells extracted |
+| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the three cells extracted |
+
+The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/design_review.rst gives the run time of each. The crossings of the supply, temperature, process and passives that the corners leave out were run once outside CI (doc/crossings.md).
 
 ## Set-up
 
