@@ -37,3 +37,7 @@ With the generated spiral model (3.886 nH at the port against the 3.75 nH stand-
 ### Start-up bench reading too early
 
 The first start-up bench read the supply current 230 ns after a 20 ns ramp and after the reference, and gave a spread of 2.16% over the three cases at typical against its 2%. The 20 ns case was still rising (8.50 mA at 230 ns, 8.57 mA at 245 ns) while the 2 µs case had settled at 8.74 mA. Each case is now read 480 ns after its last event, and slow_cold gave 0.04%. The 2 µs record at a fixed 20 ps step had also taken over five minutes, so the start-up transients leave the step to the truncation error within 200 ps. Start-up bench, typical and slow_cold, cells extracted.
+
+### Planted steering fault after the array was drawn
+
+The planted fault that puts one MSB out unit of each side on the bit-2 line patched only the schematic. Once wetcoil_steer was drawn, every row simulated its extraction, the patch changed nothing that was simulated, and the sign-off run reported that no item of gain_step went from pass to fail. The patch now makes the same slip in the schematic and in the layout script, and its entry rebuilds the layout, so LVS still matches and the extraction carries the wrong gate line. gain_range then gave 1.29 dB of step error at typical, and the CI run of commit d7d7dbd caught the fault. Sign-off runs of signoff/wetcoil.toml, cells extracted.
