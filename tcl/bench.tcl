@@ -1,8 +1,8 @@
-namespace eval ::bench {}
+namespace eval ::benchrun {}
 
 # Bench names and stretch rows of a configuration and the files it includes. Only the keys that the
 # summary needs are read: name in [[bench]] and [[spec]] tables, stretch in [[spec]], and include.
-proc ::bench::configuration {path {root .} {seen {}}} {
+proc ::benchrun::configuration {path {root .} {seen {}}} {
     if {$path in $seen} {
         error "$path includes itself"
     }
@@ -57,7 +57,7 @@ proc ::bench::configuration {path {root .} {seen {}}} {
 }
 
 # one bench through signoff sim, echoing its output; returns the exit status and the missed rows
-proc ::bench::run {command} {
+proc ::benchrun::run {command} {
     set channel [open |[concat $command [list 2>@1]] r]
     set missed {}
     while {[gets $channel line] >= 0} {
@@ -81,7 +81,7 @@ proc ::bench::run {command} {
 
 # Every bench of the configuration at one corner. A bench counts as missed when signoff sim names a
 # missed row that is not a stretch row, and as failed when it exits non-zero without one.
-proc ::bench::main {arguments} {
+proc ::benchrun::main {arguments} {
     if {[llength $arguments] != 2} {
         error "usage: tclsh tcl/bench.tcl CONFIG CORNER"
     }
@@ -135,7 +135,7 @@ proc ::bench::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {::bench::main $argv} status]} {
+    if {[catch {::benchrun::main $argv} status]} {
         puts stderr "make bench: $status"
         exit 2
     }

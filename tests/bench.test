@@ -1,6 +1,6 @@
 source [file join $::root tcl bench.tcl]
 
-namespace eval ::bench::test {
+namespace eval ::benchrun::test {
     variable folder build/tests/bench
 
     proc write {path text} {
@@ -96,30 +96,30 @@ unit = \"V\"
 }
 
 test bench-configuration-1 {benches and stretch rows are read, through an include} -body {
-    ::bench::configuration build/tests/bench/mixed.toml $::root
+    ::benchrun::configuration build/tests/bench/mixed.toml $::root
 } -result {benches {met missed broken stretched} stretch stretch_row}
 
 test bench-configuration-2 {the project's configuration lists the short benches} -body {
-    set benches [dict get [::bench::configuration signoff/wetcoil.toml $::root] benches]
+    set benches [dict get [::benchrun::configuration signoff/wetcoil.toml $::root] benches]
     list [expr {"steer" in $benches}] [expr {"cm_impedance" in $benches}] [expr {"stress" in $benches}]
 } -result {1 1 1}
 
 test bench-configuration-3 {a missing configuration fails} -body {
-    ::bench::configuration build/tests/bench/nothing.toml $::root
+    ::benchrun::configuration build/tests/bench/nothing.toml $::root
 } -returnCodes error -result {cannot read the configuration build/tests/bench/nothing.toml}
 
 test bench-run-1 {every bench runs past a missed row and a failed bench, and the summary names them} -body {
-    ::bench::test::run build/tests/bench/mixed.toml
+    ::benchrun::test::run build/tests/bench/mixed.toml
 } -result {1 {make bench at typical: 4 benches run, 2 with a missed row or a failure: missed (missed low_row), broken (failed with status 1)}}
 
 test bench-run-2 {a clean configuration ends with status 0, a missed stretch row gating nothing} -body {
-    ::bench::test::run build/tests/bench/clean.toml
+    ::benchrun::test::run build/tests/bench/clean.toml
 } -result {0 {make bench at typical: 2 benches run, none with a missed row or a failure}}
 
 test bench-run-3 {a configuration without benches fails} -body {
-    ::bench::test::run build/tests/bench/empty.toml
+    ::benchrun::test::run build/tests/bench/empty.toml
 } -result {2 {make bench: build/tests/bench/empty.toml lists no bench}}
 
 test bench-run-4 {a missing configuration fails} -body {
-    ::bench::test::run build/tests/bench/nothing.toml
+    ::benchrun::test::run build/tests/bench/nothing.toml
 } -result {2 {make bench: cannot read the configuration build/tests/bench/nothing.toml}}
