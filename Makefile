@@ -2,13 +2,17 @@ CORNER ?= typical
 LSPREAD ?= 0
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all bench trim test check rules datasheet clean layout
+.PHONY: all bench trim test check rules datasheet clean layout sweep
 
-all: circuits/wetcoil_spiral.sp layout
+all: circuits/wetcoil_spiral.sp layout build/model/wetcoil.osdi
 
 circuits/wetcoil_spiral.sp: tcl/spiral.tcl wetcoil.tcl Makefile
 	tclsh wetcoil.tcl spiral -n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g > $@.new
 	mv $@.new $@
+
+build/model/wetcoil.osdi: model/wetcoil.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn cells, each a magic script run in its own folder that writes CELL.gds there
 LAYOUTS = wetcoil_core wetcoil_steer wetcoil_trim_switch
@@ -33,6 +37,20 @@ trim: all
 	@printf '%s\n' "$$LSPREAD" | grep -Eqx '[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)' || { echo "make trim: LSPREAD=$$LSPREAD is not a number of percent" >&2; exit 2; }
 	signoff sim benches/trim.toml trim --corner $(CORNER) --at lspread=$(LSPREAD) --samples 0
 
+# the model's tank over the inductance spread at each corner, written to doc/sweep.md; each run of
+# signoff empties its folder, so a corner's tables are copied out before the next corner runs
+SWEEP_CORNERS ?= typical slow slow_cold fast
+SWEEP_RUN = build/signoff/sweep.sim.sweep/spec/sweep
+sweep: all
+	rm -rf build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+	    echo "signoff sim benches/sweep.toml sweep --corner $$corner --samples 0"; \
+	    signoff sim benches/sweep.toml sweep --corner $$corner --samples 0 || exit 1; \
+	    mkdir -p build/sweep/$$corner; \
+	    cp $(SWEEP_RUN)/$$corner/sweep.tsv $(SWEEP_RUN)/$$corner/response.tsv build/sweep/$$corner/ || exit 1; \
+	done
+	tclsh tcl/sweep.tcl doc/sweep.md build/sweep $(SWEEP_CORNERS)
+
 check:
 	tclsh tests/all.tcl
 
@@ -48,9 +66,10 @@ test: all check
 	    signoff run $$config || exit 1; \
 	done
 
+# doc/datasheet.md, its plots, doc/benches.md and the README's results from one sign-off run
+RUN ?= build/signoff/wetcoil
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tcl/datasheet.tcl $(RUN)
 
 clean:
 	rm -rf build

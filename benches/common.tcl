@@ -1,5 +1,5 @@
 set ::wetcoil_root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {measure ngspice trim} {
+foreach part {measure ngspice trim model} {
     source [file join $::wetcoil_root tcl $part.tcl]
 }
 
@@ -59,6 +59,48 @@ proc ::bench::ac_amplitudes {context trim codes frequencies {name ac}} {
         }
     }
     return $amplitudes
+}
+
+# The same amplitudes over a linear sweep, one ac analysis a code. Every ac analysis solves the
+# operating point again, so a point-by-point sweep of 41 frequencies takes about 30 times longer.
+proc ::bench::ac_sweep {context trim codes start stop points {name ac_sweep}} {
+    set vdd [dict get $context vdd]
+    set lines [list [::ngspice::preamble $context "wetcoil ac sweep"]]
+    lappend lines [::ngspice::harness -gain 15 -trim $trim -source {"dc 0 ac 0.5" "dc 0 ac 0.5 180"} -vdd $vdd]
+    lappend lines {*}[::ngspice::control]
+    foreach code $codes {
+        lappend lines {*}[code_lines gain $code $vdd]
+        lappend lines "ac lin $points $start $stop"
+        lappend lines "let output = mag(v(outp) - v(outn))"
+        lappend lines "let input = mag(v(inp) - v(inn))"
+        lappend lines "wrdata ${name}_$code.txt output input"
+        lappend lines "destroy all"
+    }
+    lappend lines ".endc"
+    ::ngspice::run $context $name [join $lines \n]
+
+    set amplitudes [dict create]
+    foreach code $codes {
+        set table [::ngspice::read_table [file join [dict get $context dir] ${name}_$code.txt]]
+        set frequencies [::ngspice::column $table frequency]
+        if {[llength $frequencies] != $points} {
+            error "the sweep at code $code gave [llength $frequencies] points, not $points"
+        }
+        foreach frequency $frequencies output [::ngspice::column $table output] input [::ngspice::column $table input] {
+            dict set amplitudes $code $frequency [list $output $input]
+        }
+    }
+    return $amplitudes
+}
+
+# rows of a small CSV record in a run's folder
+proc ::bench::write_csv {path header rows} {
+    set channel [open $path w]
+    puts $channel [join $header ,]
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
 }
 
 proc ::bench::gain_at {amplitudes code frequency} {

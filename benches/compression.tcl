@@ -9,6 +9,10 @@ source [file join [file dirname [info script]] common.tcl]
     lassign [::measure::p1db_point [dict get $sweep inputs] $outputs] input output
     ::ngspice::figure p1db_input_vpk $input
     ::ngspice::figure p1db_vpk $output
+    set rows [lmap input [dict get $sweep inputs] output $outputs {
+        list [format %.6g $input] [format %.6g $output]
+    }]
+    ::bench::write_csv [file join [dict get $context dir] compression_curve.csv] {input_vpk output_vpk} $rows
 
     # trough and second-harmonic common mode at the steps nearest 0.7 and 1.0 V out
     set times [dict get $sweep times]

@@ -17,4 +17,14 @@ source [file join [file dirname [info script]] common.tcl]
     ::ngspice::figure step_error_code $worst_code
     ::ngspice::figure min_step_db $least
     ::ngspice::figure min_step_code $least_code
+
+    # gain against frequency at four codes, a record for the datasheet
+    set sweep [::bench::ac_sweep $context $trim {1 3 7 15} 1.5e9 3.5e9 41]
+    set rows {}
+    foreach code {1 3 7 15} {
+        foreach frequency [dict keys [dict get $sweep $code]] {
+            lappend rows [list [format %.0f $frequency] $code [format %.6g [::bench::gain_at $sweep $code $frequency]]]
+        }
+    }
+    ::bench::write_csv [file join [dict get $context dir] gain_frequency.csv] {frequency_hz code gain_db} $rows
 }

@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::wetcoil_root tcl stress.tcl]
 
-# codes 1 and 14 at trim code 7, driven to 1.0 V peak differential out at code 14 and 3 dB past its compression
+# codes 1 and 14 at trim code 7, driven to 1.0 V peak differential out at code 14, 3 dB past its
+# compression and at three levels between
 ::bench::main {
     set context [::ngspice::context {}]
     set vdd [dict get $context vdd]
@@ -29,12 +30,21 @@ source [file join $::wetcoil_root tcl stress.tcl]
     set devices [::stress::flatten $cells wetcoil xdut $::ngspice::dut_nets]
     set saved [lmap net [::stress::nets $devices] {string cat v( $net )}]
 
+    # three levels between the two, evenly in dB, for the largest drive at which the limits hold
+    set ratio [expr {[dict get $drives past] / [dict get $drives swing]}]
+    set cases {swing}
+    for {set k 1} {$k <= 3} {incr k} {
+        dict set drives step$k [expr {[dict get $drives swing] * $ratio ** ($k / 4.0)}]
+        lappend cases step$k
+    }
+    lappend cases past
+
     set lines [list [::ngspice::preamble $context "wetcoil device stress"]]
     lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd]
     lappend lines [::bench::enveloped_source {0 0 1n 1}]
     lappend lines {*}[::ngspice::control]
     lappend lines "save [join $saved { }]"
-    foreach case {swing past} {
+    foreach case $cases {
         foreach code {1 14} {
             lappend lines "alter venvelope pwl = \[ 0 0 1n [format %.4g [dict get $drives $case]] \]"
             lappend lines {*}[::bench::code_lines gain $code $vdd]
@@ -47,7 +57,9 @@ source [file join $::wetcoil_root tcl stress.tcl]
     ::ngspice::run $context stress [join $lines \n]
 
     ::ngspice::figure devices [llength $devices]
-    foreach case {swing past} prefix {swing_ {}} {
+    set gates {}
+    set drains {}
+    foreach case $cases {
         set gate 0
         set drain 0
         foreach code {1 14} {
@@ -57,7 +69,23 @@ source [file join $::wetcoil_root tcl stress.tcl]
             set gate [expr {max($gate, $code_gate)}]
             set drain [expr {max($drain, $code_drain)}]
         }
-        ::ngspice::figure ${prefix}gate_v $gate
-        ::ngspice::figure ${prefix}drain_source_v $drain
+        lappend gates $gate
+        lappend drains $drain
+        if {$case eq "swing"} {
+            ::ngspice::figure swing_gate_v $gate
+            ::ngspice::figure swing_drain_source_v $drain
+        } elseif {$case eq "past"} {
+            ::ngspice::figure gate_v $gate
+            ::ngspice::figure drain_source_v $drain
+        }
+    }
+
+    # the rating, as the differential peak at the input pins
+    set levels [lmap case $cases {dict get $drives $case}]
+    lassign [::stress::largest_held $levels $gates $drains 1.65 1.5] held next
+    ::ngspice::figure held_drive_vpk $held
+    ::ngspice::figure held_input_vpk [expr {$held / $source_per_pin}]
+    if {$next ne ""} {
+        ::ngspice::figure missed_input_vpk [expr {$next / $source_per_pin}]
     }
 }

@@ -15,6 +15,18 @@ proc resonance {amplitudes frequencies} {
 
 ::bench::main {
     set context [::ngspice::context {}]
+
+    # with the argument model, every search and sweep runs on the model fitted at this corner
+    if {$::argv eq "model"} {
+        set params [::model::fit [::model::simulate $context]]
+        ::model::report $params
+        set dir [file join [dict get $context dir] model]
+        file mkdir $dir
+        set context [::model::context [dict replace $context dir $dir] $params]
+    } elseif {[llength $::argv]} {
+        error "unknown argument '$::argv', only model"
+    }
+
     set frequencies {}
     for {set k 0} {$k <= 40} {incr k} {
         lappend frequencies [expr {2.04e9 + $k * 20e6}]
@@ -37,9 +49,8 @@ proc resonance {amplitudes frequencies} {
         set dir [file join [dict get $context dir] nominal]
         file mkdir $dir
         dict set reference dir $dir
-        set nominal_trim [::trim::search $reference]
+        set nominal_trim [::trim::search $reference nominal_]
         set nominal [::bench::gain_at [::bench::ac_amplitudes $reference $nominal_trim 15 2.44g] 15 2.44g]
-        ::ngspice::figure nominal_trim_code $nominal_trim
     }
     ::ngspice::figure nominal_gain_db $nominal
     ::ngspice::figure gain_delta_db [expr {abs($gain - $nominal)}]

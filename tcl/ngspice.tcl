@@ -70,6 +70,9 @@ proc ::ngspice::preamble {context title {top {}}} {
     }
     lappend lines ".param lspread=[dict get $context lspread]"
     lappend lines ".include [dict get $context netlist]"
+    if {$top eq "" && [dict exists $context top]} {
+        set top [dict get $context top]
+    }
     if {$top eq ""} {
         set top [file join $root circuits wetcoil.sp]
     }

@@ -162,3 +162,33 @@ proc ::stress::nets {devices} {
     }
     return $nets
 }
+
+# highest of rising drive levels up to which every level held both limits: {held next}, next empty
+# when the top level held too
+proc ::stress::largest_held {levels gates drains gate_limit drain_limit} {
+    ::measure::numbers $levels "drive levels"
+    ::measure::numbers $gates "gate voltages"
+    ::measure::numbers $drains "drain voltages"
+    if {[llength $gates] != [llength $levels] || [llength $drains] != [llength $levels]} {
+        error "[llength $levels] drive levels with [llength $gates] gate and [llength $drains] drain voltages"
+    }
+    set held ""
+    set next ""
+    set previous -Inf
+    foreach level $levels gate $gates drain $drains {
+        if {$level <= $previous} {
+            error "drive levels must rise, $level follows $previous"
+        }
+        set previous $level
+        if {$next ne ""} continue
+        if {$gate <= $gate_limit && $drain <= $drain_limit} {
+            set held $level
+        } else {
+            set next $level
+        }
+    }
+    if {$held eq ""} {
+        error "no drive level held the limits, the lowest gave [lindex $gates 0] V gate and [lindex $drains 0] V drain"
+    }
+    return [list $held $next]
+}

@@ -125,29 +125,29 @@ proc ::trim::evaluate {readings} {
     return $pick
 }
 
-proc ::trim::report {readings} {
+proc ::trim::report {readings {prefix ""}} {
     set code 0
     foreach reading $readings {
         set value [lindex $reading 0]
         if {[string is double -strict $value] && $value == $value && abs($value) != Inf} {
-            ::ngspice::figure "trim_reading${code}_mv" [expr {1000.0 * $value}]
+            ::ngspice::figure "${prefix}trim_reading${code}_mv" [expr {1000.0 * $value}]
         } else {
-            puts "trim reading of code $code: '$value'"
+            puts "${prefix}trim reading of code $code: '$value'"
         }
         incr code
     }
 }
 
-# one transient at code 15 of gain, every trim code in turn
-proc ::trim::search {context} {
+# one transient at code 15 of gain, every trim code in turn; the prefix goes before every printed name
+proc ::trim::search {context {prefix ""}} {
     ::ngspice::run $context search [deck $context]
     set table [::ngspice::read_table [file join [dict get $context dir] search.txt]]
     set times [::ngspice::column $table time]
     set readings [readings $times [::ngspice::column $table v(det)] [::ngspice::column $table v(detref)]]
-    report $readings
+    report $readings $prefix
     set pick [evaluate $readings]
-    ::ngspice::figure trim_code $pick
-    ::ngspice::figure trim_peak [::measure::peak_position [lmap reading $readings {lindex $reading 0}]]
+    ::ngspice::figure ${prefix}trim_code $pick
+    ::ngspice::figure ${prefix}trim_peak [::measure::peak_position [lmap reading $readings {lindex $reading 0}]]
     return $pick
 }
 

@@ -71,3 +71,28 @@ test stress-worst-5 {no device fails} -body {
 test stress-flatten-5 {an instance of an unknown subcircuit fails} -body {
     ::stress::flatten [::stress::subcircuits ".subckt a b\nx1 b c mystery\n.ends"] a xdut {n}
 } -returnCodes error -match glob -result {*mystery, which has no definition*}
+
+test stress-held-1 {the highest level below the first miss, by gate or by drain} -body {
+    list \
+        [::stress::largest_held {0.1 0.2 0.3 0.4} {1.2 1.5 1.7 1.9} {1.0 1.1 1.2 1.3} 1.65 1.5] \
+        [::stress::largest_held {0.1 0.2 0.3 0.4} {1.2 1.3 1.4 1.5} {1.0 1.4 1.6 1.4} 1.65 1.5]
+} -result {{0.2 0.3} {0.2 0.3}}
+
+test stress-held-2 {a level that holds above a miss does not count} -body {
+    ::stress::largest_held {0.1 0.2 0.3} {1.2 1.7 1.2} {1.0 1.0 1.0} 1.65 1.5
+} -result {0.1 0.2}
+
+test stress-held-3 {every level held} -body {
+    ::stress::largest_held {0.1 0.2} {1.0 1.1} {1.0 1.1} 1.65 1.5
+} -result {0.2 {}}
+
+test stress-held-4 {no level held} -body {
+    ::stress::largest_held {0.1 0.2} {1.7 1.8} {1.0 1.1} 1.65 1.5
+} -returnCodes error -match glob -result {no drive level held*}
+
+test stress-held-5 {falling levels, short or garbled lists fail} -body {
+    list \
+        [catch {::stress::largest_held {0.2 0.1} {1.0 1.0} {1.0 1.0} 1.65 1.5}] \
+        [catch {::stress::largest_held {0.1 0.2} {1.0} {1.0 1.0} 1.65 1.5}] \
+        [catch {::stress::largest_held {0.1 x} {1.0 1.0} {1.0 1.0} 1.65 1.5}]
+} -result {1 1 1}

@@ -22,7 +22,10 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-The figures below come from the CI run of commit d7d7dbd (`.ci/run` in a fresh clone, 12 minutes 30 seconds on eight cores), copied from the spec/table.md and spec/values.csv of its `signoff run signoff/wetcoil.toml`, which ended SIGNOFF OPEN. The CI run of commit fa484c5 gave the same spec/values.csv. wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every row simulates their extraction (capacitance only), with every other cell as its schematic, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the three cells extracted" instead. The Verilog-A model is not built, so no figure comes from it. The three analog configurations (signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml and signoff/wetcoil_trim_switch.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. Rows still open are listed in signoff/pending with their reasons and attempts.
+`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md comes from the same run. The table now in place comes from the CI run of commit d7d7dbd (`.ci/run` in a fresh clone, 12 minutes 30 seconds on eight cores), and the CI run of commit fa484c5 gave the same spec/values.csv. wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every row simulates their extraction (capacitance only), with every other cell as its schematic, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the three cells extracted" instead. The Verilog-A model is not built, so no figure comes from it. The three analog configurations (signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml and signoff/wetcoil_trim_switch.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. Rows still open are listed in signoff/pending with their reasons and attempts.
+
+<!-- results: written by make datasheet from the run named below -->
+The table below comes from the run folder build/signoff/wetcoil at commit d7d7dbd, which ended SIGNOFF OPEN.
 
 | Row | Limit | Typical | Worst, where | Bench | Status |
 |---|---|---|---|---|---|
@@ -64,8 +67,9 @@ The figures below come from the CI run of commit d7d7dbd (`.ci/run` in a fresh c
 | Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.62 V, fast temp=-20 | stress | missed with the three cells extracted |
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the three cells extracted |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the three cells extracted |
+<!-- end of results -->
 
-The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/design_review.rst gives the run time of each. The crossings of the supply, temperature, process and passives that the corners leave out were run once outside CI (doc/crossings.md).
+The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md lists every bench with the rows it feeds, its corners and its run time in CI. The crossings of the supply, temperature, process and passives that the corners leave out were run once outside CI (doc/crossings.md).
 
 ## Set-up
 
@@ -83,7 +87,8 @@ The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/design_rev
 | `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral (this example geometry is not the tank's, which the Makefile writes to circuits/wetcoil_spiral.sp from `-n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g`) |
 | `make bench CORNER=slow` | every bench at one corner, with a summary line naming each bench that missed a row or failed |
 | `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread, printing all sixteen readings and the picked code. LSPREAD is in percent of the tool's inductance (default 0), and an empty or non-numeric value stops with a message |
-| `make datasheet` | not built yet, and stops with a message (listed in signoff/pending) |
+| `make sweep` | fits the Verilog-A model at each corner, runs the trim search on it from -10% to +10% of inductance and the sixteen gain codes from 0.1 to 10 GHz, and writes doc/sweep.md, misses included |
+| `make datasheet RUN=build/signoff/wetcoil` | writes doc/datasheet.md with its plots and cell pictures, doc/benches.md and the Results table above from a run folder of `signoff run signoff/wetcoil.toml` (the default), and stops with a message on a missing or garbled record, a row with no figure and no pending entry, or a missing trim range |
 
 The spiral tool takes these options. Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f. A value outside its range, a repeated option, an unknown option or a missing value stops the tool with a message that quotes the value as typed.
 
@@ -119,19 +124,22 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 | ngspice 45 | every simulation, through signoff |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd) |
 | tclsh 8.6 with tcltest | the spiral tool, the trim search, the measurements and the tests |
-| GNU make | builds the generated spiral model and the layouts, and runs the benches and tests |
+| GNU make | builds the generated spiral model, the compiled Verilog-A model and the layouts, and runs the benches and tests |
+| OpenVAF | compiles model/wetcoil.va to build/model/wetcoil.osdi, which every simulation loads |
 | Magic 8.3 with the kit's magicrc | runs the layout scripts, which place the kit's device generators |
-| Python with the klayout module (`$PYTHON_EXE`) | the project's own measurement of rule LU.b and the wide-metal spacing rules |
+| Python with the klayout module (`$PYTHON_EXE`) | the project's own measurement of rule LU.b and the wide-metal spacing rules, and the cell pictures of the datasheet |
+| gnuplot | the plots of the datasheet (package gnuplot-nox) |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf cell, the top level wetcoil.sp, and wetcoil_spiral.sp, which the spiral tool generates |
+| model/ | the Verilog-A model of the macro (doc/model.md) |
 | layout/ | one Magic Tcl script a drawn cell (wetcoil_core, wetcoil_steer, wetcoil_trim_switch) |
 | rules/ | the project's own KLayout script for rule LU.b and the wide-metal spacing rules |
 | benches/ | ngspice decks and Tcl command benches, one a row of the specification or of the design review |
-| tcl/ | the spiral tool, the trim search, the bench runner of make bench and the measurements |
-| tests/ | the Tcl tests, tests/cases (planted rule violations for the rule script's tests), tests/misses (a failing test that stays in, none now) and tests/faults (planted faults, applied by signoff to a copy) |
+| tcl/ | the spiral tool, the trim search, the bench runner of make bench, the measurements, and the datasheet generator with its KLayout script for the cell pictures |
+| tests/ | the Tcl tests, tests/cases (planted rule violations for the rule script's tests, and a small run folder for the datasheet generator's tests), tests/misses (a failing test that stays in, none now) and tests/faults (planted faults, applied by signoff to a copy) |
 | signoff/ | the macro's sign-off configuration, one analog configuration a drawn cell, the locked limits and corners, and the pending list |
-| doc/ | the design review table, the design notes of each block, the layout and rule script notes, and the crossings runs |
+| doc/ | the design review table, the design notes of each block, the layout and rule script notes, the crossings runs, and the datasheet and bench index that make datasheet writes |

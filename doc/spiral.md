@@ -27,37 +27,22 @@ Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f, and a length or f
 
 ## Tank spiral
 
-The tank uses 3.5 turns of 10 um TopMetal2 at 2 um space and 205 um outer diameter. The Makefile rule writes the model with
+The tank uses 3.5 turns of 10 um TopMetal2 at 2 um space and 201.5 um outer diameter. The Makefile rule writes the model with
 
 ```
-tclsh wetcoil.tcl spiral -n 3.5 -w 10u -d 205u -s 2u -t 3u -f 2.44g > circuits/wetcoil_spiral.sp
+tclsh wetcoil.tcl spiral -n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g > circuits/wetcoil_spiral.sp
 ```
 
-The tool gives a series inductance of 3.595 nH, 2.682 ohm at DC and 2.986 ohm at 2.44 GHz and 27 C. The 2 um space relies on the inductor marker, inside which TM2.bR is not checked.
+The tool gives a series inductance of 3.492 nH, 2.628 ohm at DC and 2.926 ohm at 2.44 GHz and 27 C. The 2 um space relies on the inductor marker, inside which TM2.bR is not checked.
 
-The geometry was chosen where the tool agrees with two closed forms of Mohan, Hershenson, Boyd and Lee ("Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999) with their square-spiral coefficients, because the trim covers only 6% either side of the tool's value. For this spiral the tool gives 3.595 nH, the modified Wheeler expression 3.566 nH and the current-sheet expression 3.542 nH, so the tool lies 0.8% and 1.5% above them. For the earlier 2.5-turn spiral of 24 um at 355 um the same forms give 3.37 and 3.36 nH against the tool's 3.60 nH, about 7% below it. The tool's tests hold the tank to both forms within 3%.
+The geometry was chosen where the tool agrees with two closed forms of Mohan, Hershenson, Boyd and Lee ("Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999) with their square-spiral coefficients, because the trim covers only 6% either side of the tool's value. For this spiral the tool gives 3.492 nH, the modified Wheeler expression 3.461 nH and the current-sheet expression 3.435 nH, so the tool lies 0.9% and 1.7% above them. For the earlier 2.5-turn spiral of 24 um at 355 um the same forms give 3.37 and 3.36 nH against the tool's 3.60 nH, about 7% below it. The tool's tests hold the tank to both forms within 3%.
 
 The bench `spiral` drives port a with b and sub grounded and reads L = Im Z / omega and Q = Im Z / Re Z at 2.44 GHz.
 
 A model written at 27 C carries a linear temperature coefficient (tc1) on `rs0` and `rs1`, so the corner benches see the spiral at their temperature. The coefficient of `rs0` is that of the metal, from the tool's DC resistance at 27 C and 77 C. The parallel section keeps its 27 C corner, and `rs1` follows the skin-effect excess (the resistance at `-f` less the DC value) over the same 50 degrees. The excess rises more slowly than the DC value because the skin depth grows with the resistivity, and for the tank spiral it falls (tc1 of -0.00766), which leaves `rs1` at 4.0 ohm at 85 C. A model written at another temperature carries none, because the simulator scales resistors from 27 C.
 
-| Run | Corner | l_nh | q |
-|---|---|---|---|
-| spiral | typical (27 C) | 3.641 | 16.14 |
-| spiral | slow (85 C) | 3.632 | 13.06 |
-| spiral | fast (-20 C) | 3.644 | 19.34 |
+| Run | l_nh | q |
+|---|---|---|
+| spiral bench, CI run of commit d7d7dbd | 3.535 | 16.10 |
 
-These figures come from the spiral bench run by `signoff sim` at each corner (`signoff sim signoff/wetcoil.toml spiral --corner typical` for the first row) on the generated circuits/wetcoil_spiral.sp, a schematic model with no extracted layout. At 85 C the spiral's parallel loss (about 0.73 kΩ a side) is about 31% of the conductance of the loaded tank (about 230 Ω a side), inside the budget of 40%.
-
-## Limitations
-
-- The temperature coefficients are linear over 50 C and touch only the resistors. The substrate network and the fit of `ls1` are kept at 27 C.
-- The substrate depth is an estimate, and the substrate loss carries about a third of the spiral loss at 2.44 GHz.
-- Above twice `-f` the ladder departs from the skin-effect resistance. For the tank spiral at 10 GHz it gives 5.75 ohm against 5.02 ohm (the tool's own ladder and skin-effect expression, evaluated at 10 GHz).
-
-## Design notes
-
-- Ladder corner at the skin-effect onset. The first ladder put the corner of `ls1` and `rs1` at the frequency where the effective thickness reaches the metal thickness. The excess resistance then appeared as inductance at low frequency, 3.95 nH at 100 MHz against 3.76 nH at 2.44 GHz, and the resistance stopped rising above 2.44 GHz. The section is now fitted at `-f` and twice `-f`, which gives 3.80 nH at 100 MHz. Shown by a frequency sweep of the one-port deck at typical on the generated circuits/wetcoil_spiral.sp.
-- Tank conductance share. The first spiral (365 um outer diameter) took 41% of a 400 ohm tank's conductance at 85 C against the 40% aimed for, because of its substrate loss. The tank is now loaded to about 230 ohm a side (see the whole macro notes), which brought the share to about 25%. Shown by the spiral bench at slow. The 3.5-turn tank spiral takes about 31% at the same corner.
-- Trim range. With 365 um outer diameter (3.886 nH at the port) the search picked code 0 at slow with inductance +6%, outside the bank's range. 355 um (3.711 nH) moves every pick up by about two codes: code 2 at slow with +6%, 3 at slow_cold with +6% and 14 at fast with -6%. Shown by `make trim` at those corners, schematic.
-- Negative rs1 at 85 C. With the 10 um tank line, the coefficient of `rs1` came from a second ladder fit at 77 C. At 77 C the excess at twice `-f` is 5.4 times that at `-f` (3.6 times at 27 C), past the 4 that one section can meet, so the fit put the corner at the skin-effect onset instead. Then `rs1` went from 7.24 ohm to 0.31 ohm and its tc1 came out at -0.0191, which gives -0.80 ohm at 85 C. `rs1` now keeps the 27 C fit and takes its coefficient from the skin-effect excess at `-f` (tc1 -0.00766, 4.0 ohm at 85 C). Shown by the tool's own model at 27 C and 77 C for the tank geometry. A tool test holds every resistor of the tank model positive from -20 C to 85 C.
+The spiral bench runs once, at 27 C, on the generated circuits/wetcoil_spiral.sp, a schematic model with no extracted layout. The corner benches see the spiral at their own temperature through its coefficients.

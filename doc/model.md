@@ -1,0 +1,42 @@
+# Verilog-A model
+
+model/wetcoil.va holds the macro as a behavioural model, `wetcoil_model`, compiled by OpenVAF into build/model/wetcoil.osdi and loaded by every simulation of signoff/wetcoil.toml through `[spice] osdi`. It has the macro's ports but iref, and `tcl/model.tcl` wraps it in a subcircuit `wetcoil` with the macro's own port list, so the benches and the trim search run on it unchanged. It uses only continuous-time constructs (`ddt`, `tanh`, `abs`).
+
+## Equations
+
+Each output is a half circuit to vdd in the differential mode, and every parameter below is a side. The gain and trim pins each give a bit through a smooth step of 20 mV about vdd/2, and the codes are the weighted sums of the bits.
+
+| Part | Equation | Parameters |
+|---|---|---|
+| pair | i = isat tanh(gm v(inp, inn) / isat) | gm, isat |
+| steering | code/15 of i into outp, the same out of outn | |
+| array load | g = garray + garray_on code + garray_mid code (15 - code) / 15, and c likewise | garray, garray_on, garray_mid, carray, carray_on, carray_mid |
+| spiral | ls (1 + lspread/100) di/dt + rs i = v(vdd, out) | ls, rs, lspread (an instance parameter) |
+| fixed tank | gfixed, cfixed to vdd | gfixed, cfixed |
+| bank | gbank + sum of gbitK over the closed bits, and c likewise | gbank, cbank, gbit0 to gbit3, cbit0 to cbit3 |
+| detector | det - detref = kdet A + vdet, with A the peak of v(outp, outn) from a rectified mean that settles with tdet | kdet, vdet, tdet |
+| input | gin and cin across inp and inn | gin, cin |
+
+The array term in code (15 - code) / 15 is there because an on unit loads the outputs through the cascode node that it shares with the dump units. A law linear in the code left the conductance at code 15 at half its simulated value and put the model 0.28 dB above the transistors at typical, so the fit carries all three terms.
+
+## Parameters from block simulations
+
+The bench `model` and the bench `tank_model` fit the model at the corner they run at, from decks that `tcl/model.tcl` writes through the corner's header and the configured cells (the three drawn cells from their extraction). Every parameter comes from a simulation at 2.44 GHz in the same run, and no result is kept between runs.
+
+| Block deck | Simulated | Gives |
+|---|---|---|
+| pair and array | input network, pair, array, drivers and bias, outputs held at vdd: ac short-circuit current and input current at every gain code, output admittance at every gain code, and a stepped-amplitude transient at code 15 | gm, gin, cin, the array law by least squares over the sixteen codes, and isat from the 1 dB point of the short-circuit current |
+| bank | bank, switches and bias, outputs held at vdd, at every trim code | gbank, cbank, and gbitK, cbitK from codes 1, 2, 4 and 8 |
+| spiral | the generated spiral with its far end and substrate at ac ground | ls and rs of the series branch |
+| macro | the whole macro in its bench at gain code 0 and trim code 0, a current driven into the outputs | gfixed and cfixed: the admittance less the bench load, the spiral, the array at code 0 and the bank at code 0 |
+| detector | detector and bias fed at 0.2 V and 0.6 V peak differential | kdet and vdet |
+
+The 1 dB input of the tanh is 0.7127 isat/gm, found by quadrature of its fundamental; the third-order closed form 2 sqrt(1 - 10^(-1/20)) gives 0.660.
+
+## Trim search and sweep on the model
+
+`tank_model` is benches/tank_trim.tcl with the argument `model`. It runs the production search of tcl/trim.tcl on the model at the bench's inductance spread, reads the resonance from the model's gain over 2.04 to 2.84 GHz at the picked code, and searches again at nominal inductance for the gain change. `make sweep` runs the same search from -10% to +10% and the gain of the sixteen codes from 0.1 to 10 GHz at every corner, and writes doc/sweep.md.
+
+## Planted fault
+
+tests/faults/trim_msb_bias_tenfold.patch types the bit-3 bias resistors of the bank 49 um long in place of 4.9 um. The fitted gbit3 turns from negative to positive (closing the MSB adds loss), and at slow with the inductance 6% low the model's search picks one code lower, which tank_resonance_model catches.
