@@ -169,7 +169,7 @@ The repairs of R10 to R18 (the vcas bias, the gate-line decoupling, the trim inv
 Bench times
 -----------
 
-Times are wall-clock seconds of each run in the CI run of commit fa484c5 (``.ci/run`` in a fresh clone, ``signoff run signoff/wetcoil.toml`` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted, eight cores), read from the times of the files that each run wrote. The spec check took 613 s in all. That run's planted fault did not yet rebuild the layout and was not caught, so its time is not given.
+Times are wall-clock seconds of each run in the CI run of commit c1644e9 (``.ci/run`` in a fresh clone, ``signoff run signoff/wetcoil.toml`` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted, eight cores), read from the times of the files that each run wrote. The spec check took 946 s in all and the two planted faults 148 s.
 
 .. list-table::
    :header-rows: 1
@@ -178,40 +178,46 @@ Times are wall-clock seconds of each run in the CI run of commit fa484c5 (``.ci/
      - Seconds
      - Corner
    * - gain
-     - 67 to 88
+     - 88 to 115
      - each corner
    * - gain_range
-     - 69 to 96
+     - 88 to 135
      - each corner, 10 mismatch samples at typical and 10 at fast
    * - compression
-     - 103
+     - 131
      - slow
    * - tank_trim
-     - 75 (nominal), 142 and 142 (two searches)
+     - 91 (nominal), 182 and 184 (two searches)
      - typical at lspread 0, -6 and +6
+   * - tank_model
+     - 45 to 50
+     - each corner at lspread -6, 0 and +6
+   * - model
+     - 145 to 182
+     - each corner
    * - stability
-     - 71 to 96
+     - 86 to 118
      - each corner
    * - stability_coupled
-     - 99
+     - 154
      - slow_cold
    * - trim
-     - 69 and 73
+     - 105 and 92
      - fast at -6%, slow at +6%
    * - function
-     - 112 to 135
+     - 142 to 178
      - each corner
    * - startup
-     - 159 and 177
+     - 179 and 211
      - fast and slow_cold
    * - stress
-     - 60 and 65
+     - 130 and 121
      - fast at -20 C and 85 C
    * - supply
-     - 27 to 29
+     - 37 to 57
      - typical, slow and slow_cold
    * - detector, steer, cm_impedance, spiral
-     - 0 to 5
+     - 0 to 8
      - each corner
 
-With the cells extracted a trim search takes about 55 to 65 s, above the plan's 45 s, and the tank_trim runs at -6 and +6%, which search twice, and the start-up runs take longer than the plan's 2 minutes for one run. That CI run stopped at the failed fault check of the macro's configuration, 13 minutes after it started. The CI run of commit d7d7dbd, whose fault rebuilds the layout and was caught in 103 s, took 12 minutes 30 seconds in all (layouts, Tcl tests, the rule script and the four configurations), within the 30 minutes, and gave the same spec/values.csv.
+With the cells extracted and eight benches sharing the machine, a trim search takes about 90 to 105 s, above the plan's 45 s, and the tank_trim runs at -6 and +6%, which search twice, the model runs (block simulations and two searches) and the start-up runs take longer than the plan's 2 minutes for one run. The whole CI run took 19 minutes 20 seconds (layouts, the compiled model, Tcl tests, the rule script, the four configurations and the datasheet), within the 30 minutes.

@@ -22,10 +22,10 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md comes from the same run. The table now in place comes from the CI run of commit d7d7dbd (`.ci/run` in a fresh clone, 12 minutes 30 seconds on eight cores), and the CI run of commit fa484c5 gave the same spec/values.csv. wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every row simulates their extraction (capacitance only), with every other cell as its schematic, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the three cells extracted" instead. The Verilog-A model is not built, so no figure comes from it. The three analog configurations (signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml and signoff/wetcoil_trim_switch.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. Rows still open are listed in signoff/pending with their reasons and attempts.
+`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit c1644e9 (`.ci/run` in a fresh clone with an empty HOME, 19 minutes 20 seconds on eight cores). wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every transistor row simulates their extraction (capacitance only), with every other cell as its schematic, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the three cells extracted" instead. The rows of the benches model and tank_model come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The three analog configurations (signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml and signoff/wetcoil_trim_switch.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match, and both planted faults of the macro's configuration were caught. Rows still open are listed in signoff/pending with their reasons and attempts.
 
 <!-- results: written by make datasheet from the run named below -->
-The table below comes from the run folder build/signoff/wetcoil at commit d7d7dbd, which ended SIGNOFF OPEN.
+The table below comes from the run folder build/signoff/wetcoil at commit c1644e9, which ended SIGNOFF OPEN.
 
 | Row | Limit | Typical | Worst, where | Bench | Status |
 |---|---|---|---|---|---|
@@ -38,23 +38,23 @@ The table below comes from the run folder build/signoff/wetcoil at commit d7d7db
 | Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.217 to 0.264 dB | 0.264 dB, typical sample 10 | gain_range | met with the three cells extracted |
 | Least gain step under mismatch | at least 0 dB | 10 samples: 0.666 to 0.678 dB | 0.666 dB, typical sample 4 | gain_range | met with the three cells extracted |
 | Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.24 V, slow | compression | met with the three cells extracted |
-| Output 1 dB compression, stretch | at least 1 V | not run at typical | 1.24 V, slow | compression | met with the three cells extracted (stretch row) |
+| Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.24 V, slow | compression | met with the three cells extracted (stretch row) |
 | Resonance error after trim, transistors | at most 3 % | 1.5 % (lspread=-6), 1.93 % (lspread=0), 1.85 % (lspread=6) | 1.93 %, typical lspread=0 | tank_trim | met with the three cells extracted |
 | Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.0637 dB (lspread=-6), 0 dB (lspread=0), 0.0975 dB (lspread=6) | 0.0975 dB, typical lspread=6 | tank_trim | met with the three cells extracted |
-| Resonance error after trim, model | at most 3 % | not run at typical | not measured | tank_model | pending, the model is not built |
-| Gain change after trim against nominal inductance, model | at most 0.5 dB | not run at typical | not measured | tank_model | pending, the model is not built |
+| Resonance error after trim, model | at most 3 % | 0.937 % (lspread=-6), 1.33 % (lspread=0), 1.09 % (lspread=6) | 2.14 %, slow lspread=-6 | tank_model | met on the model |
+| Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.109 dB (lspread=-6), 0 dB (lspread=0), 0.122 dB (lspread=6) | 0.264 dB, slow lspread=6 | tank_model | met on the model |
 | Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, slow_cold | stability | met with the three cells extracted |
 | Supply current, maximum code | at most 12 mA | 8.73 mA | 8.73 mA, typical | supply | met with the three cells extracted |
 | Peak detector settling after an amplitude step | at most 10 ns | 8.01 ns | 8.39 ns, slow | detector | met with the three cells extracted |
 | Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 16.9 dB | 16.9 dB, typical | function | met with the three cells extracted |
 | Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 16.9 dB | 15.1 dB, slow | function | met with the three cells extracted |
-| Model gain against transistors at 2.44 GHz | at most 0.5 dB | not run at typical | not measured | model | pending, the model is not built |
-| Inductance of the chosen spiral at 2.44 GHz | at least 3.5, at most 6 nH | 3.53 nH | 3.53 nH, typical | spiral | met (the spiral tool's model) |
-| Quality factor of the chosen spiral at 2.44 GHz, stated | no limit | 16.1 | 16.1, typical | spiral | measured (the spiral tool's model, stretch row) |
-| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.208 dB | 0.269 dB, slow | steer | missed with the three cells extracted |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0533 dB | 0.0533 dB, typical | model | met on the model |
+| Inductance of the chosen spiral at 2.44 GHz | 3.5 to 6 nH | 3.53 nH | 3.53 nH, typical | spiral | met on the spiral model |
+| Quality factor of the chosen spiral at 2.44 GHz, stated | stated | 16.1 | 16.1, typical | spiral | stated on the spiral model (stretch row) |
+| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.208 dB | 0.269 dB, slow | steer | missed with the three cells extracted, pending |
 | Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.642 dB, slow | steer | met with the three cells extracted |
-| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 177.9 ohm | 188 ohm, slow_cold | cm_impedance | met with the three cells extracted |
-| Gain step error under mismatch at the fast corner | at most 0.5 dB | 10 samples: 0.278 to 0.338 dB | 0.338 dB, fast sample 9 | gain_range | met with the three cells extracted |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 178 ohm | 188 ohm, slow_cold | cm_impedance | met with the three cells extracted |
+| Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.338 dB, fast sample 9 | gain_range | met with the three cells extracted |
 | Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.16 | 1.14, fast | stability | met with the three cells extracted |
 | Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03, slow_cold | stability_coupled | met with the three cells extracted |
 | Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.144 V, slow | supply | met with the three cells extracted |
@@ -63,8 +63,8 @@ The table below comes from the run folder build/signoff/wetcoil at commit d7d7db
 | Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 1.91, slow lspread=6 | trim | met with the three cells extracted |
 | Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 17.8 dB, slow_cold | startup | met with the three cells extracted |
 | Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.0393 %, slow_cold | startup | met with the three cells extracted |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.77 V, fast temp=-20 | stress | missed with the three cells extracted |
-| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.62 V, fast temp=-20 | stress | missed with the three cells extracted |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.77 V, fast temp=-20 | stress | missed with the three cells extracted, pending |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.62 V, fast temp=-20 | stress | missed with the three cells extracted, pending |
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the three cells extracted |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the three cells extracted |
 <!-- end of results -->

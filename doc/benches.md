@@ -7,23 +7,23 @@ Run times are wall-clock seconds in CI, taken from the Bench times table of the 
 
 | Bench | Configuration | Simulates | Rows | Corners | CI time (s) |
 |---|---|---|---|---|---|
-| gain | signoff/wetcoil.toml | Trim search, then the ac gain at 2.44 GHz at code 15 and the picked trim code (`tclsh benches/gain.tcl`) | gain, gain_stretch | every corner | 67 to 88, each corner |
-| gain_range | signoff/wetcoil.toml | Trim search, the ac gain at 2.44 GHz at codes 1 to 15, and the gain from 1.5 to 3.5 GHz at codes 1, 3, 7 and 15 (`tclsh benches/gain_range.tcl`) | gain_range, gain_step, gain_monotonic, gain_range_mismatch, gain_step_mismatch, gain_monotonic_mismatch, gain_step_mismatch_fast | every corner; fast, 10 mismatch samples; typical, 10 mismatch samples | 69 to 96, each corner, 10 mismatch samples at typical and 10 at fast |
-| compression | signoff/wetcoil.toml | Trim search, then a transient at code 15 whose source steps from 10 to 400 mV, read at 2.44 GHz at every step (`tclsh benches/compression.tcl`) | compression, compression_stretch | slow | 103, slow |
-| tank_trim | signoff/wetcoil.toml | Trim search at an inductance spread, the gain peak from 2.04 to 2.84 GHz, and the gain against a second search at nominal inductance (`tclsh benches/tank_trim.tcl`) | tank_resonance, tank_gain | typical at lspread -6, 0, 6 | 75 (nominal), 142 and 142 (two searches), typical at lspread 0, -6 and +6 |
-| stability | signoff/wetcoil.toml | Trim search, then four-port s-parameters from 0.1 to 10 GHz at every gain code, differential and common-mode mu (`tclsh benches/stability.tcl`) | stability, stability_cm | every corner | 71 to 96, each corner |
-| trim | signoff/wetcoil.toml | The trim search alone, all sixteen detector readings and the interpolated peak (`tclsh wetcoil.tcl trim`) | trim_peak_fast, trim_peak_slow | fast at lspread -6; slow at lspread 6 | 69 and 73, fast at -6%, slow at +6% |
-| stability_coupled | signoff/wetcoil.toml | The stability bench on a top level with 10 fF from each output to its own input gate (`tclsh benches/stability.tcl coupled`) | stability_coupled | slow_cold | 99, slow_cold |
-| function | signoff/wetcoil.toml | The whole macro from power-up, then a 20 mV burst at 2.44 GHz, transient gain (`tclsh benches/function.tcl`) | function_typical, function | every corner; typical | 112 to 135, each corner |
-| startup | signoff/wetcoil.toml | Supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current (`tclsh benches/startup.tcl`) | startup_gain, startup_current | slow_cold, fast | 159 and 177, fast and slow_cold |
-| stress | signoff/wetcoil.toml | Codes 1 and 14 at trim code 7, driven to 1.0 V peak differential out and 3 dB past compression, the largest voltages across every LV device (`tclsh benches/stress.tcl`) | stress_gate, stress_drain, stress_gate_swing, stress_drain_swing | fast at temp -20, 85 | 60 and 65, fast at -20 C and 85 C |
-| model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the model's gain at 2.44 GHz against the transistors (`tclsh benches/model.tcl`) | model_agreement | every corner | not in the design review |
-| tank_model | signoff/wetcoil.toml | The trim search on the Verilog-A model at inductance spreads of -6, 0 and +6 % at every corner (`tclsh benches/tank_trim.tcl model`) | tank_resonance_model, tank_gain_model | every corner at lspread -6, 0, 6 | not in the design review |
-| supply | signoff/wetcoil.toml | wetcoil supply current and headroom after power-up, code 15, no input (benches/supply.sp) | supply_current, headroom_m1, headroom_replica | slow, slow_cold; typical | 27 to 29, typical, slow and slow_cold |
-| detector | signoff/wetcoil.toml | wetcoil detector, 2:1 amplitude steps at 2.44 GHz (benches/detector.sp), then `tclsh benches/detector_settle.tcl` | detector_settling | every corner | 0 to 5, each corner |
-| spiral | signoff/wetcoil.toml | wetcoil spiral inductance and quality factor at 2.44 GHz (benches/spiral.sp) | spiral_inductance, spiral_q | typical only, because the spiral model follows from its geometry, and its temperature is set by the spiral tool | 0 to 5, each corner |
-| steer | signoff/wetcoil.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_step, steer_monotonic | every corner | 0 to 5, each corner |
-| cm_impedance | signoff/wetcoil.toml | wetcoil common-mode impedance at the outputs, 4 to 6 GHz, trim codes 0 and 15 (benches/cm_impedance.sp) | cm_impedance | every corner | 0 to 5, each corner |
+| gain | signoff/wetcoil.toml | Trim search, then the ac gain at 2.44 GHz at code 15 and the picked trim code (`tclsh benches/gain.tcl`) | gain, gain_stretch | every corner | 88 to 115, each corner |
+| gain_range | signoff/wetcoil.toml | Trim search, the ac gain at 2.44 GHz at codes 1 to 15, and the gain from 1.5 to 3.5 GHz at codes 1, 3, 7 and 15 (`tclsh benches/gain_range.tcl`) | gain_range, gain_step, gain_monotonic, gain_range_mismatch, gain_step_mismatch, gain_monotonic_mismatch, gain_step_mismatch_fast | every corner; fast, 10 mismatch samples; typical, 10 mismatch samples | 88 to 135, each corner, 10 mismatch samples at typical and 10 at fast |
+| compression | signoff/wetcoil.toml | Trim search, then a transient at code 15 whose source steps from 10 to 400 mV, read at 2.44 GHz at every step (`tclsh benches/compression.tcl`) | compression, compression_stretch | slow | 131, slow |
+| tank_trim | signoff/wetcoil.toml | Trim search at an inductance spread, the gain peak from 2.04 to 2.84 GHz, and the gain against a second search at nominal inductance (`tclsh benches/tank_trim.tcl`) | tank_resonance, tank_gain | typical at lspread -6, 0, 6 | 91 (nominal), 182 and 184 (two searches), typical at lspread 0, -6 and +6 |
+| stability | signoff/wetcoil.toml | Trim search, then four-port s-parameters from 0.1 to 10 GHz at every gain code, differential and common-mode mu (`tclsh benches/stability.tcl`) | stability, stability_cm | every corner | 86 to 118, each corner |
+| trim | signoff/wetcoil.toml | The trim search alone, all sixteen detector readings and the interpolated peak (`tclsh wetcoil.tcl trim`) | trim_peak_fast, trim_peak_slow | fast at lspread -6; slow at lspread 6 | 105 and 92, fast at -6%, slow at +6% |
+| stability_coupled | signoff/wetcoil.toml | The stability bench on a top level with 10 fF from each output to its own input gate (`tclsh benches/stability.tcl coupled`) | stability_coupled | slow_cold | 154, slow_cold |
+| function | signoff/wetcoil.toml | The whole macro from power-up, then a 20 mV burst at 2.44 GHz, transient gain (`tclsh benches/function.tcl`) | function_typical, function | every corner; typical | 142 to 178, each corner |
+| startup | signoff/wetcoil.toml | Supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current (`tclsh benches/startup.tcl`) | startup_gain, startup_current | slow_cold, fast | 179 and 211, fast and slow_cold |
+| stress | signoff/wetcoil.toml | Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold (`tclsh benches/stress.tcl`) | stress_gate, stress_drain, stress_gate_swing, stress_drain_swing | fast at temp -20, 85 | 130 and 121, fast at -20 C and 85 C |
+| model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the model's gain at 2.44 GHz against the transistors (`tclsh benches/model.tcl`) | model_agreement | every corner | 145 to 182, each corner |
+| tank_model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model (`tclsh benches/tank_trim.tcl model`) | tank_resonance_model, tank_gain_model | every corner at lspread -6, 0, 6 | 45 to 50, each corner at lspread -6, 0 and +6 |
+| supply | signoff/wetcoil.toml | wetcoil supply current and headroom after power-up, code 15, no input (benches/supply.sp) | supply_current, headroom_m1, headroom_replica | slow, slow_cold; typical | 37 to 57, typical, slow and slow_cold |
+| detector | signoff/wetcoil.toml | wetcoil detector, 2:1 amplitude steps at 2.44 GHz (benches/detector.sp), then `tclsh benches/detector_settle.tcl` | detector_settling | every corner | 0 to 8, each corner |
+| spiral | signoff/wetcoil.toml | wetcoil spiral inductance and quality factor at 2.44 GHz (benches/spiral.sp) | spiral_inductance, spiral_q | typical only, because the spiral model follows from its geometry, and its temperature is set by the spiral tool | 0 to 8, each corner |
+| steer | signoff/wetcoil.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_step, steer_monotonic | every corner | 0 to 8, each corner |
+| cm_impedance | signoff/wetcoil.toml | wetcoil common-mode impedance at the outputs, 4 to 6 GHz, trim codes 0 and 15 (benches/cm_impedance.sp) | cm_impedance | every corner | 0 to 8, each corner |
 | core_gm | signoff/wetcoil_core.toml | wetcoil_core transconductance a side at its operating point, gain code 15 (benches/core_gm.sp) | core_gm | every corner | not in the design review |
 | steer | signoff/wetcoil_steer.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_array_monotonic | every corner | not in the design review |
 | switch_q | signoff/wetcoil_trim_switch.toml | wetcoil_trim_switch quality factor of the closed msb cell at 2.44 GHz (benches/switch_q.sp) | switch_q | every corner | not in the design review |

@@ -28,7 +28,7 @@ The bias cell made vdetb for 2 µm by 1 µm sinks at about 30 µA while the dete
 
 ### Device stress past compression
 
-The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd. A detector follower then saw 2.13 V gate to bulk, which the detector's capacitive gate divider has brought to 1.34 V. An out steering unit still sees up to 2.06 V gate to drain and 1.90 V drain to source at fast and -20 C. The output would have to stay below x + 1.5 V, about 0.73 V a side at fast, and nothing limits its swing yet. A clamp across the outputs must add little capacitance, because the bank has only two spare codes at the low end. Both rows are listed in signoff/pending. Shown by the stress bench at fast, schematic.
+The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd. A detector follower then saw 2.13 V gate to bulk, which the detector's capacitive gate divider has brought to 1.34 V. An out steering unit still sees up to 2.06 V gate to drain and 1.90 V drain to source at fast and -20 C. The output would have to stay below x + 1.5 V, about 0.73 V a side at fast, and nothing limits its swing yet. A clamp across the outputs must add little capacitance, because the bank has only two spare codes at the low end. Both rows are listed in signoff/pending. Shown by the stress bench at fast, schematic. The bench also drives three levels between the two, evenly spaced in dB. Every stress row holds up to 0.27 V peak differential at the input pins, and the next level, 0.34 V, misses (stress bench at fast and -20 C in the CI run of commit c1644e9, cells extracted). The datasheet states this as the rating.
 
 ### Trim range after the spiral model
 

@@ -33,6 +33,32 @@ The bench `model` and the bench `tank_model` fit the model at the corner they ru
 
 The 1 dB input of the tanh is 0.7127 isat/gm, found by quadrature of its fundamental; the third-order closed form 2 sqrt(1 - 10^(-1/20)) gives 0.660.
 
+## Agreement with the transistors
+
+The figures below come from `signoff run signoff/wetcoil.toml` in the CI run of commit c1644e9. The transistor gain simulates wetcoil_core, wetcoil_steer and wetcoil_trim_switch from their extraction and the other cells as schematics, and the model is fitted to block simulations of the same netlists at the same corner. Each gain is at code 15 and 2.44 GHz after its own trim search.
+
+| Corner | Transistor trim code | Transistor gain (dB) | Model trim code | Model gain (dB) | Difference (dB) |
+|---|---|---|---|---|---|
+| typical | 6 | 17.13 | 7 | 17.19 | 0.053 |
+| slow | 5 | 15.54 | 5 | 15.52 | 0.022 |
+| slow_cold | 5 | 18.15 | 5 | 18.11 | 0.042 |
+| fast | 8 | 18.21 | 9 | 18.26 | 0.043 |
+
+The model's detector is a rectified mean of the output and not the follower peak detector of the macro, and the two searches pick neighbouring codes at typical and fast. Near the resonance the gain changes by about 0.1 dB from one code to the next (0.09 dB from code 6 to 7 at typical, from the block results of that run).
+
+In the same run the model's search at -6, 0 and +6% left the resonance at most 2.14% from 2.44 GHz (slow, -6%) and the gain at most 0.264 dB from its value at nominal inductance (slow, +6%). At typical the model gives 1.33% and 0.122 dB where the transistors give 1.93% and 0.098 dB.
+
+The bench also prints the inductance spread at which the tank resonates at 2.44 GHz with the bank at code 15 (trim_low_pct) and at code 0 (trim_high_pct), and the capacitance a side at gain code 15 and trim code 0 with the class-E load (fixed_capacitance_pf).
+
+| Corner | Code 15 (%) | Code 0 (%) | Capacitance a side (pF) |
+|---|---|---|---|
+| typical | -11.0 | +16.0 | 1.048 |
+| slow | -14.3 | +14.4 | 1.065 |
+| slow_cold | -14.5 | +14.1 | 1.064 |
+| fast | -7.3 | +17.8 | 1.030 |
+
+The search rejects a pick at code 0 or 15, so the usable range is about one step (1.5% of inductance) inside these ends. The narrowest end is fast at -7.3%, where the transistor search at -6% peaks at code 12.8 (row trim_peak_fast).
+
 ## Trim search and sweep on the model
 
 `tank_model` is benches/tank_trim.tcl with the argument `model`. It runs the production search of tcl/trim.tcl on the model at the bench's inductance spread, reads the resonance from the model's gain over 2.04 to 2.84 GHz at the picked code, and searches again at nominal inductance for the gain change. `make sweep` runs the same search from -10% to +10% and the gain of the sixteen codes from 0.1 to 10 GHz at every corner, and writes doc/sweep.md.
