@@ -155,6 +155,24 @@ proc ::bench::differential {table} {
     return [dict create times [::ngspice::column $table time] input $input output $output common $common lowest $lowest]
 }
 
+# pwl points of an envelope that holds each amplitude for a dwell and ramps to the next in one edge
+proc ::bench::amplitude_steps {amplitudes dwell edge} {
+    ::measure::numbers $amplitudes "amplitudes"
+    ::measure::number $dwell "dwell"
+    ::measure::number $edge "edge"
+    if {$edge <= 0 || $edge >= $dwell} {
+        error "the edge of [format %.4g $edge] s must lie between 0 and the dwell of [format %.4g $dwell] s"
+    }
+    set points [list 0 [lindex $amplitudes 0]]
+    set t 0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set t [expr {$t + $dwell}]
+        lappend points [format %.10g $t] [lindex $points end]
+        lappend points [format %.10g [expr {$t + $edge}]] $amplitude
+    }
+    return $points
+}
+
 # stepped-amplitude transient at one gain code: source amplitudes, harmonic amplitudes at the pins and a record
 proc ::bench::compression_sweep {context trim code amplitudes} {
     set vdd [dict get $context vdd]
@@ -162,13 +180,7 @@ proc ::bench::compression_sweep {context trim code amplitudes} {
     set dwell [expr {12 * $period}]
 
     # amplitude steps of twelve periods, each reached within one period
-    set points [list 0 [lindex $amplitudes 0]]
-    set t 0
-    foreach amplitude [lrange $amplitudes 1 end] {
-        set t [expr {$t + $dwell}]
-        lappend points [format %.10g $t] [lindex $points end]
-        lappend points [format %.10g [expr {$t + $period}]] $amplitude
-    }
+    set points [amplitude_steps $amplitudes $dwell $period]
     set stop [format %.10g [expr {[llength $amplitudes] * $dwell}]]
 
     set lines [list [::ngspice::preamble $context "wetcoil compression, gain code $code"]]

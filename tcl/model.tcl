@@ -70,13 +70,7 @@ proc ::model::array_deck {context} {
 
     # the tone of the compression sweep rides on the ac sources, which carry no transient part
     set period [expr {1.0 / $frequency}]
-    set points [list 0 [lindex $pair_amplitudes 0]]
-    set t 0
-    foreach amplitude [lrange $pair_amplitudes 1 end] {
-        set t [expr {$t + $dwell}]
-        lappend points [format %.10g $t] [lindex $points end]
-        lappend points [format %.10g [expr {$t + $period}]] $amplitude
-    }
+    set points [::bench::amplitude_steps $pair_amplitudes $dwell $period]
     lappend lines "venvelope envelope 0 pwl([join $points { }])"
     lappend lines "btonep tonep 0 v = 0.5 * v(envelope) * sin(2 * pi * $frequency * time)"
     lappend lines "btonen tonen 0 v = -0.5 * v(envelope) * sin(2 * pi * $frequency * time)"
@@ -226,13 +220,7 @@ proc ::model::detector_deck {context} {
     set lines [list [::ngspice::preamble $context "wetcoil model blocks, detector"]]
     lappend lines [bias_lines $vdd]
     lappend lines "xdet outp outn det detref vdetb vdd 0 wetcoil_detector"
-    set points [list 0 [lindex $detector_amplitudes 0]]
-    set t 0
-    foreach amplitude [lrange $detector_amplitudes 1 end] {
-        set t [expr {$t + $dwell}]
-        lappend points [format %.10g $t] [lindex $points end]
-        lappend points [format %.10g [expr {$t + 1.0 / $frequency}]] $amplitude
-    }
+    set points [::bench::amplitude_steps $detector_amplitudes $dwell [expr {1.0 / $frequency}]]
     lappend lines "venvelope envelope 0 pwl([join $points { }])"
     lappend lines "boutp outp 0 v = $vdd + 0.5 * v(envelope) * sin(2 * pi * $frequency * time)"
     lappend lines "boutn outn 0 v = $vdd - 0.5 * v(envelope) * sin(2 * pi * $frequency * time)"

@@ -461,3 +461,13 @@ test model-fit-6 {a complex value with a third part fails} -body {
     dict set blocks spiral {0.001 -0.018 0.5}
     ::model::fit $blocks
 } -returnCodes error -match glob -result {*not a complex pair*}
+
+# stepped envelopes of the compression and detector decks
+
+test model-steps-1 {each amplitude is held for a dwell and reached one edge after it} -body {
+    ::bench::amplitude_steps {0.1 0.2 0.4} 5e-9 1e-9
+} -result {0 0.1 5e-09 0.1 6e-09 0.2 1e-08 0.2 1.1e-08 0.4}
+
+test model-steps-2 {an edge as long as the dwell, or a garbled amplitude, fails} -body {
+    list [catch {::bench::amplitude_steps {0.1 0.2} 5e-9 5e-9}] [catch {::bench::amplitude_steps {0.1 x} 5e-9 1e-9}]
+} -result {1 1}
