@@ -15,7 +15,7 @@ build/model/wetcoil.osdi: model/wetcoil.va
 	openvaf $< -o $@
 
 # drawn cells, each a magic script run in its own folder that writes CELL.gds there
-LAYOUTS = wetcoil_core wetcoil_steer wetcoil_trim_switch
+LAYOUTS = wetcoil_core wetcoil_steer wetcoil_trim_switch wetcoil_input wetcoil_detector wetcoil_trim
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -28,14 +28,17 @@ build/gds/%.gds: layout/%.tcl
 	mv build/gds/$*.run/$*.gds $@
 
 bench: all
-	tclsh tcl/bench.tcl signoff/wetcoil.toml $(CORNER)
+	tclsh tcl/bench.tcl signoff/wetcoil.toml "$(CORNER)"
 
-# the spread is in percent of the tool's inductance; the value reaches the shell through the environment
+# The search runs on the macro's own configuration, so it simulates the netlist of the sign-off
+# benches, drawn cells from their extraction. The spread is in percent of the tool's inductance; the
+# value reaches the shell through the environment.
 trim: export LSPREAD := $(LSPREAD)
 trim: all
 	@test -n "$$LSPREAD" || { echo "make trim: LSPREAD is empty; give the inductance spread in percent, for example LSPREAD=+6" >&2; exit 2; }
 	@printf '%s\n' "$$LSPREAD" | grep -Eqx '[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)' || { echo "make trim: LSPREAD=$$LSPREAD is not a number of percent" >&2; exit 2; }
-	signoff sim benches/trim.toml trim --corner $(CORNER) --at lspread=$(LSPREAD) --samples 0
+	@tclsh tcl/bench.tcl signoff/wetcoil.toml "$(CORNER)" --check
+	signoff sim signoff/wetcoil.toml trim --corner $(CORNER) --at lspread=$(LSPREAD) --samples 0
 
 # the model's tank over the inductance spread at each corner, written to doc/sweep.md; each run of
 # signoff empties its folder, so a corner's tables are copied out before the next corner runs
@@ -69,6 +72,7 @@ test: all check
 # doc/datasheet.md, its plots, doc/benches.md and the README's results from one sign-off run
 RUN ?= build/signoff/wetcoil
 datasheet:
+	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN); it comes from 'signoff run signoff/wetcoil.toml', which took about 30 minutes on 8 cores in CI, or name another with RUN=" >&2; exit 2; }
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tcl/datasheet.tcl $(RUN)
 
 clean:

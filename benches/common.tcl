@@ -127,10 +127,14 @@ proc ::bench::enveloped_source {points} {
     return [join $lines \n]
 }
 
-proc ::bench::transient {context name lines stop vectors {step 10p} {largest {}}} {
+# Every transient here reads an rf amplitude, so it runs with trap: gear damps the tank numerically
+# and read it 0.1 to 0.4 dB low at 10 to 20 ps. The settings of each bench are in the transient
+# accuracy table of the design notes.
+proc ::bench::transient {context name lines stop vectors {step 10p} {largest {}} {options {}}} {
     if {$largest eq ""} {
         set largest $step
     }
+    lappend lines [string trim ".option method=trap $options"]
     lappend lines {*}[::ngspice::control]
     lappend lines "tran $step $stop 0 $largest"
     lappend lines "wrdata $name.txt $vectors"
@@ -205,9 +209,11 @@ proc ::bench::compression_sweep {context trim code amplitudes} {
     return [dict merge $signals [dict create inputs $inputs outputs $outputs windows $windows]]
 }
 
-# transient from power-up at one trim code: supply current over the quiet window before a 20 mV
-# burst at 2.44 GHz, and the gain over the last five periods of the burst
-proc ::bench::power_up {context trim name supply iref quiet burst {largest 20p}} {
+# Transient from power-up at one trim code: supply current over the quiet window before a 20 mV
+# burst at 2.44 GHz, and the gain over the last five periods of the burst. The step follows the
+# truncation error with trtol tightened to 0.2, which reads the burst within 0.01 dB of a fixed
+# 5 ps step in a tenth of the time.
+proc ::bench::power_up {context trim name supply iref quiet burst {largest 200p}} {
     set vdd [dict get $context vdd]
     set period [expr {1 / 2.44e9}]
     set start [::measure::number [lindex $burst 0] "burst start"]
@@ -216,7 +222,7 @@ proc ::bench::power_up {context trim name supply iref quiet burst {largest 20p}}
     set lines [list [::ngspice::preamble $context "wetcoil $name from power-up"]]
     lappend lines [::ngspice::harness -gain 15 -trim $trim -source none -vdd $supply -high $supply -iref $iref]
     lappend lines [enveloped_source [list 0 0 $start 0 [expr {$start + 100e-12}] 0.02 $end 0.02]]
-    set table [transient $context $name $lines $end "v(inp) v(inn) v(outp) v(outn) i(vsupply)" 20p $largest]
+    set table [transient $context $name $lines $end "v(inp) v(inn) v(outp) v(outn) i(vsupply)" 10p $largest trtol=0.2]
 
     set signals [differential $table]
     set times [dict get $signals times]

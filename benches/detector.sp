@@ -35,7 +35,8 @@ rref detref 0 100k
 
 xdet outp outn det detref vdetb vdda 0 wetcoil_detector
 
-.options interp
+* trap, because gear at 10 ps reads the tank stand-in 0.24 dB low
+.options interp method=trap
 .control
 set num_threads=1
 save det detref

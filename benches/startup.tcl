@@ -14,10 +14,8 @@ source [file join [file dirname [info script]] common.tcl]
     set least_gain Inf
     set least_current Inf
     set most_current -Inf
-    # The step is left to the truncation error within 200 ps, because a 2 us record at a fixed 20 ps
-    # takes several minutes. The burst keeps the step at a few tens of ps by itself.
     dict for {name case} $cases {
-        set result [::bench::power_up $context $trim $name {*}$case 200p]
+        set result [::bench::power_up $context $trim $name {*}$case]
         ::ngspice::figure ${name}_idd_ma [dict get $result idd_ma]
         ::ngspice::figure ${name}_gain_db [dict get $result gain_db]
         set least_gain [expr {min($least_gain, [dict get $result gain_db])}]

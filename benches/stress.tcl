@@ -42,6 +42,7 @@ source [file join $::wetcoil_root tcl stress.tcl]
     set lines [list [::ngspice::preamble $context "wetcoil device stress"]]
     lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd]
     lappend lines [::bench::enveloped_source {0 0 1n 1}]
+    lappend lines ".option method=trap"
     lappend lines {*}[::ngspice::control]
     lappend lines "save [join $saved { }]"
     foreach case $cases {

@@ -29,8 +29,8 @@ rtrim3 trimsource trim3 100
 * the msb cell of wetcoil_trim, bit 3
 xinvp3 open3 trim3 vdd vdd sg13_lv_pmos w=8u l=0.13u
 xinvn3 open3 trim3 0 0 sg13_lv_nmos w=4u l=0.13u
-xdrvp3 sw3 open3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdrvn3 sw3 open3 vmid 0 sg13_lv_nmos w=2u l=0.13u
+xdrvp3 sw3 open3 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn3 sw3 open3 vmid 0 sg13_lv_nmos w=4u l=0.13u
 xrp3 ap3 open3 0 rppd w=0.5u l=4.9u b=0
 xrn3 an3 open3 0 rppd w=0.5u l=4.9u b=0
 xcp3a outp ap3 cap_cmim w=4.35u l=4.35u

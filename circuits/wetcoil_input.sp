@@ -1,10 +1,22 @@
 .subckt wetcoil_input inp inn gatep gaten vbn gnd
 
 * coupling
-xcp inp gatep cap_cmim w=47u l=47u $ 3.3 pF against about 0.17 pF of gate keeps the loss near 0.95
-xcn inn gaten cap_cmim w=47u l=47u
+* Six 30 um units a side, because the kit's MIM generator stops at 30 um. The top plate goes to the
+* gate so that the bottom plate's capacitance to the substrate loads the driven pin, not the gate.
+xcpa gatep inp cap_cmim w=30u l=30u $ 8.1 pF against about 0.30 pF and 0.77 mS of gate passes 0.96 at 2.44 GHz
+xcpb gatep inp cap_cmim w=30u l=30u
+xcpc gatep inp cap_cmim w=30u l=30u
+xcpd gatep inp cap_cmim w=30u l=30u
+xcpe gatep inp cap_cmim w=30u l=30u
+xcpf gatep inp cap_cmim w=30u l=30u
+xcna gaten inn cap_cmim w=30u l=30u
+xcnb gaten inn cap_cmim w=30u l=30u
+xcnc gaten inn cap_cmim w=30u l=30u
+xcnd gaten inn cap_cmim w=30u l=30u
+xcne gaten inn cap_cmim w=30u l=30u
+xcnf gaten inn cap_cmim w=30u l=30u
 
 * gate bias
-xrp vbn gatep gnd rppd w=1u l=19u b=0 $ 5 kohm, far above the 50 ohm source and quick to charge the coupling cap at power-up
-xrn vbn gaten gnd rppd w=1u l=19u b=0
+xrp vbn gatep gnd rppd w=1u l=8u b=0 $ 2.1 kohm against 8.5 pF keeps the 18 ns of the former 5 kohm and 3.7 pF, and its shunt at 2.44 GHz is negligible
+xrn vbn gaten gnd rppd w=1u l=8u b=0
 .ends wetcoil_input

@@ -8,8 +8,10 @@
 xinvp0 open0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn0 open0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * an open gate sits at vmid, not gnd, to keep gate-drain stress under 1.65 v at full swing
-xdrvp0 sw0 open0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdrvn0 sw0 open0 vmid gnd sg13_lv_nmos w=2u l=0.13u
+* 4 um drivers move the msb's switch gates within the first ns of the 7 to 8 carry; with 1 um and 2 um
+* the dip in amplitude took 12 ns to recover at slow_cold
+xdrvp0 sw0 open0 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn0 sw0 open0 vmid gnd sg13_lv_nmos w=4u l=0.13u
 * terminal bias about 20k for the lsb and halved per bit, so that the loss of open cells falls as the code rises
 xrp0 ap0 open0 gnd rppd w=0.5u l=39u b=0
 xrn0 an0 open0 gnd rppd w=0.5u l=39u b=0
@@ -20,8 +22,8 @@ xcn0a outn an0 cap_cmim w=4.35u l=4.35u
 * bit 1
 xinvp1 open1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xinvn1 open1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xdrvp1 sw1 open1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdrvn1 sw1 open1 vmid gnd sg13_lv_nmos w=2u l=0.13u
+xdrvp1 sw1 open1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn1 sw1 open1 vmid gnd sg13_lv_nmos w=4u l=0.13u
 xrp1 ap1 open1 gnd rppd w=0.5u l=19.5u b=0
 xrn1 an1 open1 gnd rppd w=0.5u l=19.5u b=0
 xcp1a outp ap1 cap_cmim w=4.35u l=4.35u
@@ -32,8 +34,8 @@ xcn1b outn an1 cap_cmim w=4.35u l=4.35u
 * bit 2
 xinvp2 open2 trim2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xinvn2 open2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xdrvp2 sw2 open2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdrvn2 sw2 open2 vmid gnd sg13_lv_nmos w=2u l=0.13u
+xdrvp2 sw2 open2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn2 sw2 open2 vmid gnd sg13_lv_nmos w=4u l=0.13u
 xrp2 ap2 open2 gnd rppd w=0.5u l=9.8u b=0
 xrn2 an2 open2 gnd rppd w=0.5u l=9.8u b=0
 xcp2a outp ap2 cap_cmim w=4.35u l=4.35u
@@ -48,8 +50,8 @@ xcn2d outn an2 cap_cmim w=4.35u l=4.35u
 * bit 3
 xinvp3 open3 trim3 vdd vdd sg13_lv_pmos w=8u l=0.13u
 xinvn3 open3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xdrvp3 sw3 open3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdrvn3 sw3 open3 vmid gnd sg13_lv_nmos w=2u l=0.13u
+xdrvp3 sw3 open3 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn3 sw3 open3 vmid gnd sg13_lv_nmos w=4u l=0.13u
 xrp3 ap3 open3 gnd rppd w=0.5u l=4.9u b=0
 xrn3 an3 open3 gnd rppd w=0.5u l=4.9u b=0
 xcp3a outp ap3 cap_cmim w=4.35u l=4.35u

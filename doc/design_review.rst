@@ -166,6 +166,66 @@ The repairs of R10 to R18 (the vcas bias, the gate-line decoupling, the trim inv
      - The start-up transients leave the step to the truncation error within 200 ps. The whole bench, search included, took 144 s at typical and 197 s at slow_cold. The gain of the 20 ns case agrees with the function bench's fixed 20 ps step within 0.08 dB at typical.
      - the bench times below
 
+Review of the signed-off schematic with three cells drawn
+---------------------------------------------------------
+
+The macro was reviewed at commit 7f107a2 with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted, by reading its netlists, by single runs of its decks, and by trying the user commands and their bad inputs on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R19
+     - The trim search ran with gear at 20 ps, whose numerical damping read the tank up to 1.9 dB low at high codes and picked code 6 at typical where AC peaks at 8 to 9. At fast with -6% the converged readings peaked at code 15, outside the bank.
+     - the bank's coverage held only through numerical damping
+     - Every RF transient was measured against the same run at half its step and takes the cheapest setting within 0.05 dB (the transient accuracy notes): trap at 5 ps in the search. The drawn bank, detector and input cells add about the capacitance by which the converged picks rose, so the bank kept its sizes. With six cells extracted the search peaks at 13.13 (fast, -6%), 6.51 (typical) and 2.23 (slow, +6%), and gives up no AC gain at any of them.
+     - rows trim_pick_loss_typical, trim_pick_loss_fast and trim_pick_loss_slow, trim_peak_fast and trim_peak_slow; the transient accuracy table
+   * - R21
+     - The extracted array had 21.9 fF from outn to gnd against 14.8 fF from outp, and 6.4 fF from on0 to xn against 1.4 fF to xp.
+     - minor, grows with every drawn cell on the tank
+     - The output and x buses of the array cross at its centre, each side taking the near bus on one half and the far bus on the other. The bank and the detector are drawn as mirror images. Extracted, outp and outn to gnd are 18.53 and 18.49 fF in the array, 5.09 and 5.10 fF in the bank and 0.66 fF each in the detector; on0 couples 3.81 fF to xp and 3.87 fF to xn.
+     - row output_symmetry (the symmetry bench reads the extracted netlists)
+   * - R22
+     - ``make trim`` simulated every cell as its schematic and picked three codes off the sign-off netlist.
+     - a user command gave a wrong trim code
+     - ``make trim`` runs the trim bench of signoff/wetcoil.toml itself, so it simulates the drawn cells from their extraction, and prints the AC gain of every code beside the search.
+     - tests make-trim-3 and make-bench-3
+   * - R23
+     - ``make bench CORNER=nokit`` emptied every earlier run folder, an empty corner printed only a usage line, and ``make datasheet`` on a fresh clone did not name the run that it needs.
+     - user commands lost data
+     - The corner is checked against the configuration before anything runs, for ``make bench`` and ``make trim``. ``make datasheet`` without a run folder names the sign-off run and its time.
+     - tests bench-corner-1 to bench-corner-3, make-bench-2, make-trim-4 and make-datasheet-1
+
+Review of the power-down, driver and trim changes to the plan
+-------------------------------------------------------------
+
+The changed plan was reviewed by reading it with the netlists and by short runs of single devices and cells. The power-down findings (R25 and R27) are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R26
+     - At a quarter of the old step every search would take 6 to 11 minutes, and the searches alone about 47 minutes of CI.
+     - CI time
+     - The search takes trap at 5 ps, the cheapest converged setting, about twice the old search's time. The power-up benches leave the step to the truncation error with trtol 0.2, which reads the burst within 0.01 dB at a tenth of the time of a fixed 5 ps step. The locked rows name their benches (gain, gain_range, stability, function and so on), so each of those runs a search of its own; the project's own rows that follow a search (trim_peak and trim_pick_loss) come from the one trim bench.
+     - the transient accuracy table; the bench times below
+   * - R28
+     - The plan's fixed capacitance of 0.8 pF a side was not the design's 1.05 pF, and its bias budget had no room for rails that absorb the line charge.
+     - budgets that no longer described the design
+     - The plan now carries 1.05 pF plus the drawn cells' parasitics, on which the bank is centred. The model bench prints the fixed capacitance a side fitted to the blocks with the drawn cells extracted.
+     - model bench (fixed_capacitance_pf); supply_current
+
 Bench times
 -----------
 

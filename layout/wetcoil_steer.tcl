@@ -45,11 +45,13 @@ set centre [expr {$last * $pitch / 2.0}]
 
 # bus rows, bottom and top edges
 # x lies next to the row to keep its stubs short, and vdd screens the two outputs from each other
-dict set bus outp {4.0 6.0}
+# The output and x rows are cut at the centre. Side p takes the near row west of the centre and the far
+# row east of it, side n the reverse, so the two sides' buses and stubs are mirror images about the centre.
+dict set bus near_out {4.0 6.0}
 dict set bus vdd {7.5 10.5}
-dict set bus outn {12.0 14.0}
-dict set bus xp {-6.5 -4.5}
-dict set bus xn {-9.5 -7.5}
+dict set bus far_out {12.0 14.0}
+dict set bus near_x {-6.5 -4.5}
+dict set bus far_x {-9.5 -7.5}
 set index 0
 foreach line {on0 on1 on2 on3 dump0 dump1 dump2 dump3} {
     set top [expr {-11.0 - 1.6 * $index}]
@@ -59,13 +61,26 @@ foreach line {on0 on1 on2 on3 dump0 dump1 dump2 dump3} {
 set north 15.0
 set south -24.0
 
+# the bus row of a net at x
+proc row_of {net x} {
+    global centre
+    set west [expr {$x < $centre}]
+    switch $net {
+        outp {return [expr {$west ? "near_out" : "far_out"}]}
+        outn {return [expr {$west ? "far_out" : "near_out"}]}
+        xp {return [expr {$west ? "near_x" : "far_x"}]}
+        xn {return [expr {$west ? "far_x" : "near_x"}]}
+        default {return $net}
+    }
+}
+
 # the generator draws the contact strips at x = 0 and +-0.88 from y = -0.87 to 1.06, via1 on the outer
 # strips from y = -1.73 to -1.345 and the gate bar in metal1 from y = -2.205 to -2.045
 # the middle strip is the drain, for the smaller output junction, and half contact coverage with no
 # metal2 on the drain halves the drain to source coupling inside the unit
 proc stub {x y1 net} {
     global bus
-    lassign [dict get $bus $net] bottom top
+    lassign [dict get $bus [row_of $net $x]] bottom top
     if {$y1 > $top} {
         rect m2 [expr {$x - 0.1}] [expr {$bottom + 0.1}] [expr {$x + 0.1}] $y1
     } else {
@@ -129,11 +144,37 @@ tie $left 3.0 $right 3.0
 tie $left -3.4 $left 3.0
 tie $right -3.4 $right 3.0
 
-# buses, each across the whole cell
-dict for {net edges} $bus {
+# buses, each across the whole cell, the output and x rows in two halves
+set cut 0.2
+dict for {row edges} $bus {
     lassign $edges bottom top
-    rect m3 $west $bottom $east $top
+    if {$row in {near_out far_out near_x far_x}} {
+        rect m3 $west $bottom [expr {$centre - $cut}] $top
+        rect m3 [expr {$centre + $cut}] $bottom $east $top
+    } else {
+        rect m3 $west $bottom $east $top
+    }
 }
+
+# crossovers at the centre: metal4 from the net's near half to a metal5 bridge, metal4 from there to its
+# far half; side p turns 1.2 um from the centre and side n 3 um, so the metal4 of the two never meets
+proc crossover {from to near far across} {
+    global bus
+    lassign $across bottom top
+    set across_y [expr {($bottom + $top) / 2.0}]
+    foreach {x row} [list $from $near $to $far] {
+        lassign [dict get $bus $row] row_bottom row_top
+        set y [expr {($row_bottom + $row_top) / 2.0}]
+        rect m4 [expr {$x - 0.5}] [expr {min($y, $across_y) - 0.5}] [expr {$x + 0.5}] [expr {max($y, $across_y) + 0.5}]
+        rect via3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+        rect via4 [expr {$x - 0.35}] [expr {$across_y - 0.35}] [expr {$x + 0.35}] [expr {$across_y + 0.35}]
+    }
+    rect m5 [expr {min($from, $to) - 0.5}] $bottom [expr {max($from, $to) + 0.5}] $top
+}
+crossover [expr {$centre - 1.2}] [expr {$centre + 1.2}] near_out far_out {8.0 9.0}
+crossover [expr {$centre + 3.0}] [expr {$centre - 3.0}] near_out far_out {10.0 11.0}
+crossover [expr {$centre - 1.2}] [expr {$centre + 1.2}] near_x far_x {-7.4 -6.6}
+crossover [expr {$centre + 3.0}] [expr {$centre - 3.0}] near_x far_x {-9.0 -8.2}
 
 # ports, numbered in the order of the schematic
 set number 1
@@ -145,7 +186,7 @@ foreach net {outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 gnd} {
 # outputs leave to the north and x to the south by metal4 straps, p west and n east of the centre
 # the gate lines and vdd are reached at the ends of their buses
 foreach {net offset edge} {outp -6.0 north outn 6.0 north xp -6.0 south xn 6.0 south} {
-    lassign [dict get $bus $net] bottom top
+    lassign [dict get $bus [row_of $net [expr {$centre + $offset}]]] bottom top
     set x1 [expr {$centre + $offset - 1.5}]
     set x2 [expr {$centre + $offset + 1.5}]
     rect via3 [expr {$x1 + 0.1}] [expr {$bottom + 0.2}] [expr {$x2 - 0.1}] [expr {$top - 0.2}]

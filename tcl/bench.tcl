@@ -1,7 +1,8 @@
 namespace eval ::benchrun {}
 
-# Bench names and stretch rows of a configuration and the files it includes. Only the keys that the
-# summary needs are read: name in [[bench]] and [[spec]] tables, stretch in [[spec]], and include.
+# Bench names, corner names and stretch rows of a configuration and the files it includes. Only the
+# keys that the summary needs are read: name in [[bench]], [[corner]] and [[spec]] tables, stretch in
+# [[spec]], and include.
 proc ::benchrun::configuration {path {root .} {seen {}}} {
     if {$path in $seen} {
         error "$path includes itself"
@@ -15,6 +16,7 @@ proc ::benchrun::configuration {path {root .} {seen {}}} {
     close $channel
 
     set benches {}
+    set corners {}
     set stretch {}
     set includes {}
     set table ""
@@ -37,6 +39,11 @@ proc ::benchrun::configuration {path {root .} {seen {}}} {
                     error "$path line $number: bench name \"$value\" is empty or repeated"
                 }
                 lappend benches $value
+            } elseif {$table eq "corner"} {
+                if {$value eq "" || $value in $corners} {
+                    error "$path line $number: corner name \"$value\" is empty or repeated"
+                }
+                lappend corners $value
             }
         } elseif {$table eq "spec" && [regexp {^stretch\s*=\s*true\y} $line]} {
             if {$name eq ""} {
@@ -51,9 +58,10 @@ proc ::benchrun::configuration {path {root .} {seen {}}} {
     foreach include $includes {
         set part [configuration $include $root [concat $seen [list $path]]]
         lappend benches {*}[dict get $part benches]
+        lappend corners {*}[dict get $part corners]
         lappend stretch {*}[dict get $part stretch]
     }
-    return [dict create benches $benches stretch $stretch]
+    return [dict create benches $benches corners $corners stretch $stretch]
 }
 
 # one bench through signoff sim, echoing its output; returns the exit status and the missed rows
@@ -79,17 +87,38 @@ proc ::benchrun::run {command} {
     return [list $status $missed]
 }
 
+# the corner, checked against the configuration before anything runs, because signoff sim empties a
+# bench's run folder before it finds that the corner does not exist
+proc ::benchrun::check_corner {parsed config corner} {
+    set corners [dict get $parsed corners]
+    if {[llength $corners] == 0} {
+        error "$config names no corner"
+    }
+    if {$corner eq ""} {
+        error "no corner given; CORNER is one of [join $corners {, }]"
+    }
+    if {$corner ni $corners} {
+        error "corner \"$corner\" is not one of [join $corners {, }] in $config; nothing was run"
+    }
+}
+
 # Every bench of the configuration at one corner. A bench counts as missed when signoff sim names a
-# missed row that is not a stretch row, and as failed when it exits non-zero without one.
+# missed row that is not a stretch row, and as failed when it exits non-zero without one. With
+# --check, only the corner is checked.
 proc ::benchrun::main {arguments} {
+    set check [expr {[lindex $arguments end] eq "--check"}]
+    if {$check} {
+        set arguments [lrange $arguments 0 end-1]
+    }
     if {[llength $arguments] != 2} {
-        error "usage: tclsh tcl/bench.tcl CONFIG CORNER"
+        error "usage: tclsh tcl/bench.tcl CONFIG CORNER ?--check?"
     }
     lassign $arguments config corner
-    if {$corner eq ""} {
-        error "no corner given"
-    }
     set parsed [configuration $config]
+    check_corner $parsed $config $corner
+    if {$check} {
+        return 0
+    }
     set benches [dict get $parsed benches]
     if {[llength $benches] == 0} {
         error "$config lists no bench"
@@ -136,7 +165,7 @@ proc ::benchrun::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {::benchrun::main $argv} status]} {
-        puts stderr "make bench: $status"
+        puts stderr "[expr {[lindex $argv end] eq "--check" ? "make" : "make bench"}]: $status"
         exit 2
     }
     exit $status

@@ -85,6 +85,16 @@ proc ::measure::peak_position {values} {
     return [expr {$best + 0.5 * ($left - $right) / $curvature}]
 }
 
+# gain given up by a picked code against the best one, from gains in dB listed by code
+proc ::measure::pick_loss {gains pick} {
+    numbers $gains "gain list"
+    if {![string is integer -strict $pick] || $pick < 0 || $pick >= [llength $gains]} {
+        error "picked code '$pick' is not a code of the [llength $gains] listed"
+    }
+    set best [peak_index $gains]
+    return [expr {[lindex $gains $best] - [lindex $gains $pick]}]
+}
+
 proc ::measure::db {ratio} {
     number $ratio "ratio"
     if {$ratio <= 0} {

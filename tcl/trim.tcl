@@ -4,6 +4,10 @@ namespace eval ::trim {
     variable frequency 2.44e9
     variable amplitude 0.05
     variable codes 16
+    # Trap at 5 ps reads every code within 0.05 dB of the same run at 2.5 ps. Gear at 20 ps damped
+    # the tank by up to 1.9 dB at high codes and picked two codes low.
+    variable method trap
+    variable step 5e-12
     # a step whose half-windows differ by more than this share of the largest reading is not settled
     variable settle_share 0.005
     # a sweep whose spread is under this share of the largest reading is flat
@@ -38,14 +42,17 @@ proc ::trim::deck {context} {
     variable frequency
     variable amplitude
     variable codes
+    variable method
+    variable step
     set vdd [dict get $context vdd]
     set half [expr {$amplitude / 2.0}]
     set source [list "dc 0 sin(0 $half $frequency)" "dc 0 sin(0 -$half $frequency)"]
     set stop [expr {$codes * $dwell}]
     set lines [list [::ngspice::preamble $context "wetcoil trim search"]]
     lappend lines [::ngspice::harness -gain 15 -trim [sources $vdd] -source $source -vdd $vdd]
+    lappend lines ".option method=$method"
     lappend lines {*}[::ngspice::control]
-    lappend lines "tran 20p [format %.4g $stop] 0 20p"
+    lappend lines "tran [format %.4g $step] [format %.4g $stop] 0 [format %.4g $step]"
     lappend lines "wrdata search.txt v(det) v(detref)"
     lappend lines ".endc"
     return [join $lines \n]
@@ -151,9 +158,54 @@ proc ::trim::search {context {prefix ""}} {
     return $pick
 }
 
+# ac gain at the search frequency, gain code 15, for every trim code in turn
+proc ::trim::ac_gains {context} {
+    variable codes
+    variable frequency
+    set vdd [dict get $context vdd]
+    set lines [list [::ngspice::preamble $context "wetcoil ac gain of every trim code"]]
+    lappend lines [::ngspice::harness -gain 15 -trim 0 -source {"dc 0 ac 0.5" "dc 0 ac 0.5 180"} -vdd $vdd]
+    lappend lines {*}[::ngspice::control]
+    for {set code 0} {$code < $codes} {incr code} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines "ac lin 1 $frequency $frequency"
+        lappend lines "let gain = db(mag(v(outp) - v(outn)) / mag(v(inp) - v(inn)))"
+        lappend lines "echo \"trim_ac $code \$&gain\""
+        lappend lines "destroy all"
+    }
+    lappend lines ".endc"
+    set text [::ngspice::run $context trim_ac [join $lines \n]]
+    set gains [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^trim_ac\s+(\d+)\s+(\S+)\s*$} $line -> code gain]} {
+            dict set gains $code [::measure::number $gain "ac gain of trim code $code"]
+        }
+    }
+    set result {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $gains $code]} {
+            error "the ac run gave no gain for trim code $code"
+        }
+        lappend result [dict get $gains $code]
+    }
+    return $result
+}
+
+# the search, then what its pick gives up against the trim code of largest ac gain
 proc ::trim::main {options} {
     if {[llength $options] % 2} {
         error "options come in pairs: $options"
     }
-    search [::ngspice::context $options]
+    set context [::ngspice::context $options]
+    set pick [search $context]
+    set gains [ac_gains $context]
+    set code 0
+    foreach gain $gains {
+        ::ngspice::figure trim_ac${code}_db $gain
+        incr code
+    }
+    ::ngspice::figure trim_ac_best [::measure::peak_index $gains]
+    ::ngspice::figure pick_loss_db [::measure::pick_loss $gains $pick]
 }

@@ -80,11 +80,11 @@ unit = \"V\"
     }
 
     # tcl/bench.tcl from the project's root: its exit status and its last line
-    proc run {config} {
+    proc run {config {corner typical} args} {
         set here [pwd]
         cd $::root
         set status 0
-        if {[catch {exec tclsh tcl/bench.tcl $config typical 2>@1} output options]} {
+        if {[catch {exec tclsh tcl/bench.tcl $config $corner {*}$args 2>@1} output options]} {
             set status [lindex [dict get $options -errorcode] 2]
             regsub {\n?child process exited abnormally$} $output "" output
         }
@@ -97,7 +97,7 @@ unit = \"V\"
 
 test bench-configuration-1 {benches and stretch rows are read, through an include} -body {
     ::benchrun::configuration build/tests/bench/mixed.toml $::root
-} -result {benches {met missed broken stretched} stretch stretch_row}
+} -result {benches {met missed broken stretched} corners typical stretch stretch_row}
 
 test bench-configuration-2 {the project's configuration lists the short benches} -body {
     set benches [dict get [::benchrun::configuration signoff/wetcoil.toml $::root] benches]
@@ -107,6 +107,19 @@ test bench-configuration-2 {the project's configuration lists the short benches}
 test bench-configuration-3 {a missing configuration fails} -body {
     ::benchrun::configuration build/tests/bench/nothing.toml $::root
 } -returnCodes error -result {cannot read the configuration build/tests/bench/nothing.toml}
+
+test bench-corner-1 {a corner outside the configuration fails before any bench runs} -body {
+    ::benchrun::test::run build/tests/bench/clean.toml nokit
+} -result {2 {make bench: corner "nokit" is not one of typical in build/tests/bench/clean.toml; nothing was run}}
+
+test bench-corner-2 {an empty corner fails and names the corners} -body {
+    ::benchrun::test::run build/tests/bench/clean.toml {}
+} -result {2 {make bench: no corner given; CORNER is one of typical}}
+
+test bench-corner-3 {with --check only the corner is checked} -body {
+    list [::benchrun::test::run build/tests/bench/mixed.toml typical --check] \
+        [::benchrun::test::run build/tests/bench/mixed.toml slow --check]
+} -result {{0 {}} {2 {make: corner "slow" is not one of typical in build/tests/bench/mixed.toml; nothing was run}}}
 
 test bench-run-1 {every bench runs past a missed row and a failed bench, and the summary names them} -body {
     ::benchrun::test::run build/tests/bench/mixed.toml

@@ -104,7 +104,7 @@ test datasheet-source-1 {the source label follows the bench, not signoff's netli
     lmap name {gain spiral_inductance model_agreement} {
         dict get [::datasheet::test::row $parameters $name] source
     }
-} -result {{three cells extracted} {spiral model} model}
+} -result {{six cells extracted} {spiral model} model}
 
 test datasheet-pending-1 {pending rows are unmet, with the run's figure and the pending reason} -body {
     set parameters [::datasheet::parameters [::datasheet::test::settings tests/cases/datasheet/run]]
@@ -241,10 +241,10 @@ test datasheet-main-1 {a whole run writes the datasheet, its plots, the bench in
     list [llength [glob -directory [file join $doc plots] *.png]] [file exists [file join $doc benches.md]] \
         [string match "*Prose before the table stays.*Prose after the table stays.*" $readme] \
         [string match "*old table*" $readme] \
-        [string match "*| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | gain | met with the three cells extracted |*" $readme] \
+        [string match "*| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | gain | met with the six cells extracted |*" $readme] \
         [string match "*| Inductance covered by the trim, every corner | -6.9 to +7.1 % of the tool's value |*" $sheet] \
         [expr {[string first {![gain_frequency](plots/gain_frequency.png)} $sheet] >= 0}]
-} -result {7 1 1 0 1 1 1}
+} -result {10 1 1 0 1 1 1}
 
 test datasheet-main-2 {without the model bench's trim range the datasheet says so and the run fails} -body {
     ::datasheet::test::fresh_readme

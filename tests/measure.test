@@ -84,6 +84,38 @@ test measure-peak-5 {an empty list fails} -body {
     ::measure::peak_index {}
 } -returnCodes error -match glob -result {*empty*}
 
+test measure-pick-loss-1 {a pick two codes below the best gives up the difference} -body {
+    format %.3f [::measure::pick_loss {16.0 16.5 16.9 17.10 17.28 17.20 16.8} 2]
+} -result 0.380
+
+test measure-pick-loss-2 {the best code first, picked last} -body {
+    format %.3f [::measure::pick_loss {17.3 17.1 16.6 16.2} 3]
+} -result 1.100
+
+test measure-pick-loss-3 {the best code last, picked first} -body {
+    format %.3f [::measure::pick_loss {16.2 16.6 17.1 17.3} 0]
+} -result 1.100
+
+test measure-pick-loss-4 {a pick at the best code loses nothing} -body {
+    format %.3f [::measure::pick_loss {16.2 17.3 17.1} 1]
+} -result 0.000
+
+test measure-pick-loss-5 {a garbled gain fails} -body {
+    ::measure::pick_loss {16.0 x 16.4} 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test measure-pick-loss-6 {an empty gain list fails} -body {
+    ::measure::pick_loss {} 0
+} -returnCodes error -match glob -result {*empty*}
+
+test measure-pick-loss-7 {a pick outside the listed codes fails} -body {
+    ::measure::pick_loss {16.0 16.2 16.4} 3
+} -returnCodes error -match glob -result {*not a code*}
+
+test measure-pick-loss-8 {a missing pick fails} -body {
+    ::measure::pick_loss {16.0 16.2 16.4} {}
+} -returnCodes error -match glob -result {*not a code*}
+
 test measure-db-1 {twice the amplitude is 6.02 dB} -body {
     format %.3f [::measure::gain_db 2.0 1.0]
 } -result 6.021

@@ -85,10 +85,10 @@ The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md
 | Command | What it does |
 |---|---|
 | `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral (this example geometry is not the tank's, which the Makefile writes to circuits/wetcoil_spiral.sp from `-n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g`) |
-| `make bench CORNER=slow` | every bench at one corner, with a summary line naming each bench that missed a row or failed |
-| `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread, printing all sixteen readings and the picked code. LSPREAD is in percent of the tool's inductance (default 0), and an empty or non-numeric value stops with a message |
+| `make bench CORNER=slow` | every bench at one corner, with a summary line naming each bench that missed a row or failed. A corner that signoff/wetcoil.toml does not have, or an empty one, stops with the list of corners before any run, so earlier run folders stay in place |
+| `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread on the sign-off netlist (the trim bench of signoff/wetcoil.toml, with every drawn cell from its extraction), printing all sixteen readings, the picked code, the AC gain of every code and the gain that the pick gives up against the best. LSPREAD is in percent of the tool's inductance (default 0); an empty or non-numeric spread, or a corner that the configuration does not have, stops with a message before anything runs |
 | `make sweep` | fits the Verilog-A model at each corner, runs the trim search on it from -10% to +10% of inductance and the sixteen gain codes from 0.1 to 10 GHz, and writes doc/sweep.md, misses included |
-| `make datasheet RUN=build/signoff/wetcoil` | writes doc/datasheet.md with its plots and cell pictures, doc/benches.md and the Results table above from a run folder of `signoff run signoff/wetcoil.toml` (the default), and stops with a message on a missing or garbled record, a row with no figure and no pending entry, or a missing trim range |
+| `make datasheet RUN=build/signoff/wetcoil` | writes doc/datasheet.md with its plots and cell pictures, doc/benches.md and the Results table above from a run folder of `signoff run signoff/wetcoil.toml` (the default), and stops with a message on a missing or garbled record, a row with no figure and no pending entry, or a missing trim range. Without a run folder it names the sign-off run that makes one and its time |
 
 The spiral tool takes these options. Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f. A value outside its range, a repeated option, an unknown option or a missing value stops the tool with a message that quotes the value as typed.
 
@@ -136,7 +136,7 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf cell, the top level wetcoil.sp, and wetcoil_spiral.sp, which the spiral tool generates |
 | model/ | the Verilog-A model of the macro (doc/model.md) |
-| layout/ | one Magic Tcl script a drawn cell (wetcoil_core, wetcoil_steer, wetcoil_trim_switch) |
+| layout/ | one Magic Tcl script a drawn cell (wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector) |
 | rules/ | the project's own KLayout script for rule LU.b and the wide-metal spacing rules |
 | benches/ | ngspice decks and Tcl command benches, one a row of the specification or of the design review |
 | tcl/ | the spiral tool, the trim search, the bench runner of make bench, the measurements, and the datasheet generator with its KLayout script for the cell pictures |

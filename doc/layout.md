@@ -27,6 +27,47 @@ Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surro
 | gaten | metal2 | the lower bus farther from the row, 0.5 µm wide |
 | gnd | metal1 | the ptap ring, also the substrate |
 
+Area and capacitance. The signoff run of 2026-12-25 07:03 UTC (`signoff run signoff/wetcoil_core.toml`, SIGNOFF PASS in 8 s, on commit afce63d plus the working tree) gave these figures:
+- Area: 904.7 µm² (wetcoil_core.area_um2). The box is 58.8 µm by 15.3 µm.
+- Wiring capacitance: 103.9 fF in all (wetcoil_core.wiring_fF).
+
+Wiring capacitance on each port net, from build/extracted/wetcoil_core.spice:
+
+| Net | Total | To gnd | To the other nets |
+|---|---|---|---|
+| xp | 39.7 fF | 31.2 fF | 6.0 fF xn, 2.4 fF gatep, 0.07 fF gaten |
+| xn | 41.0 fF | 32.6 fF | 6.0 fF xp, 2.3 fF gaten, 0.02 fF gatep |
+| gatep | 20.8 fF | 10.7 fF | 7.7 fF gaten, 2.4 fF xp |
+| gaten | 21.0 fF | 10.9 fF | 7.7 fF gatep, 2.3 fF xn |
+
+Each gate line sees at most 2.4 fF from an output net (the budget is 5 fF).
+
+Most of the drain capacitance is inside the units. Halving the width of the drain buses saved about 1 fF a side. Narrowing the drain straps to the top 1 µm of each unit saved about 1.7 fF more. Both were tried and dropped, because a 1 µm bus would carry all 4 mA at its end.
+
+The row met at every corner: transconductance a side from 32.5 mS (slow, x at 0.34 V) to 40.7 mS (fast, x at 0.63 V), with 4.07 to 4.35 mA a side, against a minimum of 27 mS. Typical gave 36.8 mS at 4.17 mA with x at 0.49 V. The schematic gives the same figures to within 0.01 mS.
+
+## wetcoil_trim_switch
+
+Script layout/wetcoil_trim_switch.tcl, configuration signoff/wetcoil_trim_switch.toml, bench benches/switch_q.sp.
+
+Placement. Four bit cells stand side by side on a 6 µm pitch, bit 0 on the left. Bit K is one generator device of three 3 µm fingers (one schematic unit of 9 µm), repeated 2^K times upwards with the generator's m. Neighbouring units share their gate contact bars, which the generator carries on metal1 and metal2 (viagate). The bit cells are 3.4, 6.9, 13.8 and 27.5 µm tall, and their lowest gate bars are aligned.
+
+Symmetry. A unit's four diffusion columns are ap, an, ap, an from the left, so ap and an each hold one end column and one inner column. Each bit cell has its ap bus (metal2, 0.9 µm) on the left and its an bus on the right, at 1.1 µm either side of its centre line. The wiring of each unit is as follows:
+- The ap strap (metal2) takes columns 0 and 2 over the upper half of the unit to the left bus.
+- The an strap takes columns 1 and 3 over the lower half to the right bus.
+- The gate line swK (metal3, 0.6 µm) runs up the centre line. It lands on every shared gate bar through a via2 over the generator's via1.
+
+A mirror across the centre line cannot hold with ap and an exchanged, because each net has a column on both sides of that line and would have to cross it where its image crosses. The cell is drawn instead to be unchanged by a half turn about its centre, with ap and an exchanged. That gives ap and an the same junction, wiring and coupling to the gate line. The extraction shows it: the two nets of each bit agree within 0.02 fF in total.
+
+Ties. A ptap ring (0.8 µm) on gnd surrounds the cell, and a ptap strip of the same width stands between each pair of neighbouring bit cells. Each bus so has gnd metal1 0.6 µm from its outer side.
+
+| Port | Layer | Where |
+|---|---|---|
+| ap0 to ap3 | metal2 | the left bus of bit cell K, full height |
+| an0 to an3 | metal2 | the right bus of bit cell K, full height |
+| sw0 to sw3 | metal3 | the centre line of bit cell K, full height |
+| gnd | metal1 | the ptap ring and strips, also the substrate |
+
 Area and capacitance. The signoff run of 2026-12-25 07:26 UTC (`signoff run signoff/wetcoil_trim_switch.toml`, 6 s, on commit afce63d plus the working tree, with the 9 µm switch units and the 4.35 µm MIM units of wetcoil_trim) gave these figures. DRC and LVS passed and the row was met at every corner.
 - Area: 792.5 µm² (wetcoil_trim_switch.area_um2). The box is 24.9 µm by 31.9 µm.
 - Wiring capacitance: 63.2 fF in all (wetcoil_trim_switch.wiring_fF).
@@ -69,46 +110,50 @@ Matching. The sides run p n n p along the row, so the mirror about the centre of
 An outK unit has its gate on onK and its drain on its side's output, a dumpK unit its gate on dumpK and its drain on vdd, and every unit of side p (n) has its source on xp (xn).
 
 Wiring. The drains go up, and the sources and gates go down, so the outputs are on the north side and everything of the input side is on the south side:
-- Drains: the drain column's metal1 runs up past the diffusion to a via1, and a 0.2 µm metal2 stub rises to its bus. The north buses are metal3: outp (2 µm) nearest the row, then vdd (3 µm), then outn (2 µm), 1.5 µm apart. vdd screens the two outputs from each other.
-- Sources: each outer column has its via1 at its lower end only, and a 0.2 µm metal2 stub runs down to xp or xn (metal3, 2 µm, 1 µm apart), the two buses nearest the row.
-- Gates: a via1 below the generator's gate bar, and a 0.2 µm metal2 stub down past the x buses to the gate line. The gate lines are metal3, 0.8 µm wide and 0.8 µm apart, in the order on0 to on3, dump0 to dump3 from the row.
-- Exits: outp and outn leave by 3 µm metal4 straps at the north edge, 6 µm west and east of the centre. xp and xn leave the same way at the south edge. The gate lines and vdd run across the whole cell and are reached at its west or east end.
+- Drains: the drain column's metal1 runs up past the diffusion to a via1, and a 0.2 µm metal2 stub rises to its bus. The north buses are metal3 rows: the near output row (2 µm) nearest the row of units, then vdd (3 µm), then the far output row (2 µm), 1.5 µm apart. vdd screens the two output rows from each other.
+- Sources: each outer column has its via1 at its lower end only, and a 0.2 µm metal2 stub runs down to the near or far x row (metal3, 2 µm, 1 µm apart), the two rows nearest the units.
+- Mirror: the output rows and the x rows are cut 0.4 µm wide at the centre of the cell. West of the cut the near rows carry outp and xp and the far rows outn and xn, and east of it the reverse, so every bus and stub of side p is the mirror image of one of side n about the centre. Each side thus has its near half-row under the units of one half of the row and its far half-row under the other, and its units send 8 of 15 output stubs to the near half.
+- Crossovers: at the centre each net joins its near half to its far half by a metal4 riser from the near half, a 1 µm metal5 bridge across the cut and a metal4 riser onto the far half. Side p turns 1.2 µm from the centre and side n 3 µm from it, with the bridges at different heights, so the metal4 of the two sides never meets. The x rows cross over in the same way.
+- Gates: a via1 below the generator's gate bar, and a 0.2 µm metal2 stub down past the x rows to the gate line. The gate lines are metal3, 0.8 µm wide and 0.8 µm apart, in the order on0 to on3, dump0 to dump3 from the row. on0 lies next to the far x row, which is xn over the west half and xp over the east half.
+- Exits: outp and outn leave by 3 µm metal4 straps at the north edge, 6 µm west and east of the centre, each on its own near half. xp and xn leave the same way at the south edge. The gate lines and vdd run across the whole cell and are reached at its west or east end.
 
 The generator's contacts cover the middle half of each column, and the drain column carries no metal2. This halves the side-by-side run of drain and source metal inside each unit. The shorter columns have half the contacts, whose resistance the capacitance-only extraction does not hold.
 
-Ties. A ptap ring (p+ diffusion, contacts and 0.3 µm metal1) on gnd surrounds the row, 0.74 µm above, 1.3 µm below and 0.8 µm beside the diffusion. The dummies have every terminal on the ring in metal1, and the buses lie outside it. rules/layout_rules.py measures the farthest N+ at 3.0 µm from the ring (LU.b allows 20 µm) and finds no violation of the wide-metal spacing among 13 wide lines on metal3 and 4 on metal4.
+Ties. A ptap ring (p+ diffusion, contacts and 0.3 µm metal1) on gnd surrounds the row, 0.74 µm above, 1.3 µm below and 0.8 µm beside the diffusion. The dummies have every terminal on the ring in metal1, and the buses lie outside it. rules/layout_rules.py measures the farthest N+ at 3.0 µm from the ring (LU.b allows 20 µm) and finds no violation of the wide-metal spacing among 17 wide lines on metal3, 12 on metal4 and 4 on metal5 (`make rules` on the mirrored rows).
 
 | Port | Layer | Where |
 |---|---|---|
-| outp | metal4 | north edge, 6 µm west of the centre, 3 µm wide, from the outp bus |
-| outn | metal4 | north edge, 6 µm east of the centre, 3 µm wide, from the outn bus |
+| outp | metal4 | north edge, 6 µm west of the centre, 3 µm wide, from the near output row |
+| outn | metal4 | north edge, 6 µm east of the centre, 3 µm wide, from the near output row |
 | vdd | metal3 | the middle north bus, 3 µm wide, across the cell |
-| xp | metal4 | south edge, 6 µm west of the centre, 3 µm wide, from the xp bus |
-| xn | metal4 | south edge, 6 µm east of the centre, 3 µm wide, from the xn bus |
+| xp | metal4 | south edge, 6 µm west of the centre, 3 µm wide, from the near x row |
+| xn | metal4 | south edge, 6 µm east of the centre, 3 µm wide, from the near x row |
 | on0 to on3, dump0 to dump3 | metal3 | the eight south buses, 0.8 µm wide, across the cell |
 | gnd | metal1 | the ptap ring, also the substrate |
 
-Area and capacitance. The signoff run of 2026-12-25 07:11 UTC (`signoff run signoff/wetcoil_steer.toml`, SIGNOFF PASS in 8.5 s, on commit afce63d plus the working tree) gave these figures:
+Area and capacitance. `signoff run signoff/wetcoil_steer.toml` with the mirrored rows (SIGNOFF PASS in 10.2 s, the planted fault caught, on commit 7f107a2 plus the working tree) gave these figures:
 - Area: 6895.2 µm² (wetcoil_steer.area_um2). The box is 176.8 µm by 39.0 µm.
-- Wiring capacitance: 447.2 fF in all (wetcoil_steer.wiring_fF).
+- Wiring capacitance: 455.1 fF in all (wetcoil_steer.wiring_fF).
 
 Wiring capacitance of the port nets, from build/signoff/wetcoil_steer/netlists/wetcoil_steer.spice:
 
 | Net | Total | To gnd | To vdd | To the other nets |
 |---|---|---|---|---|
-| outp | 38.2 fF | 14.8 fF | 11.8 fF | 4.3 fF outn, 3.9 fF xp, 0.27 fF xn, 3.2 fF to the gate lines |
-| outn | 43.3 fF | 21.9 fF | 11.1 fF | 4.3 fF outp, 3.6 fF xn, 0.08 fF xp, 2.3 fF to the gate lines |
-| xp | 85.8 fF | 20.0 fF | 3.7 fF | 26.1 fF xn, 3.9 fF outp, 32.0 fF to the gate lines |
-| xn | 103.8 fF | 19.5 fF | 3.6 fF | 26.1 fF xp, 3.6 fF outn, 50.7 fF to the gate lines |
+| outp | 44.1 fF | 18.5 fF | 12.5 fF | 6.4 fF outn, 3.7 fF xp, 0.18 fF xn, 2.8 fF to the gate lines |
+| outn | 44.1 fF | 18.5 fF | 12.6 fF | 6.4 fF outp, 3.7 fF xn, 0.19 fF xp, 2.7 fF to the gate lines |
+| xp | 97.8 fF | 20.3 fF | 3.7 fF | 28.5 fF xn, 3.7 fF outp, 41.4 fF to the gate lines |
+| xn | 97.4 fF | 19.8 fF | 3.7 fF | 28.5 fF xp, 3.7 fF outn, 41.5 fF to the gate lines |
 
-outn has more than outp because its stubs climb past the outp and vdd buses. xp and xn couple where the xn stubs cross under the xp bus and where the stubs of neighbouring p and n units run side by side.
+outp and outn agree to gnd within 0.2%, and xp and xn in total within 0.5%. xp and xn couple where the stubs of one side cross under the other's near half-row and where the stubs of neighbouring p and n units run side by side.
 
 Coupling from each output to the input side, from the same netlist:
 
 | From | xp | xn | on0 | on1 | on2 | on3 | dump0 | dump1 | dump2 | dump3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| outp | 3.86 fF | 0.27 fF | 0.18 fF | 0.36 fF | 0.72 fF | 1.44 fF | 0.03 fF | 0.06 fF | 0.13 fF | 0.26 fF |
-| outn | 0.08 fF | 3.57 fF | 0.15 fF | 0.30 fF | 0.60 fF | 1.20 fF | 0.00 fF | 0.00 fF | 0.01 fF | 0.02 fF |
+| outp | 3.72 fF | 0.18 fF | 0.17 fF | 0.33 fF | 0.66 fF | 1.32 fF | 0.03 fF | 0.03 fF | 0.07 fF | 0.14 fF |
+| outn | 0.19 fF | 3.71 fF | 0.16 fF | 0.33 fF | 0.66 fF | 1.32 fF | 0.02 fF | 0.03 fF | 0.07 fF | 0.14 fF |
+
+on0 couples 3.81 fF to xp and 3.87 fF to xn.
 
 The coupling to onK is in proportion to the 2^K out units on that line, so it is a coupling of each unit's drain column to its own gate.
 
@@ -125,8 +170,207 @@ The step error is no row of this configuration. It rose at typical and slow beca
 
 The planted fault moves the out unit of bit 3 in place 17 onto on2. The run caught it by LVS (bit 2 of side p has 40 µm of out units in the layout against 32 µm in the schematic, bit 3 56 µm against 64 µm).
 
+The mirrored rows gave the least step, the step error and the gain at code 15 below on the extraction, against the same run of the script before the change (whole buses, outp near and outn far), both with the tank stand-in at 0.36 pF:
+
+| Corner | Least step | Step error | Gain at code 15 | Step error before | Gain at code 15 before |
+|---|---|---|---|---|---|
+| typical | 0.664 dB | 0.205 dB | 17.05 dB | 0.214 dB | 17.05 dB |
+| slow | 0.644 dB | 0.257 dB | 15.86 dB | 0.241 dB | 15.87 dB |
+| slow_cold | 0.667 dB | 0.222 dB | 17.50 dB | 0.230 dB | 17.50 dB |
+| fast | 0.682 dB | 0.279 dB | 17.96 dB | 0.288 dB | 17.97 dB |
+
+The "before" columns come from `signoff run signoff/wetcoil_steer.toml --only drc,lvs,pex,spec` on a scratch copy with the earlier script. The outputs carry 3.3 fF more each on average (44.1 fF against 38.2 and 43.3 fF), and the outputs 2 fF more to each other, which tunes the bench's fixed lumped tank lower, so the step error rose at slow and fell at the other corners.
+
 Design notes:
+- The extraction of the first script had 21.9 fF from outn to gnd against 14.8 fF from outp, because the outn bus ran farther from the row and its stubs climbed past the outp and vdd buses, and 6.4 fF from on0 to xn against 1.4 fF to xp, because the xn bus lay next to on0. A first try split each output into two 1 µm lines in the order outp, outn, vdd, outn, outp from the row (and xp, xn, xn, xp with a gnd line before the gate lines). `signoff extract signoff/wetcoil_steer.toml wetcoil_steer` on it gave 25.1 fF from outp to gnd against 16.7 fF from outn, because outp then held both outer lines and outn both lines beside vdd, and 15.0 fF from outp to outn. The rows cut at the centre replaced it.
 - The first cut had metal2 on every column and full contact coverage. Its extraction (`signoff run signoff/wetcoil_steer.toml --only drc,lvs,pex` on that script) gave 14.4 fF from each output to its x, nearly all from drain and source metal running side by side inside the units. The drain lost its metal2 and the sources kept theirs only at the lower end, which gave 6.3 fF in a run on a scratch configuration, and half contact coverage gave 3.6 fF.
 - Until then the gate lines lay between the row and the x buses, so every source stub ran past all eight gate lines beside the stubs of the other side. x carried 195 to 197 fF with 53 fF from xp to xn in the first cut, and 161 to 163 fF with 46 fF after the change above. With the x buses next to the row, x carries 86 to 104 fF.
 - With the source via1 moved to the lower end of the column, the source stubs first started below it. LVS found the sources open, and DRC found metal2 spaces (M2.b) and areas (M2.d) at each via, in a run on a scratch configuration. The stubs now start over the via, and the dummies' idle vias carry a metal2 patch for the minimum area.
 - `signoff sim signoff/wetcoil_steer.toml steer` with benches/steer.sp stopped on "unknown subckt ... wetcoil_input", because an analog configuration supplies only its listed cells. benches/steer.sp now includes the others from circuits/.
+
+## wetcoil_input
+
+Script layout/wetcoil_input.tcl, configuration signoff/wetcoil_input.toml, bench benches/input_coupling.sp.
+
+Placement. Each coupling capacitor is six MIM units of 30 µm by 30 µm in an array of three columns and two rows, side p west and side n east of the cell's axis, with 20 µm between the two arrays and 2 µm between the bottom plates of one array. The kit's MIM generator stops at 30 µm a side, so the schematic carries six units a side (xcpa to xcpf, xcna to xcnf), 8.13 pF in the kit's model. The top plate of every unit is on the gate and the bottom plate on the pin, so the bottom plate's capacitance to the substrate loads the 50 Ω source and not the gate. The two rppd gate-bias resistors (1 µm by 8 µm, bar 0, no guard ring) stand upright between the arrays, 3 µm either side of the axis.
+
+Gate bias. The resistors were scaled down with the capacitance so that the time constant of the gate bias does not grow. At typical, 2.13 kΩ against 8.48 pF at the gate gives 18.0 ns, where the former 4.95 kΩ against 3.67 pF gave 18.2 ns. The resistances are the kit's rppd model at typical, from an operating point in a scratch deck, and the capacitance is the MIM units, the extracted wiring of the gate and the 0.30 pF that the pair's gates present at 2.44 GHz. Halving the resistors in a scratch copy of the schematic left the row unchanged to five digits, so their own loss at 2.44 GHz is negligible.
+
+Matching. Every shape of side n is the shape of side p mirrored about the axis, the generator cells included, so inp and inn, and gatep and gaten, see the same wiring.
+
+Wiring:
+- Bottom plates (inp, inn): the six Metal5 plates of a side are joined by Metal5 strips that fill every gap of the array.
+- Top plates (gatep, gaten): the six TopMetal1 plates of a side are joined across every gap by 6 µm TopMetal1 straps, which lie over the Metal5 strips.
+- Gate bias: the lower contact of each resistor lies on y = 0, in the gap between the MIM rows, and a 0.6 µm Metal2 line runs from it to a stair of Via2, Via3, Via4 and TopVia1 between the resistor and the array. The stair lands on a Metal5 island of its own, 1.4 µm clear of the bottom plates, and a 2 µm TopMetal1 line joins it to the strap between the rows. The upper contacts are joined across the axis by Metal2, and vbn runs up the axis on Metal2 to the north edge.
+
+Magic writes no EXTBlock (111/0) over an rppd, and the first LVS run of the cell found no resistor (rppd: 0 in the layout, 2 in the schematic). The script writes a GDS holding one EXTBlock rectangle (the rppd's pSD outline, 0.18 µm round the poly, its length taken from the resistor's), reads it with `gds readonly true` and places it on each resistor, and Magic copies the read-only cell into its output as read.
+
+Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, 1.2 µm from the plates. The cell holds no N+, and the rppd bodies take gnd through the substrate. `make rules` finds no violation of the wide-metal spacing in the cell.
+
+| Port | Layer | Where |
+|---|---|---|
+| inp | Metal5 | west edge of the p array, on the strip between the rows |
+| inn | Metal5 | east edge of the n array, on the strip between the rows |
+| gatep | TopMetal1 | south edge of the inner lower p top plate |
+| gaten | TopMetal1 | south edge of the inner lower n top plate |
+| vbn | Metal2 | north edge, on the axis |
+| gnd | metal1 | the ptap ring, also the substrate |
+
+Area and capacitance. `signoff run signoff/wetcoil_input.toml` (SIGNOFF PASS in 5.9 s, on commit 7f107a2 plus the working tree) passed DRC and LVS and met its row. It gave these figures:
+- Area: 15010.5 µm² (wetcoil_input.area_um2), against 6578.2 µm² for the first cut. The box is 219.2 µm by 68.4 µm.
+- Wiring capacitance: 202.2 fF in all (wetcoil_input.wiring_fF).
+
+Wiring capacitance of the port nets, from build/signoff/wetcoil_input/netlists/wetcoil_input.spice:
+
+| Net | To gnd | To the other nets |
+|---|---|---|
+| inp, inn | 54.9 fF each | 29.8 fF to its own gate, in parallel with the MIM units |
+| gatep, gaten | 13.4 fF each | 0.01 fF to each other, 0.01 fF to vbn |
+| vbn | 2.99 fF | |
+
+Most of the pin's capacitance to gnd is the Metal5 bottom plate over the substrate. The gate's 13.4 fF is the fringe of the top plates, the straps and the via stair. The netlist also holds the body of each resistor as a floating net (1.4 fF to gnd), which Magic ties to ground through 1e15 ohm.
+
+Row. input_coupling.ratio, the differential gate amplitude over the pin amplitude at 2.44 GHz, with 50 ohm a side from the source and the pair biased as in benches/core_gm.sp, must be at least 0.95, the budget for input coupling loss in wetcoil architecture (Budgets, losses before the tank). The extracted column comes from the run above, and the schematic column from `signoff sim signoff/wetcoil_input.toml input_coupling --schematic` at each corner on the same tree.
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| typical | 0.963 | 0.964 |
+| slow | 0.967 | 0.968 |
+| slow_cold | 0.966 | 0.967 |
+| fast | 0.958 | 0.959 |
+
+An estimate from the slope of the ratio against gate capacitance (the ratio squared over the coupling capacitance) puts the cost of each 10 fF added on a gate outside the cell at about 0.001, so the routing to the pair's gates can take some 60 fF before the fast corner reaches the limit.
+
+### Design failure: input coupling loss
+
+The first cut of the cell (four 23.47 µm units a side, 3.32 pF, top plate on the pin, 5 kΩ resistors of 1 µm by 19 µm) passed DRC and LVS and missed the row in a `signoff run signoff/wetcoil_input.toml` on commit 7f107a2 plus the working tree: 0.910 at typical, 0.919 at slow, 0.917 at slow_cold and 0.898 at fast on the extraction (0.916, 0.925, 0.923 and 0.905 on the schematic). The capacitor had been sized against about 0.17 pF of gate, but the pair's gates load each coupling capacitor with 304 fF and 0.77 mS at 2.44 GHz at typical on the schematic, worked out from the gate and pin voltages in a scratch copy of the bench. The Metal5 bottom plate added 26 fF on each gate. A scratch copy with eight units a side (6.64 pF) gave 0.950 at fast on the schematic, with no room for extraction. The fix is the cell above: 2.45 times the capacitance, the top plate on the gate, and the resistors scaled down so that the time constant of the gate bias holds. Note that vbn now charges about 2.2 times the capacitance through the reference at wake-up, which the wake-up bench has to show within its 500 ns.
+
+## wetcoil_detector
+
+Script layout/wetcoil_detector.tcl, configuration signoff/wetcoil_detector.toml, bench benches/detector.sp with benches/detector_settle.tcl.
+
+Placement. The followers and their replica stand in one row: a dummy, xfp, xrfp, xrfn, xfn and a second dummy. Each is one generator device of eight 2.5 µm fingers, L = 0.13 µm, gate contacted above the row, on a 5.38 µm pitch with 1 µm of diffusion gap. The sinks stand in a second row 4.9 µm below, as a dummy, xsink1, xrsink1, xrsink2, xsink2 and a second dummy, each of two 2 µm fingers, L = 1 µm, gate contacted below the row, on a 4.06 µm pitch. Every dummy has two fingers of its row's finger width and length, and every terminal on gnd.
+
+Matching. Both rows run a b b a, with a the det devices and b the detref devices, so det and detref have their centroids on the axis in each row. The coupling (5.8 µm) and shunt (3.6 µm) MIMs of side p stand west of the rows and those of side n east, each shape of side n the mirror image of side p. The bias string (five rppd of 0.5 µm by 39 µm) stands upright above the rows, centred on the axis, with the gate resistors xrgp and xrgn (0.5 µm by 19.5 µm) 6 µm either side of it. The bias MIM (20 µm) sits above the string on the axis and the two hold MIMs (8 µm) below the sink row, det west and detref east.
+
+Wiring:
+- Followers: the four odd diffusion columns of each unit are its source, on a Metal2 strap over the upper half of the unit, and a 0.9 µm Metal3 riser from the middle of that strap runs down to the det bus (xfp, xfn) or the detref bus (xrfp, xrfn). The even columns, both ends among them, are the drain, on one Metal2 vdd strap over the lower half of the row.
+- Sinks: the middle column is the drain and rises on metal1 to the det or detref bus. The outer columns are the sources, on a Metal2 gnd strap that lands on the ring at both ends. A metal1 stub runs down from each gate bar to the vdetb bus.
+- Buses: det and detref are Metal2 lines between the rows, 0.6 µm wide and 0.3 µm apart, and vdetb is a Metal2 line below the sink row.
+- Gates: a metal1 stub rises from each follower's gate bar to one Metal2 track 2.4 µm above the row. The track is cut into gatep (west), bias (middle) and gaten (east).
+- Coupling path, each side: the output enters on the coupling MIM's TopMetal1 plate. Its Metal5 bottom plate runs east (west on side n) to a junction, where a via stack joins the gatep track on Metal2 and the shunt MIM's TopMetal1 plate. The shunt MIM's bottom plate runs out to the ring on Metal5 and down a via stack onto it.
+- Bias string: Metal2 links join the resistor ends in a meander from vdd (foot of the first resistor, a Metal3 riser from the vdd strap) to gnd (head of the fifth, onto the bias MIM's bottom plate). A Metal4 line on x = -3 µm runs from the bias track past the string to the bias MIM's top plate, and a Metal4 line across the tops of the gate resistors joins them to it.
+- Hold MIMs: a Metal3 riser from the det bus (detref bus) to a via stack onto the top plate, and each bottom plate down to the ring on Metal5.
+
+The rppd EXTBlock is added as in wetcoil_input.
+
+The first run of the script failed DRC once (M2.b), because the det and detref buses were 0.2 µm apart. They are now 0.3 µm apart.
+
+Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, and a ptap strip crosses it just below the vdetb bus. The follower dummies' gate bars run out to the ring on metal1. rules/layout_rules.py measures the farthest N+ at 8.75 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing.
+
+| Port | Layer | Where |
+|---|---|---|
+| outp | TopMetal1 | west edge of the p coupling MIM's top plate |
+| outn | TopMetal1 | east edge of the n coupling MIM's top plate |
+| det | Metal2 | the bus nearer the follower row, on the axis |
+| detref | Metal2 | the bus nearer the sink row, on the axis |
+| vdetb | Metal2 | the bus below the sink row, on the axis |
+| vdd | Metal2 | the strap over the follower row, on the axis |
+| gnd | metal1 | the ptap ring, also the substrate |
+
+Area and capacitance. `signoff run signoff/wetcoil_detector.toml` (SIGNOFF PASS in 14.5 s, on commit 7f107a2 plus the working tree) gave these figures:
+- Area: 4507.1 µm² (wetcoil_detector.area_um2). The box is 49.6 µm by 90.7 µm.
+- Wiring capacitance: 94.9 fF in all (wetcoil_detector.wiring_fF).
+
+Wiring capacitance of the port and gate nets, from build/signoff/wetcoil_detector/netlists/wetcoil_detector.spice:
+
+| Net | Total | To gnd | To the other nets |
+|---|---|---|---|
+| outp, outn | 1.31 fF each | 0.66 fF each | 0.65 fF to its own gate |
+| gatep, gaten | 6.30 fF, 6.28 fF | 4.57 fF each | 0.56 fF det, 0.42 fF and 0.40 fF vdd |
+| det | 17.4 fF | 4.09 fF | 9.14 fF vdd, 2.37 fF detref, 0.66 fF vdetb |
+| detref | 15.7 fF | 3.64 fF | 7.86 fF vdd, 2.37 fF det, 1.07 fF bias, 0.70 fF vdetb |
+| vdetb | 8.03 fF | 6.60 fF | |
+
+The cell adds 0.66 fF from each output to gnd, equal on both sides.
+
+Row. The configuration runs benches/detector.sp, the macro's own deck, with the detector from its extraction. The deck instantiates the supply decap by name, and an analog configuration supplies only its listed cells, so the configuration loads circuits/wetcoil_decap.sp through [spice] include. detector.settle_ns, the settling of det minus detref to 2% after 2:1 amplitude steps down and up, must be at most 10 ns. It gave 7.89 ns at typical, 8.26 ns at slow, 7.90 ns at slow_cold and 7.57 ns at fast on the extraction.
+
+## wetcoil_trim
+
+Script layout/wetcoil_trim.tcl, configuration signoff/wetcoil_trim.toml, bench benches/bank_cm.sp.
+
+Placement. The outp half of the cell lies west of its vertical axis and the outn half is its mirror image to the east, so no wire of either output crosses the axis. Each half holds its own array of the fifteen MIM units of its side (4.35 µm, on a 6.0 µm pitch), three columns by five rows. The eight bias resistors stand upright between the arrays, each pair at the same distance from the axis, with bits 1 and 2 inside and bits 0 and 3 outside. The 26 µm tank capacitor lies on the axis over the bias resistors. Above each array are its 9 µm damper capacitor and its 4 µm by 9 µm load resistor, and the damper resistor is on the axis above the bias resistors. The inverters and drivers form a block across the axis at the top, one 6 µm slice a bit, with the nmos of each slice below its pmos.
+
+Matching. Every bit has its units of each side placed point-symmetrically about the centre of that side's array, so each bit's centroid is the array's centre. Rows are counted from the south and columns from the outer edge:
+
+| Row | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|
+| 5 | bit 3 | bit 2 | bit 3 |
+| 4 | bit 3 | bit 1 | bit 3 |
+| 3 | bit 2 | bit 0 | bit 2 |
+| 2 | bit 3 | bit 1 | bit 3 |
+| 1 | bit 3 | bit 2 | bit 3 |
+
+No dummy units are drawn. An edge effect of even 1% of a unit on every edge unit would shift a code step by less than a tenth of a step (0.75% of frequency), far inside the 3% resonance error of the trim rows, while a ring of dummies on gnd would add fringe capacitance to the outputs and more than double the array's area. Bit 0 is the one unit with four neighbours, so a later iteration that needs closer steps should add the ring.
+
+Wiring:
+- Top plates: one TopMetal1 sheet covers each array and continues north to the damper's top plate and the upper end of the load resistor. outp and outn are labelled on it at the west and east edges.
+- Bottom plates: each unit drops by two via4 onto a 0.6 µm metal4 track of its bit, which runs under its column (offsets -1.6, 0 and +1.6 µm from the column's centre, mirrored in the east half) down to the channel at the south. The channel has one metal3 track a bit (y = 1.5, 2.7, 3.9 and 5.1 µm), with apK and anK sharing a track. Each port drops from its track to the south edge on metal2.
+- Bias resistors: the lower end (apK or anK) reaches its channel track by a via stack and a metal4 drop. The upper ends of a pair are joined by a metal2 line across the axis (openK), from which a metal3 riser climbs to the block.
+- Block: the gates of each inverter (trimK) and each driver (openK) are joined in metal1 between the rows and turned west to vias of their own, because the generator's gate contact is only 0.255 µm from its drain column. trimK rises on metal3 to the north edge, swK falls on metal3 to the channel and on metal2 to its port, and the driver nmos sources share a metal2 vmid rail under the nmos row.
+- tankmid: the lower ends of the load resistors climb to TopMetal1, which joins the tank capacitor's top plate.
+- centre: the damper's bottom plates are joined by a metal4 line under the tank capacitor, with a metal4 branch on the axis to the damper resistor, whose lower end is joined in metal1 to its own guard ring.
+- vdd: two metal4 lines at 12.9 µm from the axis join the tank capacitor's bottom plate to the ntap strip above the pmos row.
+
+Magic writes rppd without EXTBlock, so the script gives every resistor its EXTBlock as a mask hint of the top cell (MASKHINTS_EXTBLOCK, in µm), the resistor's poly grown by 0.18 µm, as the kit's cifout rule means it.
+
+Ties. A ptap ring (0.8 µm) on gnd surrounds the cell, and a ptap strip under the nmos row runs across the cell into both sides of the ring. Every resistor has the generator's own guard ring. The pmos row and an ntap strip on vdd share one nwell. rules/layout_rules.py measures the farthest N+ at 5.5 µm from a tie (LU.b allows 20 µm) and finds no wide-metal spacing violation.
+
+| Port | Layer | Where |
+|---|---|---|
+| outp | TopMetal1 | west edge, on the damper's top plate |
+| outn | TopMetal1 | east edge, the mirror image of outp |
+| trim0 to trim3 | metal3 | north edge, 0.5 µm wide, 2.9 µm west of the slice centres (-9, -3, 3, 9 µm) |
+| ap0 to ap3, an0 to an3 | metal2 | south edge, 0.9 µm wide, 1.1 to 2.0 µm west (ap) and east (an) of 6K - 9 µm |
+| sw0 to sw3 | metal2 | south edge, 0.6 µm wide, centred on 6K - 9 µm |
+| vmid | metal3 | north edge, 11 µm east of the axis |
+| vdd | metal4 | north edge, 12.9 µm east of the axis (a second line is at the mirror place) |
+| gnd | metal1 | the ptap ring, also the substrate |
+
+The south ports sit at the x of the bus ports of wetcoil_trim_switch when its bit 0 is centred 9 µm west of this cell's axis, so that cell can be placed below this one with straight connections.
+
+Script variables. The capacitors are set at the top of the script: `unit_side` (4.35), `bit_units` ({1 2 4 8}), `damper_side` (9.0) and `tank_side` (26.0), all in µm. The arrays, the damper, the load resistors, the tank capacitor's vdd vias and the height of the block follow from them, and the script stops if the unit grid does not hold `bit_units`. Builds with units of 4.0 and 4.8 µm, a 10 µm damper with a 28 µm tank, and an 8 µm damper with a 24 µm tank passed DRC (`signoff run signoff/wetcoil_trim.toml --only drc` on each build). The same values must change in circuits/wetcoil_trim.sp, and a new unit count needs a new grid.
+
+Area and capacitance. The signoff run of 2026-12-25 12:58 UTC (`signoff run signoff/wetcoil_trim.toml`, SIGNOFF PASS in 7 s, on commit 7f107a2 plus the working tree) gave these figures. DRC and LVS passed and the row was met at every corner.
+- Area: 5260.3 µm² (wetcoil_trim.area_um2). The box is 69.1 µm by 76.0 µm. The corners north of the arrays, beside the block, are empty.
+- Wiring capacitance: 258.4 fF in all (wetcoil_trim.wiring_fF).
+
+Wiring capacitance of the port nets, from build/signoff/wetcoil_trim/netlists/wetcoil_trim.spice of the same run:
+
+| Net | Total | To gnd | To the other nets |
+|---|---|---|---|
+| outp | 18.13 fF | 5.09 fF | 4.73 fF ap3, 2.77 fF ap2, 1.51 fF ap1, 0.74 fF ap0, 1.35 fF centre, 1.32 fF tankmid |
+| outn | 18.12 fF | 5.10 fF | the same with an0 to an3 |
+| ap0, an0 | 10.98 fF, 13.48 fF | 1.72 fF, 2.31 fF | 4.33 fF ap1, 3.58 fF ap2 (an: 5.12 fF, 3.69 fF) |
+| ap1, an1 | 16.57 fF, 17.68 fF | 1.87 fF, 1.83 fF | 5.09 fF ap2, 2.91 fF ap3 (an: 5.16 fF, 2.91 fF) |
+| ap2, an2 | 29.27 fF, 28.56 fF | 4.08 fF, 4.01 fF | 12.25 fF ap3 (an: 11.56 fF) |
+| ap3, an3 | 30.64 fF, 28.25 fF | 7.75 fF, 7.20 fF | 12.25 fF ap2 (an: 11.56 fF) |
+| sw0 to sw3 | 7.47, 7.28, 7.35, 7.88 fF | 3.18, 2.23, 2.07, 2.80 fF | mostly vdd and openK |
+
+outp and outn agree to 0.2% to gnd. apK and anK differ because the south ports are not symmetric about the axis (ap0 ends 18 µm nearer its array than an0, and the reverse for bit 3). The coupling between the bottom-plate nets of neighbouring bits (12 fF from bit 2 to bit 3) comes from the metal4 tracks under the other bits' plates and from the plates' facing edges. It adds capacitance to an open bit only while the neighbouring bit is closed, which makes the step at the 7 to 8 carry a fraction of a unit larger.
+
+Row. The configuration holds one row, bank_cm_impedance: the common-mode impedance a side at the outputs from 4 to 6 GHz at trim codes 0 and 15 (bank_cm.zcm_max_ohm), at most 200 Ω. The bench puts the cell and the schematic of wetcoil_trim_switch on a lumped tank (3.53 nH with 3.36 Ω a side, the spiral's Q of 16.1 at 2.44 GHz, to a vdd held directly) with the class-E load of 0.3 pF in parallel with 2 kΩ, and drives both outputs with equal currents. `signoff sim signoff/wetcoil_trim.toml bank_cm --corner CORNER --schematic` gave the schematic column:
+
+| Corner | Code 0, extracted | Code 15, extracted | Worst, extracted | Worst, schematic |
+|---|---|---|---|---|
+| typical | 185.1 Ω | 184.1 Ω | 185.1 Ω | 164.1 Ω |
+| slow | 187.5 Ω | 187.7 Ω | 187.7 Ω | 165.6 Ω |
+| slow_cold | 187.0 Ω | 184.3 Ω | 187.0 Ω | 164.6 Ω |
+| fast | 183.2 Ω | 181.8 Ω | 183.2 Ω | 164.2 Ω |
+
+On the cell alone the common-mode resonance lies above the band, so the row reads its flank at 6 GHz. ngspice on a copy of the typical run deck, swept from 1 to 10 GHz, put the peak at 7.36 GHz (198 Ω, code 0) and 6.87 GHz (190 Ω, code 15) on the extraction, against 8.08 GHz (179 Ω) and 7.36 GHz (172 Ω) on the schematic. In the macro the steering array, the detector and the wiring pull the resonance into the band, and the macro's cm_impedance row stays the check of the damper there. The row on the cell still catches layout capacitance that pulls the resonance down towards 6 GHz.
+
+Design notes:
+- The first extraction failed LVS with no rppd in the layout, because the GDS had no EXTBlock. The mask hint above mends it.
+- The first DRC found metal2, metal3 and metal4 below the least area (M2.d, M3.d, M4.d, 0.144 µm²) on the via stacks at the resistors' ends and on the trim and vdd vias. Every stack now carries 0.4 µm pads.

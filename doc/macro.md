@@ -2,7 +2,7 @@
 
 ## Operation
 
-The top level, circuits/wetcoil.sp, connects the leaf cells, the two spirals and the estimated wire loads of the undrawn routing between cells (25 fF on each output). wetcoil_core, wetcoil_steer and wetcoil_trim_switch are drawn, and every bench of signoff/wetcoil.toml simulates their extraction, which carries the wiring of x and of the pair's gates. Every bench feeds the macro from a 50 Ω source a side, loads it with the class-E gate (0.3 pF in parallel with 2 kΩ differential) and the tester (2 pF in parallel with 100 kΩ on det and on detref), and supplies it through 1 nH and 0.5 Ω. The reference current comes from a PMOS mirror on the bench supply, so that it has the compliance of a real reference and ramps with the supply. Code pins are driven through 100 Ω.
+The top level, circuits/wetcoil.sp, connects the leaf cells, the two spirals and the estimated wire loads of the undrawn routing between cells (25 fF on each output). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every bench of signoff/wetcoil.toml simulates their extraction, which carries the wiring of x, of the pair's gates and of the outputs inside each cell. wetcoil_bias, wetcoil_steer_drive and wetcoil_decap are still schematics. Every bench feeds the macro from a 50 Ω source a side, loads it with the class-E gate (0.3 pF in parallel with 2 kΩ differential) and the tester (2 pF in parallel with 100 kΩ on det and on detref), and supplies it through 1 nH and 0.5 Ω. The reference current comes from a PMOS mirror on the bench supply, so that it has the compliance of a real reference and ramps with the supply. Code pins are driven through 100 Ω.
 
 The trim search runs one transient with 50 mV peak differential at 2.44 GHz and gain code 15, steps the trim code every 12 ns with 100 ps edges, and reads det minus detref over the last five RF periods of each step. It fails on a missing or non-finite reading, on a largest reading that is not positive, on a sweep whose spread is under 5% of its largest reading, on a pick at code 0 or 15, and on a picked step whose two half-windows differ by more than 0.5% of the largest reading.
 

@@ -65,4 +65,4 @@ The search rejects a pick at code 0 or 15, so the usable range is about one step
 
 ## Planted fault
 
-tests/faults/trim_msb_bias_tenfold.patch types the bit-3 bias resistors of the bank 49 um long in place of 4.9 um. The fitted gbit3 turns from negative to positive (closing the MSB adds loss), and at slow with the inductance 6% low the model's search picks one code lower, which tank_resonance_model catches.
+tests/faults/trim_msb_bias_tenth.patch types the bit-3 bias resistors of the bank 0.5 µm long in place of 4.9 µm, in the schematic and in the layout script, and its entry rebuilds the drawn bank. An open MSB cell then loads the tank through its terminals, the fitted loss of the MSB becomes large, and the model's search is drawn to the codes with the MSB closed (code 8 at nominal inductance and +6%). At typical with the inductance 6% high that leaves 3.93% of resonance error, which tank_resonance_model catches (tank_model on a patched copy, typical, six cells extracted). The first version of this fault typed the resistors 49 µm long, which no longer fits the drawn bank, so its DRC and LVS failed and the fault would have been a crash, not a catch.

@@ -1,6 +1,6 @@
 # Layout rule script
 
-rules/layout_rules.py measures two groups of rules of the SG13G2 Layout Rules on the GDS of the drawn cells: the latch-up rule LU.b and the spacing rules for wide metal lines. It is the project's own measurement and stands beside the kit's DRC, which the sign-off runs. `make rules` runs it with `$PYTHON_EXE` (the Python with the klayout module) on build/gds/wetcoil_core.gds, build/gds/wetcoil_steer.gds and build/gds/wetcoil_trim_switch.gds, building each from its layout script first, and `make test` runs it after the Tcl tests.
+rules/layout_rules.py measures two groups of rules of the SG13G2 Layout Rules on the GDS of the drawn cells: the latch-up rule LU.b and the spacing rules for wide metal lines. It is the project's own measurement and stands beside the kit's DRC, which the sign-off runs. `make rules` runs it with `$PYTHON_EXE` (the Python with the klayout module) on the GDS of every drawn cell in build/gds (the LAYOUTS of the Makefile), building each from its layout script first, and `make test` runs it after the Tcl tests.
 
 ## Rules
 
@@ -48,11 +48,14 @@ tests/rules.test draws small cells with known answers (tests/cases/rules_shapes.
 
 | Cell | lub_max_um | lub_violations | wide_space_violations | least space beside a wide line |
 |---|---|---|---|---|
+| wetcoil_input | no N+ | 0 | 0 | none within twice the limit |
 | wetcoil_core | 6.85 | 0 | 0 | 0.3 um (M2.e) |
-| wetcoil_steer | 3.03 | 0 | 0 | none within twice the limit |
+| wetcoil_steer | 3.03 | 0 | 0 | 0.4 um (M3.e) |
 | wetcoil_trim_switch | 2.60 | 0 | 0 | none within twice the limit |
+| wetcoil_trim | 5.50 | 0 | 0 | 0.45 um (M5.e) |
+| wetcoil_detector | 8.75 | 0 | 0 | 0.3 um (M2.e) |
 
-From the script as `make rules` runs it, on the GDS files that `make layout` had left in build/gds, which were not rebuilt for the run. The layout scripts are still changing, so these figures follow the cells as they were drawn then.
+From `make rules` on the six GDS files that `make layout` built from the layout scripts as committed with the bank, the detector and the input drawn.
 
 ## Design notes
 
