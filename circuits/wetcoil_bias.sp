@@ -4,19 +4,27 @@
 * The reference takes vbn from the cascode drain, so its m1 replica runs at the voltage of x.
 xrefcas iref vcas xref gnd sg13_lv_nmos w=3u l=0.5u $ 1/40 of the fifteen on units
 xref xref iref gnd gnd sg13_lv_nmos w=4u l=0.13u $ 1/40 of m1, 100 uA for 4 mA
-xcvbn vbn gnd cap_cmim w=20u l=20u $ 0.6 pF
-xrvbn iref vbn gnd rppd w=1u l=8u b=0 $ 2 kohm with the cap keeps gate noise and rf off the reference
+xcvbna vbn gnd cap_cmim w=28.3u l=28.3u $ 2.4 pF with the next one
+xcvbnb vbn gnd cap_cmim w=28.3u l=28.3u
+* 500 ohm, because the reference charges the pair's 8 pF coupling caps through it at power-up; with
+* 2 kohm the supply current at slow_cold was still 3% short 480 ns after a 20 ns ramp. The 2.4 pF keeps
+* the corner of the filter that holds gate noise and rf off the reference near 130 MHz.
+xrvbn iref vbn gnd rppd w=1u l=2u b=0
 
 * vlow, replica of x
-xlowcas vdd vcas vlow gnd sg13_lv_nmos w=1.5u l=0.5u $ 1/80 of the on units
-xlow vlow vbn gnd gnd sg13_lv_nmos w=2u l=0.13u $ 1/80 of m1, 50 uA
+* The falling gate lines dump their charge here and only the sink takes it away, so the replica
+* runs at twice the density of a plain bias branch.
+xlowcas vdd vcas vlow gnd sg13_lv_nmos w=3u l=0.5u ng=2 $ 1/40 of the on units, fingers as the 1/80 replica so vlow sits where it did
+xlow vlow vbn gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ 1/40 of m1, 100 uA, returns vlow after a carry with a time constant of 10 to 12 ns
 
 * vcas
-* vcas sits 30 to 70 mV below vdd, where a long diode under a resistor from vdd holds it, so x
+* vcas sits 30 to 80 mV below vdd, where a long diode under a resistor from vdd holds it, so x
 * follows the supply and keeps 0.14 V above the pair's saturation voltage at slow. A resistor feeds
-* the diode because no current source has the headroom there.
-xrcastop vdd vcas gnd rppd w=0.5u l=5u b=0 $ about 2.7 kohm, 10 to 30 uA
-xcasdiode vcas vcas gnd gnd sg13_lv_nmos w=1u l=8u $ threshold sets the drop below vdd over process and temperature
+* the diode because no current source has the headroom there. The rising gate lines draw their
+* charge from vcas, and the branch runs at four times the current that the level alone needs, so that
+* vcas recovers from a carry with a time constant of 5 to 8 ns.
+xrcastop vdd vcas gnd rppd w=2u l=5u b=0 $ about 0.7 kohm, 45 to 125 uA
+xcasdiode vcas vcas gnd gnd sg13_lv_nmos w=4u l=8u $ threshold sets the drop below vdd over process and temperature
 
 * detector sink bias
 xdetsink pdet vbn gnd gnd sg13_lv_nmos w=2u l=0.13u $ 1/80 of m1, about 40 uA

@@ -1,46 +1,123 @@
 .subckt wetcoil_steer_drive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd gnd
 
-* The dump driver follows the pin and the out driver follows dump. Both have a strong pull-up and a weak
-* pull-down, so a unit turns on faster than its partner turns off and x keeps a path for its current.
+* A line rises as soon as its pin asks for it and falls only once a copy of the pin, delayed by an
+* RC, agrees. The unit that turns on so starts before its partner turns off, and x always has a path
+* for its current. The output stages run between vcas and vlow from gates that swing from gnd to
+* vdd, beyond both rails, so no level shifter is needed. Every stage but the delay scales with the
+* units on its line, so the four bits switch together.
 
 * bit 0
-xpdump0 dump0 gain0 vcas vdd sg13_lv_pmos w=2u l=0.13u $ fast turn-on
-xndump0 dump0 gain0 vlow gnd sg13_lv_nmos w=0.5u l=0.5u $ slow turn-off
-xpon0 on0 dump0 vcas vdd sg13_lv_pmos w=4u l=0.13u $ fast turn-on, low impedance on the cascode gates
-xnon0 on0 dump0 vlow gnd sg13_lv_nmos w=0.5u l=0.5u $ slow turn-off
+xpinverse0 inverse0 gain0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ every logic inverter, one size for all bits, quick into the nor gates of bit 3
+xninverse0 inverse0 gain0 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpdirect0 direct0 inverse0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xndirect0 direct0 inverse0 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xrdelay0 inverse0 ramp0 gnd rppd w=0.5u l=18.5u b=0 $ 10 kohm and 0.1 pF, 0.8 to 1.4 ns of overlap
+xcdelay0 ramp0 gnd cap_cmim w=8u l=8u
+xplate0 late0 ramp0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlate0 late0 ramp0 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xplateinverse0 lateinverse0 late0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlateinverse0 lateinverse0 late0 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xponnor0a onstack0 direct0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ 0.75 um a unit, a series pair
+xponnor0b ondrive0 late0 onstack0 vdd sg13_lv_pmos w=1.5u l=0.13u
+xnonnor0a ondrive0 direct0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ 0.25 um a unit sets the rise of the line, a faster one deepens the dip of a carry
+xnonnor0b ondrive0 late0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xpdumpnor0a dumpstack0 inverse0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xpdumpnor0b dumpdrive0 lateinverse0 dumpstack0 vdd sg13_lv_pmos w=1.5u l=0.13u
+xndumpnor0a dumpdrive0 inverse0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xndumpnor0b dumpdrive0 lateinverse0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xpon0 on0 ondrive0 vcas vdd sg13_lv_pmos w=4u l=0.13u $ 2 um a unit, low enough in resistance to hold the line in common mode at rf
+xnon0 on0 ondrive0 vlow gnd sg13_lv_nmos w=3u l=0.13u $ 1.5 um a unit, because its gate has only vdd less vlow
+xpdump0 dump0 dumpdrive0 vcas vdd sg13_lv_pmos w=4u l=0.13u
+xndump0 dump0 dumpdrive0 vlow gnd sg13_lv_nmos w=3u l=0.13u
 
 * bit 1
-xpdump1 dump1 gain1 vcas vdd sg13_lv_pmos w=2u l=0.13u
-xndump1 dump1 gain1 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
-xpon1 on1 dump1 vcas vdd sg13_lv_pmos w=4u l=0.13u
-xnon1 on1 dump1 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
+xpinverse1 inverse1 gain1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xninverse1 inverse1 gain1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpdirect1 direct1 inverse1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xndirect1 direct1 inverse1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xrdelay1 inverse1 ramp1 gnd rppd w=0.5u l=18.5u b=0
+xcdelay1 ramp1 gnd cap_cmim w=8u l=8u
+xplate1 late1 ramp1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlate1 late1 ramp1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xplateinverse1 lateinverse1 late1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlateinverse1 lateinverse1 late1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xponnor1a onstack1 direct1 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xponnor1b ondrive1 late1 onstack1 vdd sg13_lv_pmos w=3u l=0.13u
+xnonnor1a ondrive1 direct1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xnonnor1b ondrive1 late1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpdumpnor1a dumpstack1 inverse1 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpdumpnor1b dumpdrive1 lateinverse1 dumpstack1 vdd sg13_lv_pmos w=3u l=0.13u
+xndumpnor1a dumpdrive1 inverse1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xndumpnor1b dumpdrive1 lateinverse1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpon1 on1 ondrive1 vcas vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xnon1 on1 ondrive1 vlow gnd sg13_lv_nmos w=6u l=0.13u ng=2
+xpdump1 dump1 dumpdrive1 vcas vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xndump1 dump1 dumpdrive1 vlow gnd sg13_lv_nmos w=6u l=0.13u ng=2
 
 * bit 2
-xpdump2 dump2 gain2 vcas vdd sg13_lv_pmos w=2u l=0.13u
-xndump2 dump2 gain2 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
-xpon2 on2 dump2 vcas vdd sg13_lv_pmos w=4u l=0.13u
-xnon2 on2 dump2 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
+xpinverse2 inverse2 gain2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xninverse2 inverse2 gain2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpdirect2 direct2 inverse2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xndirect2 direct2 inverse2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xrdelay2 inverse2 ramp2 gnd rppd w=0.5u l=18.5u b=0
+xcdelay2 ramp2 gnd cap_cmim w=8u l=8u
+xplate2 late2 ramp2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlate2 late2 ramp2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xplateinverse2 lateinverse2 late2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlateinverse2 lateinverse2 late2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xponnor2a onstack2 direct2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xponnor2b ondrive2 late2 onstack2 vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xnonnor2a ondrive2 direct2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+xnonnor2b ondrive2 late2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+xpdumpnor2a dumpstack2 inverse2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpdumpnor2b dumpdrive2 lateinverse2 dumpstack2 vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xndumpnor2a dumpdrive2 inverse2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+xndumpnor2b dumpdrive2 lateinverse2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+xpon2 on2 ondrive2 vcas vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xnon2 on2 ondrive2 vlow gnd sg13_lv_nmos w=12u l=0.13u ng=4
+xpdump2 dump2 dumpdrive2 vcas vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xndump2 dump2 dumpdrive2 vlow gnd sg13_lv_nmos w=12u l=0.13u ng=4
 
 * bit 3
-xpdump3 dump3 gain3 vcas vdd sg13_lv_pmos w=2u l=0.13u
-xndump3 dump3 gain3 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
-xpon3 on3 dump3 vcas vdd sg13_lv_pmos w=4u l=0.13u
-xnon3 on3 dump3 vlow gnd sg13_lv_nmos w=0.5u l=0.5u
-
-* gate line decoupling
-* Each line is shared by the two sides and so is a virtual ground for the differential signal only.
-* Left to its driver it floats in common mode, and the cascodes then give the input a negative
-* common-mode resistance near 0.9 GHz. 2 pF a line holds the common-mode stability factor above 1.
-xcon0 on0 gnd cap_cmim w=36.5u l=36.5u
-xcon1 on1 gnd cap_cmim w=36.5u l=36.5u
-xcon2 on2 gnd cap_cmim w=36.5u l=36.5u
-xcon3 on3 gnd cap_cmim w=36.5u l=36.5u
-xcdump0 dump0 gnd cap_cmim w=36.5u l=36.5u
-xcdump1 dump1 gnd cap_cmim w=36.5u l=36.5u
-xcdump2 dump2 gnd cap_cmim w=36.5u l=36.5u
-xcdump3 dump3 gnd cap_cmim w=36.5u l=36.5u
+xpinverse3 inverse3 gain3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xninverse3 inverse3 gain3 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpdirect3 direct3 inverse3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xndirect3 direct3 inverse3 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xrdelay3 inverse3 ramp3 gnd rppd w=0.5u l=18.5u b=0
+xcdelay3 ramp3 gnd cap_cmim w=8u l=8u
+xplate3 late3 ramp3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlate3 late3 ramp3 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xplateinverse3 lateinverse3 late3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlateinverse3 lateinverse3 late3 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xponnor3a onstack3 direct3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xponnor3b ondrive3 late3 onstack3 vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xnonnor3a ondrive3 direct3 gnd gnd sg13_lv_nmos w=4u l=0.13u
+xnonnor3b ondrive3 late3 gnd gnd sg13_lv_nmos w=4u l=0.13u
+xpdumpnor3a dumpstack3 inverse3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xpdumpnor3b dumpdrive3 lateinverse3 dumpstack3 vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xndumpnor3a dumpdrive3 inverse3 gnd gnd sg13_lv_nmos w=4u l=0.13u
+xndumpnor3b dumpdrive3 lateinverse3 gnd gnd sg13_lv_nmos w=4u l=0.13u
+xpon3 on3 ondrive3 vcas vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xnon3 on3 ondrive3 vlow gnd sg13_lv_nmos w=24u l=0.13u ng=8
+xpdump3 dump3 dumpdrive3 vcas vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xndump3 dump3 dumpdrive3 vlow gnd sg13_lv_nmos w=24u l=0.13u ng=8
 
 * rail decoupling
-xcvcas vcas gnd cap_cmim w=30u l=30u $ 1.35 pF holds the cascode gates against the switching charge
-xcvlow vlow gnd cap_cmim w=30u l=30u
+* The lines carry no decoupling of their own, so a code change moves only the unit gates. Each driver
+* holds its line in common mode through its rail, and 9.5 pF a rail keeps the droop of a carry,
+* where all eight lines move, near 40 mV.
+xcvcasa vcas gnd cap_cmim w=30u l=30u $ seven of the generator's largest square a rail
+xcvcasb vcas gnd cap_cmim w=30u l=30u
+xcvcasc vcas gnd cap_cmim w=30u l=30u
+xcvcasd vcas gnd cap_cmim w=30u l=30u
+xcvcase vcas gnd cap_cmim w=30u l=30u
+xcvcasf vcas gnd cap_cmim w=30u l=30u
+xcvcasg vcas gnd cap_cmim w=30u l=30u
+xcvlowa vlow gnd cap_cmim w=30u l=30u
+xcvlowb vlow gnd cap_cmim w=30u l=30u
+xcvlowc vlow gnd cap_cmim w=30u l=30u
+xcvlowd vlow gnd cap_cmim w=30u l=30u
+xcvlowe vlow gnd cap_cmim w=30u l=30u
+xcvlowf vlow gnd cap_cmim w=30u l=30u
+xcvlowg vlow gnd cap_cmim w=30u l=30u
 .ends wetcoil_steer_drive

@@ -185,6 +185,11 @@ The macro was reviewed at commit 7f107a2 with wetcoil_core, wetcoil_steer and we
      - the bank's coverage held only through numerical damping
      - Every RF transient was measured against the same run at half its step and takes the cheapest setting within 0.05 dB (the transient accuracy notes): trap at 5 ps in the search. The drawn bank, detector and input cells add about the capacitance by which the converged picks rose, so the bank kept its sizes. With six cells extracted the search peaks at 13.13 (fast, -6%), 6.51 (typical) and 2.23 (slow, +6%), and gives up no AC gain at any of them.
      - rows trim_pick_loss_typical, trim_pick_loss_fast and trim_pick_loss_slow, trim_peak_fast and trim_peak_slow; the transient accuracy table
+   * - R20
+     - Gain-code steps at typical with 20 mV in: 7 to 8 dipped to 7.2 dB and read 8.65 dB 120 ns later, 8 to 7 dipped to 2.0 dB, and 1 to 15 reached only 11.2 dB after 120 ns, because 0.5 µm by 0.5 µm pull-downs slewed lines carrying 2 pF of decoupling each.
+     - the gain step could not ramp or set power within a burst
+     - Drivers scaled with the units on their line (2 µm pull-up and 1.5 µm pull-down a unit) and a make-before-break overlap from a 10 kΩ and 0.1 pF delay, not from a weak device. At slow_cold a line rises in 0.4 to 0.7 ns and falls in 2.0 to 2.9 ns. Every step is within 0.002 dB of its settled gain 50 ns after the change, and the deepest dip is 0.35 dB (7 to 8, slow_cold).
+     - rows code_step_settle and code_step_dip at slow_cold and fast; the planted fault tests/faults/drive_rails_on_vdd.patch
    * - R21
      - The extracted array had 21.9 fF from outn to gnd against 14.8 fF from outp, and 6.4 fF from on0 to xn against 1.4 fF to xp.
      - minor, grows with every drawn cell on the tank
@@ -215,6 +220,11 @@ The changed plan was reviewed by reading it with the netlists and by short runs 
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - R24
+     - Stronger drivers alone switch four lines of about 2.35 pF each at the 7 to 8 carry against rails of 1.35 pF, so vcas falls about 0.37 V, x follows it towards 0 V and M1 leaves saturation.
+     - the settling budget could not be met by stronger drivers alone
+     - The line decoupling moved to the rails, 9.45 pF each, so a code change switches only the unit gates. The vcas branch runs at four times its former current and the vlow replica at twice, which returns them with time constants of 5 to 8 ns and 10 to 12 ns. A carry moves vcas and vlow by 35 to 45 mV and x by at most 51 mV. Common-mode mu stays at 1.136 or more (slow_cold), and the stress rows at 1.0 V out hold. Bias, drivers, rails, bank bias and detector draw 0.52 mA together.
+     - code_step bench (it prints the excursions of vcas, vlow, xp and xn); rows stability_cm, stress_gate_swing, stress_drain_swing and supply_current
    * - R26
      - At a quarter of the old step every search would take 6 to 11 minutes, and the searches alone about 47 minutes of CI.
      - CI time

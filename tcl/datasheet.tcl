@@ -26,12 +26,14 @@ namespace eval ::datasheet {
         tank_trim "Trim search at an inductance spread, the gain peak from 2.04 to 2.84 GHz, and the gain against a second search at nominal inductance"
         stability "Trim search, then four-port s-parameters from 0.1 to 10 GHz at every gain code, differential and common-mode mu"
         stability_coupled "The stability bench on a top level with 10 fF from each output to its own input gate"
-        trim "The trim search alone, all sixteen detector readings and the interpolated peak"
+        trim "The trim search alone, all sixteen detector readings and the interpolated peak, then the ac gain of every trim code and the gain that the pick gives up"
         function "The whole macro from power-up, then a 20 mV burst at 2.44 GHz, transient gain"
         startup "Supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current"
         stress "Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold"
         model "The blocks at each corner, the Verilog-A model fitted to them, and the model's gain at 2.44 GHz against the transistors"
         tank_model "The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model"
+        code_step "The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period and the excursions of vcas, vlow and x"
+        symmetry "The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists"
     }
 }
 
@@ -1016,8 +1018,8 @@ proc ::datasheet::datasheet_text {settings state} {
     lappend lines "## Ratings" ""
     lassign [dict get $records held] held held_where missed
     set ratings {}
-    lappend ratings [list "Largest input at which every stress row holds" "[number_text $held] V peak differential" \
-        $held_where "stress bench, held_input_vpk"]
+    lappend ratings [list "Absolute maximum input, the largest at which every stress row holds" \
+        "[number_text $held] V peak differential" $held_where "stress bench, held_input_vpk"]
     if {$missed ne ""} {
         lappend ratings [list "Next input level of the stress bench, where a stress row is missed" \
             "[number_text $missed] V peak differential" $held_where "stress bench, missed_input_vpk"]
@@ -1035,7 +1037,11 @@ proc ::datasheet::datasheet_text {settings state} {
     lappend lines [markdown_table {Rating Value Where Source} $ratings] ""
     lappend lines "The input is the differential peak at the input pins, the least over the stress bench's corners.\
         The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out at code 14\
-        to 3 dB past its compression, and the rating is the highest level below the first that misses a stress row." ""
+        to 3 dB past its compression, and the rating is the highest level below the first that misses a stress row.\
+        It is an absolute maximum because above it an out steering unit exceeds the kit's 1.65 V from gate to any terminal\
+        or 1.5 V from drain to source (SG13G2 Process Specification, section 2.1). The two stress rows past compression\
+        are out of reach after the attempts that signoff/pending lists, so an upstream stage at full power must not drive\
+        the input beyond this level." ""
 
     set geometry [dict get $records geometry]
     lassign [dict get $records spiral] inductance quality

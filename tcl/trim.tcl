@@ -52,6 +52,7 @@ proc ::trim::deck {context} {
     lappend lines [::ngspice::harness -gain 15 -trim [sources $vdd] -source $source -vdd $vdd]
     lappend lines ".option method=$method"
     lappend lines {*}[::ngspice::control]
+    lappend lines "save v(det) v(detref)"
     lappend lines "tran [format %.4g $step] [format %.4g $stop] 0 [format %.4g $step]"
     lappend lines "wrdata search.txt v(det) v(detref)"
     lappend lines ".endc"

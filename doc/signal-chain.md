@@ -2,17 +2,52 @@
 
 ## Design
 
-The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger dummies at each end of the row. Each side drains into fifteen out and fifteen dump cascode units of 8 µm by 0.5 µm. The bias cell takes vbn from a wide-swing reference (one fortieth of M1 and of the on units) so that its M1 replica runs at the voltage of x. vcas is the gate of a long diode (1 µm by 8 µm) fed from vdd through about 2.7 kΩ of rppd. The diode carries 10 to 30 µA and holds vcas 30 to 70 mV below vdd, so x follows the supply (0.35 V at slow, 0.63 V at fast) and keeps at least 0.14 V above the saturation voltage of M1 at slow and slow_cold. vlow is a 50 µA replica of M1 and its cascode with the drain at vdd. vmid comes from an rppd divider. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode at about 40 µA, the same device as the detector's sinks.
+The pair (M1 and M2) is four 40 µm by 0.13 µm devices a side with two-finger dummies at each end of the row. Each side drains into fifteen out and fifteen dump cascode units of 8 µm by 0.5 µm. The bias cell takes vbn from a wide-swing reference (one fortieth of M1 and of the on units) so that its M1 replica runs at the voltage of x. vcas is the gate of a long diode (4 µm by 8 µm) fed from vdd through about 0.7 kΩ of rppd. The diode carries 45 to 125 µA and holds vcas 30 to 80 mV below vdd, so x follows the supply (0.35 V at slow, 0.63 V at fast) and keeps at least 0.14 V above the saturation voltage of M1 at slow and slow_cold. vlow is a 100 µA replica of M1 and its cascode with the drain at vdd. vmid comes from an rppd divider. vdetb is the gate of a 4 µm by 1 µm (ng=2) diode at about 40 µA, the same device as the detector's sinks.
 
-Each of the eight gate lines (on0 to on3, dump0 to dump3) carries 2 pF of MIM to gnd. The lines are shared by the two sides, so they are a virtual ground for the differential signal only, and without the capacitance they float in common mode behind their drivers.
+The eight gate lines (on0 to on3, dump0 to dump3) are shared by the two sides, so they are a virtual ground for the differential signal only. Each is held in common mode by its driver through a decoupled rail (see Gain-code drivers).
 
 | Cell | Key devices |
 |---|---|
-| wetcoil_input | cap_cmim 47 µm by 47 µm (3.3 pF), rppd 5 kΩ a side |
+| wetcoil_input | six cap_cmim of 30 µm by 30 µm a side (8.1 pF), top plate on the gate, rppd 2.1 kΩ a side |
 | wetcoil_core | 4 x 40 µm / 0.13 µm a side, dummies 8 µm / 0.13 µm |
 | wetcoil_steer | 60 units of 8 µm / 0.5 µm, ng=2 |
-| wetcoil_steer_drive | pull-up 2 µm and 4 µm / 0.13 µm, pull-down 0.5 µm / 0.5 µm, 1.35 pF on vcas and vlow, 2 pF on each gate line |
-| wetcoil_bias | reference 4 µm / 0.13 µm under 3 µm / 0.5 µm, vcas diode 1 µm / 8 µm under 2.7 kΩ, vmid divider 2 x 60 kΩ |
+| wetcoil_steer_drive | output pull-up 2 µm and pull-down 1.5 µm / 0.13 µm for each unit on the line, overlap delay 10 kΩ and 0.1 pF, 9.45 pF on vcas and on vlow, none on the lines |
+| wetcoil_bias | reference 4 µm / 0.13 µm under 3 µm / 0.5 µm, vbn filter 0.5 kΩ and 2.4 pF, vcas diode 4 µm / 8 µm under 0.7 kΩ, vlow replica 1/40 of M1 and of the on units, vmid divider 2 x 60 kΩ |
+
+## Gain-code drivers
+
+Gain code bit k switches 2^k units a side between out and dump through its own pair of lines, on k and dump k. The wetcoil_steer_drive cell drives each pair from the pin and from a copy of the pin delayed by 10 kΩ of rppd into 0.1 pF of MIM and squared by two inverters. A NOR gate of the pin and the delayed copy drives each line's output inverter, so a line rises as soon as the pin asks for it and falls only when the delayed copy agrees. The unit that turns on therefore conducts before its partner turns off, and x always has a path for its current. The overlap comes from the delay and not from a weak device, and the fall after it is as fast as the rise. The output inverters run between vcas and vlow, while their gates swing from gnd to vdd, beyond both rails, so each output device is fully on or fully off and no level shifter is needed.
+
+| Stage | Devices | Reason |
+|---|---|---|
+| pin inverter and buffer, delayed copy and its inverse | PMOS 2 µm, NMOS 1 µm, l = 0.13 µm | same for every bit |
+| delay | rppd 0.5 µm by 18.5 µm (10 kΩ), cap_cmim 8 µm by 8 µm (0.1 pF) | about 1.4 ns of overlap at slow_cold and 0.8 ns at fast |
+| NOR gates | series PMOS 0.75 µm, NMOS 0.25 µm a unit on the line | the NMOS sets the rise of the line |
+| output pull-up to vcas | PMOS 2 µm a unit on the line (32 µm at bit 3) | holds the line in common mode at RF |
+| output pull-down to vlow | NMOS 1.5 µm a unit on the line (24 µm at bit 3) | its gate has only vdd less vlow |
+
+Every stage except the delay is scaled with the number of units on its line, so the four bits switch together and a carry, where every line moves, has no instant with fewer units conducting than the lower code. With the bench's 100 ps pin edges at slow_cold, a rising line goes from 10% to 90% of its swing between 0.4 and 0.7 ns after the pin, and a falling line between 2.0 and 2.9 ns (0.2 to 0.4 ns and 1.1 to 1.6 ns at fast). These times come from a copy of the code_step bench's 7 to 8 run that records the lines, on the schematic with the three drawn cells extracted.
+
+The lines carry no decoupling of their own, so a code change switches only the unit gates. The rising lines draw their charge from vcas and the falling lines return it to vlow. Each rail carries seven 30 µm MIM squares (9.45 pF, the largest square of the kit's generator) in the drive cell, next to the drivers that draw the charge. A carry then moves vcas down and vlow up by 35 to 45 mV. The vcas branch of the bias cell runs at four times its former current (0.7 kΩ over a 4 µm by 8 µm diode, 45 to 125 µA), at the same level, so that vcas recovers with a time constant of 7.5 ns at slow_cold and 5 ns at fast (read from the records of the code_step runs below). The vlow replica runs at twice its former current (100 µA), with the finger widths of the former replica so that vlow sits where it did, and returns vlow with a time constant of 12 ns at slow_cold and 10 ns at fast. 50 ns after a carry every rail is within 1 mV of its former value. The stiff output devices hold each line to its rail, and the rails' capacitance holds the lines in common mode, which is what the line decoupling did before (see the failures below).
+
+The code_step bench picks the trim code of largest AC gain at 2.44 GHz at code 15, then steps the gain pins with 100 ps edges under a 20 mV peak differential input at 2.44 GHz and reads the gain period by period. Each step gives the gain error 50 ns after the code change against the settled gain at the end of its 70 ns record, and the deepest period below the lower of the two settled gains. The figures below come from `signoff sim` of the code_step bench at slow_cold and fast on commit c47f3f3 with this change, on the schematic with the six drawn cells extracted (wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector and wetcoil_input). The same bench with only the first three extracted read the same to the digits shown. The rail columns are the largest change of the per-period mean from its value before the step, and xp and xn agree within 0.1 mV.
+
+| Step | Corner | Error at 50 ns | Dip | vcas | vlow | x |
+|---|---|---|---|---|---|---|
+| 7 to 8 | slow_cold | 0.001 dB | 0.35 dB | -37 mV | +38 mV | +51 mV |
+| 8 to 7 | slow_cold | 0.002 dB | 0.09 dB | -37 mV | +37 mV | +46 mV |
+| 1 to 15 | slow_cold | 0.001 dB | 0.00 dB | -34 mV | +35 mV | +46 mV |
+| 15 to 1 | slow_cold | 0.001 dB | 0.07 dB | -35 mV | +34 mV | +49 mV |
+| 7 to 8 | fast | 0.001 dB | 0.07 dB | -45 mV | +45 mV | +38 mV |
+| 8 to 7 | fast | 0.001 dB | 0.06 dB | -45 mV | +45 mV | +38 mV |
+| 1 to 15 | fast | 0.000 dB | 0.00 dB | -42 mV | +42 mV | +38 mV |
+| 15 to 1 | fast | 0.001 dB | 0.04 dB | -43 mV | +41 mV | +41 mV |
+
+x rises during the overlap, because twice as many units share the pair's current, and then follows vcas down by 20 to 30 mV before both recover. The dip of a carry at slow_cold falls in the first nanosecond, while the lines rise.
+
+The bench runs trap at a fixed 10 ps step. The same bench at 5 ps (slow_cold) read every settled gain within 0.014 dB of the 10 ps run, every settle error within 0.0001 dB and every dip within 0.001 dB.
+
+The change adds about 0.09 mA to the supply current at typical (the vcas and vlow branches), 8.42 mA in all against 8.33 mA with the former drivers and bias in the same tree, both from a copy of the supply bench that also reads the pair's current, on the schematic with three drawn cells extracted (the supply bench with six gives 8.41 mA). Bias, drivers, rails, bank bias and detector then take 0.52 mA. The supply bench (`signoff sim`, slow and slow_cold, same netlist) gives M1 0.168 V above its saturation voltage at slow and 0.190 V at slow_cold (the bias replica 0.122 V and 0.153 V), and a carry takes x down by at most 20 mV at slow_cold. The settling does not rest on the pull-downs' strength. With 0.5 µm by 0.5 µm pull-downs the line of bit 3 falls from 90% to 10% of its swing in about 16 ns at slow_cold, and the bench still reads a settle error near 0.001 dB and a dip of 0.56 dB.
 
 ## Results
 
@@ -31,6 +66,7 @@ The steering array's step error alone (steer bench, the three drawn cells extrac
 
 - The array's step error alone misses its budget (see the attempts below).
 - Past compression the out units exceed the stress limits at fast and -20 C (see the attempts below).
+- The code_step bench judges each step against the settled gain at the end of its own record, so a line that does not move within the record reads as settled. With the overlap capacitors drawn 80 µm square in place of 8 µm it reads 0.004 dB at slow_cold, while vlow, which takes the charge of the falling lines, does not rise within the record (a copy of the bench, schematic with six drawn cells extracted). Comparing each final gain with the AC gain of its code would catch this.
 
 ## Failures
 
@@ -68,6 +104,20 @@ Past compression the output swings about 1.1 V a side above vdd, and an off out 
 
 Raising vlow puts the off units' gates above their sources. At 85 C they then conduct enough to upset the code law, so attempts 2 and 3 were dropped. Raising vlow cannot mend the drain row in any case, because drain to source on the out units is the output less x. The clamp of attempt 4 (each device 80 µm by 0.13 µm, its well on its own source) held both rows at the overdrive of code 14 with 0.04 V less compression at slow, in a trial deck of the review with the cells extracted. Its capacitance moved the trim peak at slow with +6% below code 0, with 40 µm devices as well, and the kit's model does not even count the wells, so it was dropped. The overdrive rows stay in signoff/pending with the figures of attempt 1, now 1.77 V and 1.62 V with the cells extracted (stress bench, fast, -20 C). At 1.0 V peak differential out every device holds (1.34 V gate, 1.32 V drain to source).
 
+With the gate-line drivers of the section above, the overdrive figures rose from 1.79 V and 1.64 V to 1.84 V and 1.69 V, on the same device (the n-side out unit of bit 0, off at code 14), while the figures at 1.0 V peak differential out stayed at 1.34 V and 1.32 V. At the past-compression drive the output peak is 33 mV higher and the off line, no longer decoupled, ripples by 35 mV. Pull-downs of twice the width changed the gate figure by 2 mV. Shown by the stress bench, fast, -20 C, schematic with the three drawn cells extracted, the former and the new drivers in the same tree.
+
 ### Step error of the array alone, third attempt
 
 After the vcas change the array's step error alone was 0.228 dB at typical, 0.246 dB at slow and 0.300 dB at fast (steer bench, schematic). The higher x at fast leaves the cascodes less drain voltage and more output conductance. A sweep of unit sizes gave, as the worst of typical, slow and fast: 0.300 dB for 8 µm by 0.5 µm, 0.295 dB for 8 µm by 0.6 µm, 0.350 dB for 8 µm by 0.7 µm, 0.460 dB for 10 µm by 0.7 µm and 0.260 dB for 6 µm by 0.6 µm. The smallest of these misses the budget too and costs 1.1 dB of gain at slow, so the units stay at 8 µm by 0.5 µm and the row stays in signoff/pending. Shown by the steer bench with a scratch copy of the array, schematic.
+
+### Gain-code steps through decoupled lines
+
+The first drivers put 2 pF of MIM on every gate line, for the common-mode hold above, and pulled each line down through a 0.5 µm by 0.5 µm NMOS so that the unit turning on would lead its partner. The design review's code steps (typical, trim 6, 20 mV input, schematic) found that the weak device had become a slew limit of about 100 ns. 7 to 8 dipped to 7.2 dB and read 8.65 dB 120 ns later against 11.7 dB, and 1 to 15 reached only 11.2 dB after 120 ns with x down to 0.25 V. Stronger drivers alone would have moved about 9.4 pF of lines across 0.8 V onto rails of 1.35 pF, pulling vcas and x down by about 0.37 V, with vcas recovering through 2.7 kΩ and vlow through a 50 µA sink. The decoupling now sits on the rails, the lines carry only the unit gates, the overlap comes from an RC delay, and the vcas and vlow branches run at four and two times their former current. Shown by the code_step bench, slow_cold and fast, schematic with the three drawn cells extracted (see Gain-code drivers).
+
+### Common-mode hold of the lines at 2.2 GHz
+
+With the first cut of the new drivers (output pull-up 1 µm a unit on the line) the stability bench gave a least common-mode mu of 1.007 at 2.24 GHz, code 15, at slow_cold, against 1.136 at 0.1 GHz for the former drivers in the same tree. A line that is on is held only by its pull-up, whose resistance no longer has 2 pF beside it at RF. Pull-ups of 2 µm a unit restore 1.136, where 3 µm a unit gives nothing more. The faster rise that came with them, with the NOR pull-downs scaled alike, deepened the dip of a 7 to 8 carry at slow_cold from 0.28 dB to 0.54 dB, so the NOR pull-downs stay at 0.25 µm a unit (0.35 dB). Shown by the stability bench with its trim code fixed at 6 (the AC pick), slow_cold, and by the code_step bench, slow_cold, schematic with the three drawn cells extracted.
+
+### Start-up with the larger coupling caps
+
+When the input coupling grew from 3.3 pF to 8.1 pF a side, the reference had to charge 2.2 times the capacitance through the 2 kΩ filter resistor from the reference node to vbn and the gate resistors. After a 20 ns supply ramp at slow_cold the supply current was 0.3 mA at 100 ns and 8.09 mA at 480 ns, against 8.39 mA settled, so the start-up bench read a spread of 3.07% against its 2%. vbn and the gates crept up with a time constant of about 60 ns after a slew of about 110 ns. The filter resistor is now 500 Ω and its capacitor 2.4 pF, which keeps the filter's corner near 130 MHz, and the same run reads 8.37 mA at 500 ns. Halving the gate resistors as well gained little more and was not taken. Start-up bench and a copy of its 20 ns deck with the bias nodes recorded, slow_cold, six cells extracted.

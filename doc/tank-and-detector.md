@@ -2,7 +2,7 @@
 
 ## Design
 
-The trim bank has four differential cells of 1, 2, 4 and 8 units. A unit is a cap_cmim of 4.35 µm by 4.35 µm (28 fF) on each side and an NMOS switch of 9 µm by 0.13 µm between them. A closed cell adds about 20 fF a side per unit, which moves the resonance by about 0.75% a code. The bank's inverters are weighted with its bias resistors, because each carries the terminal current of its cell.
+The trim bank has four differential cells of 1, 2, 4 and 8 units. A unit is a cap_cmim of 4.35 µm by 4.35 µm (28 fF) on each side and an NMOS switch of 9 µm by 0.13 µm between them. A closed cell adds about 20 fF a side per unit, which moves the resonance by about 0.75% a code. The bank's inverters are weighted with its bias resistors, because each carries the terminal current of its cell. Each cell's switch gates are driven by a 4 µm PMOS to vdd and a 4 µm NMOS to vmid.
 
 The tank is loaded by about 1.2 kΩ of rppd across the outputs, split into two halves about a centre that 1 pF holds at vdd. The differential signal sees the whole 1.2 kΩ, which loads the tank to about 230 Ω a side and scales down the steering array's step error (see the whole macro notes). The common mode sees 600 Ω a side. The common-mode damper is a pair of 0.12 pF cap_cmim to a centre node with about 115 Ω of rppd to gnd.
 
@@ -17,33 +17,25 @@ The detector is a pair of 20 µm by 0.13 µm followers with two 4 µm by 1 µm s
 
 ## Results
 
-Figures are from `signoff sim signoff/wetcoil.toml BENCH --corner CORNER` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted and the generated spiral model (3.53 nH at the port). The slow corner carries MIM at 1.1 of nominal and the fast corner at 0.9.
+Figures are from `signoff sim signoff/wetcoil.toml BENCH --corner CORNER --samples 0` with wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector extracted and the generated spiral model (3.53 nH at the port), with the search at its converged setting (trap at 5 ps). The slow corner carries MIM at 1.1 of nominal and the fast corner at 0.9. These runs were made before the switch-gate drivers of the bank went from 1 µm and 2 µm to 4 µm, which speeds the carries and does not move the resonance.
 
-The interpolated trim peak (trim bench) lies at these codes at the two ends of the range:
+The search's sixteen readings (mV) at the two ends of the range and at typical, with the AC gain of the picked and of the best code:
 
-| Corner | L -6% | L +6% |
-|---|---|---|
-| slow | 7.44 | 1.91 |
-| fast | 12.80 | 5.03 |
+| Condition | Readings of codes 0 to 15 (mV) | Pick (peak) | Best AC code |
+|---|---|---|---|
+| fast, -6% | 15.41 16.56 17.80 18.82 20.34 21.39 22.57 23.36 24.50 25.39 26.09 26.54 26.82 26.94 26.87 26.64 | 13 (13.13) | 13 |
+| typical, 0% | 18.82 20.01 21.13 21.92 22.86 23.30 23.58 23.58 23.33 22.88 22.22 21.48 20.61 19.66 18.64 17.77 | 7 (6.51) | 7 |
+| slow, +6% | 17.80 18.24 18.43 18.36 17.97 17.46 16.73 16.07 15.00 14.04 13.09 12.24 11.40 10.60 9.83 9.23 | 2 (2.23) | 2 |
 
-The bank so has about 0.9 of a code spare below slow with +6% and 1.2 above fast with -6%, besides the end codes 0 and 15, which the search never picks.
+The bank so keeps codes 14 and 15 spare above fast with -6% and codes 0 and 1 below slow with +6%, and the search gives up no AC gain at any of the three. The drawn bank, detector and input add about the capacitance by which the converged search moved the picks up against the old, damped one, so the bank's sizes did not change.
 
 | Quantity | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | MSB cell Q closed at 2.44 GHz (switch_q, wetcoil_trim_switch extracted) | 62.9 | 41.3 | 48.3 | 84.2 |
-| worst common-mode impedance, 4 to 6 GHz, codes 0 and 15 (cm_impedance) | 173.8 Ω | 180.6 Ω | 188.0 Ω | 172.4 Ω |
-
-The common-mode impedance at typical and fast was taken with the 9.3 µm damper, one step before the 9 µm that the bank now carries, and was not rerun.
-
-`make trim CORNER=slow LSPREAD=-6` and `make trim CORNER=slow_cold LSPREAD=-4.5` were run after the inverters were weighted, on the schematic with the 201.5 µm spiral not yet chosen (205 µm, 4.25 µm MIM units). Every step settled, code 8 included:
-
-| Run | Readings of codes 0 to 15 (mV) | Pick |
-|---|---|---|
-| slow, -6% | 15.52 16.49 17.56 18.50 19.55 20.35 21.14 21.69 22.13 22.32 22.31 22.07 21.58 20.97 20.20 19.37 | 9 (peak 9.44) |
-| slow_cold, -4.5% | 28.82 30.69 32.80 34.68 36.75 38.34 39.91 41.02 41.69 42.18 41.97 41.36 40.05 38.58 36.67 34.58 | 9 (peak 9.20) |
 
 ## Design failures met
 
+- Slow carry at slow_cold. With the search converged (trap at 5 ps) and the bank drawn, code 8 at slow_cold read 33.35 mV at the end of its dwell and was still rising, with half-windows 0.183 mV apart against the 0.179 mV allowed, so every search at slow_cold failed. The amplitude fell to 24.4 mV 4 ns after the 7 to 8 carry and recovered over the rest of the dwell. Gear's damping had hidden part of this. The MSB's eight switch gates, about 0.25 pF, were moved by a 1 µm PMOS and a 2 µm NMOS. With 4 µm drivers the dip is over 1 ns earlier and code 8 moves 0.06 mV in its last nanosecond. A four times larger vmid capacitor changed nothing. Search deck of the start-up bench at slow_cold, six cells extracted, rerun with the drivers widened in its netlist.
 - Slow recovery after the 7 to 8 carry. At slow with -6%, code 8 read 21.82 mV between 21.69 mV (7) and 22.32 mV (9), with half-windows 0.21 mV apart against the 0.11 mV allowed. A probe of the search transient showed ap3 at 0.26 V 5 ns into the dwell and 22 mV at its end. The bit-3 inverter's 0.5 µm pull-down sinks the terminal current of the MSB cell through its 2.5 kΩ bias resistors and was current limited. The inverters are now weighted with the resistors (bit 3 8 µm and 4 µm), and code 8 settles within 0.02 mV. Search probe, slow, -6%, schematic.
 - Bank range after the spiral change. The narrower spiral of 205 µm has a third of the oxide capacitance of the old one, and with 23 fF units the search picked code 15 at fast with -6%, outside the bank. Larger units widen the range in frequency. Trim bench, fast, -6%, schematic.
 - Common mode after the spiral change. With the same damper the common-mode impedance rose from 170 Ω to 221 Ω at slow and 229 Ω at fast, because the new spiral's smaller oxide capacitance no longer damps the common mode through the substrate. A larger damper would have taken the low end of the trim range. The tank load is now split about a centre held at vdd, which adds 600 Ω a side for the common mode and nothing for the differential signal. The damper could then shrink from 0.16 pF to 0.12 pF, with 188 Ω at slow_cold. cm_impedance, every corner, extracted cells.

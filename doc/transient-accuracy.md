@@ -11,6 +11,7 @@ A setting is taken when the bench's readings agree within 0.05 dB with the same 
 | function, start-up | trap, trtol 0.2, step at most 200 ps | 17.192 dB | trap at 5 ps fixed 17.200 dB, at 2.5 ps 17.200 dB | 20 s (5 ps: 211 s) |
 | compression, and the stress bench's compression sweep | trap, fixed 10 ps | 1 dB point 1.2312 V, small-signal gain 15.599 dB | trap at 2.5 ps: 1.2320 V, 15.603 dB | 45 s (2.5 ps: 156 s) |
 | detector | trap, fixed 10 ps | det minus detref 51.54 mV, settling 8.069 ns | trap at 5 ps: 51.55 mV, 8.068 ns | 5 s |
+| code_step, two 182 ns runs of four steps | trap, fixed 10 ps | settled gains, settle errors and dips of the four steps | trap at 5 ps: settled gains within 0.014 dB, settle errors within 0.0001 dB, dips within 0.001 dB | about 8 minutes a corner with its 16 AC points |
 | stress, the 12 ns runs at each level | trap, fixed 10 ps | past compression 1.8473 V gate, 1.7020 V drain to source; at 1.0 V out 1.3323 V and 1.3182 V | trap at 5 ps: 1.8479 V, 1.7018 V; 1.3327 V, 1.3183 V | 147 s (5 ps: 233 s), the sweep included |
 
 The settings that were replaced, against the same references:
@@ -26,4 +27,4 @@ Other candidates that were measured and not taken: trap at a fixed 10 ps in the 
 
 ## Runs
 
-The figures above come from decks that `signoff sim signoff/wetcoil.toml BENCH --corner CORNER --samples 0` wrote on the schematic with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted (commit 7f107a2 and the working tree), rerun in ngspice with only the method and the step changed, and read with the project's own measurement code. The search ran at typical and nominal inductance, the function bench at typical with trim code 8, the compression sweep at slow with trim code 7, and the detector deck at typical. The model's search ran at typical and nominal inductance on the model fitted with six cells extracted. The stress bench ran at fast and -20 C on the schematic with six cells extracted, as a copy of the bench with only the step of its 12 ns runs changed. Run times are wall-clock seconds on a loaded 8-core machine, one ngspice thread each.
+The figures above come from decks that `signoff sim signoff/wetcoil.toml BENCH --corner CORNER --samples 0` wrote on the schematic with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted (commit 7f107a2 and the working tree), rerun in ngspice with only the method and the step changed, and read with the project's own measurement code. The search ran at typical and nominal inductance, the function bench at typical with trim code 8, the compression sweep at slow with trim code 7, and the detector deck at typical. The model's search ran at typical and nominal inductance on the model fitted with six cells extracted. The code-step bench ran at slow_cold with six cells extracted. The stress bench ran at fast and -20 C with six cells extracted, as a copy of the bench with only the step of its 12 ns runs changed. Run times are wall-clock seconds on a loaded 8-core machine, one ngspice thread each.
