@@ -228,7 +228,7 @@ The changed plan was reviewed by reading it with the netlists and by short runs 
    * - R26
      - At a quarter of the old step every search would take 6 to 11 minutes, and the searches alone about 47 minutes of CI.
      - CI time
-     - The search takes trap at 5 ps, the cheapest converged setting, about twice the old search's time. The power-up benches leave the step to the truncation error with trtol 0.2, which reads the burst within 0.01 dB at a tenth of the time of a fixed 5 ps step. The locked rows name their benches (gain, gain_range, stability, function and so on), so each of those runs a search of its own; the project's own rows that follow a search (trim_peak and trim_pick_loss) come from the one trim bench.
+     - The search takes trap at 5 ps, the cheapest converged setting, about twice the old search's time. The power-up benches leave the step to the truncation error with trtol 0.2, which reads the burst within 0.01 dB at a tenth of the time of a fixed 5 ps step. The locked rows name their benches (gain, gain_range, stability, function and so on), so each of those runs a search of its own; the project's own rows that follow a search (trim_peak and trim_pick_loss) come from the one trim bench. The CI run of commit a51b55c took 3036 s, over the aim of 30 minutes. Its 56 transistor searches (52 in the spec check, 4 in the faults) of about 260 to 340 s each (eight cores) are the bulk of it, and no accuracy was given up for time.
      - the transient accuracy table; the bench times below
    * - R28
      - The plan's fixed capacitance of 0.8 pF a side was not the design's 1.05 pF, and its bias budget had no room for rails that absorb the line charge.
@@ -239,7 +239,7 @@ The changed plan was reviewed by reading it with the netlists and by short runs 
 Bench times
 -----------
 
-Times are wall-clock seconds of each run in the CI run of commit c1644e9 (``.ci/run`` in a fresh clone, ``signoff run signoff/wetcoil.toml`` with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted, eight cores), read from the times of the files that each run wrote. The spec check took 946 s in all and the two planted faults 148 s.
+Times are wall-clock seconds of each run in the CI run of commit a51b55c (``.ci/run`` in a fresh clone with an empty HOME, ``signoff run signoff/wetcoil.toml`` with six cells extracted, eight cores, 3036 s for the whole of CI), read from the times of the files that each run wrote. The spec check took 2378 s in all and the four planted faults 567 s. The searches now run with trap at 5 ps (the transient accuracy notes), so a bench that starts with a search takes about 260 to 340 s, against 86 to 135 s with gear at 20 ps.
 
 .. list-table::
    :header-rows: 1
@@ -248,46 +248,47 @@ Times are wall-clock seconds of each run in the CI run of commit c1644e9 (``.ci/
      - Seconds
      - Corner
    * - gain
-     - 88 to 115
+     - 257 to 317
      - each corner
    * - gain_range
-     - 88 to 135
-     - each corner, 10 mismatch samples at typical and 10 at fast
+     - 271 to 329
+     - each corner, 10 mismatch samples at typical (268 to 319) and 10 at fast (264 to 302)
    * - compression
-     - 131
+     - 348
      - slow
    * - tank_trim
-     - 91 (nominal), 182 and 184 (two searches)
+     - 322 (nominal), 570 and 583 (two searches)
      - typical at lspread 0, -6 and +6
    * - tank_model
-     - 45 to 50
+     - 60 to 89
      - each corner at lspread -6, 0 and +6
    * - model
-     - 145 to 182
+     - 318 to 393
      - each corner
    * - stability
-     - 86 to 118
+     - 281 to 340
      - each corner
    * - stability_coupled
-     - 154
+     - 387
      - slow_cold
    * - trim
-     - 105 and 92
-     - fast at -6%, slow at +6%
+     - 298, 301 and 312
+     - typical, fast at -6%, slow at +6%
    * - function
-     - 142 to 178
+     - 294 to 343
      - each corner
    * - startup
-     - 179 and 211
+     - 439 and 505
      - fast and slow_cold
    * - stress
-     - 130 and 121
+     - 157 and 199
      - fast at -20 C and 85 C
+   * - code_step
+     - 266 and 306
+     - fast and slow_cold
    * - supply
-     - 37 to 57
+     - 52 to 65
      - typical, slow and slow_cold
-   * - detector, steer, cm_impedance, spiral
-     - 0 to 8
+   * - detector, steer, cm_impedance, spiral, symmetry
+     - 0 to 9
      - each corner
-
-With the cells extracted and eight benches sharing the machine, a trim search takes about 90 to 105 s, above the plan's 45 s, and the tank_trim runs at -6 and +6%, which search twice, the model runs (block simulations and two searches) and the start-up runs take longer than the plan's 2 minutes for one run. The whole CI run took 19 minutes 20 seconds (layouts, the compiled model, Tcl tests, the rule script, the four configurations and the datasheet), within the 30 minutes.

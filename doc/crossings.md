@@ -38,7 +38,7 @@ Every block keeps working at every crossing. The only row missed is the array's 
 
 ## Runs with six cells drawn
 
-After wetcoil_trim, wetcoil_detector and wetcoil_input were drawn and the gain-code drivers and the bias cell were changed, the shortest bench of each changed cell was run once at each crossing, on commit c47f3f3 with the drivers and bias cell described in the signal chain notes. The macro's benches (code_step and trim) simulate the six drawn cells (wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector) from their extraction, with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics and the generated spiral model. The sign-off command labels these runs "on the schematic" for that reason. The cell benches run on their own configurations, each with its cell extracted. bank_cm loads the extracted wetcoil_trim with the schematic of wetcoil_trim_switch, detector adds the schematic of wetcoil_decap, and input_coupling loads the extracted wetcoil_input with the schematics of the core, the array, the drivers and the bias cell.
+After wetcoil_trim, wetcoil_detector and wetcoil_input were drawn and the gain-code drivers and the bias cell were changed, the shortest bench of each changed cell was run once at each crossing, on the circuits and layouts that commit a51b55c holds. The macro's benches (code_step and trim) simulate the six drawn cells (wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector) from their extraction, with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics and the generated spiral model. The sign-off command labels these runs "on the schematic" for that reason. The cell benches run on their own configurations, each with its cell extracted. bank_cm loads the extracted wetcoil_trim with the schematic of wetcoil_trim_switch, detector adds the schematic of wetcoil_decap, and input_coupling loads the extracted wetcoil_input with the schematics of the core, the array, the drivers and the bias cell.
 
 ### Commands
 

@@ -60,7 +60,7 @@ Headroom at code 15 after power-up, from the supply bench (`signoff sim signoff/
 
 An operating point of the same circuit gave x at 0.51 V to 0.63 V at fast, which keeps the out units within 1.5 V drain to source at 1.0 V peak differential out.
 
-The steering array's step error alone (steer bench, the three drawn cells extracted, tank stand-in retuned to 0.36 pF for the array's extracted output capacitance) is 0.269 dB at slow against the budget of 0.25 dB, and is listed in signoff/pending.
+The steering array's step error alone (steer bench, tank stand-in retuned to 0.36 pF for the array's extracted output capacitance) is 0.274 dB at slow against the budget of 0.25 dB in the CI run of commit a51b55c, with the array extracted and its outputs mirrored (0.269 dB before the mirroring). It is out of reach after the three attempts recorded in doc/attempts and stays listed in signoff/pending.
 
 ## Open items
 

@@ -29,9 +29,15 @@ The search's sixteen readings (mV) at the two ends of the range and at typical, 
 
 The bank so keeps codes 14 and 15 spare above fast with -6% and codes 0 and 1 below slow with +6%, and the search gives up no AC gain at any of the three. The drawn bank, detector and input add about the capacitance by which the converged search moved the picks up against the old, damped one, so the bank's sizes did not change.
 
+`make trim CORNER=fast LSPREAD=+6` runs the same trim bench of signoff/wetcoil.toml, so it simulates the drawn cells from their extraction. Run on commit a51b55c with the 4 µm switch-gate drivers, it took 4 minutes 13 seconds and read 26.04 27.15 28.10 28.66 29.23 29.34 29.24 28.95 28.31 27.53 26.61 25.66 24.62 23.51 22.36 21.39 mV, picking code 5 (peak 5.02), which is also the code of largest AC gain (18.892 dB). Before, the command simulated every cell as its schematic and picked 8 at this condition, against 5 on the sign-off netlist.
+
 | Quantity | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | MSB cell Q closed at 2.44 GHz (switch_q, wetcoil_trim_switch extracted) | 62.9 | 41.3 | 48.3 | 84.2 |
+| common-mode impedance a side of the bank alone, 4 to 6 GHz, codes 0 and 15 (bank_cm, wetcoil_trim extracted) | 184.5 Ω | 188.1 Ω | 188.5 Ω | 183.7 Ω |
+| detector settling (detector, wetcoil_detector extracted) | 7.96 ns | 8.33 ns | 7.98 ns | 7.64 ns |
+
+The figures of this table come from the analog configurations of the CI run of commit a51b55c.
 
 ## Design failures met
 
