@@ -56,4 +56,4 @@ The figures of this table come from the analog configurations of the CI run of c
 
 ## Open points
 
-The fixed capacitance a side is above the 0.8 pF of the budget, and the damper size is bound by the low end of the trim range. The top-level routing between the cells is not drawn, and its estimate (25 fF on each output) decides the last code of margin at the low end. The detector current is a design value (two 40 µA mirrors a pin and about 12 µA in the divider) and was not measured on its own.
+The fixed capacitance a side is 1.06 to 1.09 pF with the drawn cells (model bench in the CI run of commit a51b55c), on which the bank is centred, and the damper size is bound by the low end of the trim range. The bank, the detector and the input are drawn, but the top-level routing between the cells is not, and its estimate (25 fF on each output) still decides the last code of margin at the low end. The bank's MIM arrays carry no dummy ring, because an edge error of 1% on every edge unit moves a code step by under a tenth of a step. The detector current is a design value (two 40 µA mirrors a pin and about 12 µA in the divider) and was not measured on its own.
