@@ -20,6 +20,8 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
+build/gds/wetcoil_input.gds build/gds/wetcoil_detector.gds: layout/extblock.tcl
+
 build/gds/%.gds: layout/%.tcl
 	rm -rf build/gds/$*.run
 	mkdir -p build/gds/$*.run
@@ -72,7 +74,7 @@ test: all check
 # doc/datasheet.md, its plots, doc/benches.md and the README's results from one sign-off run
 RUN ?= build/signoff/wetcoil
 datasheet:
-	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN); it comes from 'signoff run signoff/wetcoil.toml', which took about 30 minutes on 8 cores in CI, or name another with RUN=" >&2; exit 2; }
+	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN); it comes from 'signoff run signoff/wetcoil.toml', which took about 51 minutes on 8 cores in CI, or name another with RUN=" >&2; exit 2; }
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tcl/datasheet.tcl $(RUN)
 
 clean:

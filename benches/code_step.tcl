@@ -38,7 +38,6 @@ proc gain_sources {changes vdd} {
 proc step_run {context trim name changes stop step} {
     set vdd [dict get $context vdd]
     set lines [list [::ngspice::preamble $context "wetcoil code step, $name"]]
-    lappend lines ".option method=trap"
     lappend lines [::ngspice::harness -gain [gain_sources $changes $vdd] -trim $trim \
         -source {"dc 0 sin(0 0.01 2.44g)" "dc 0 sin(0 -0.01 2.44g)"} -vdd $vdd]
     set vectors "v(inp) v(inn) v(outp) v(outn) v(xdut.vcas) v(xdut.vlow) v(xdut.xp) v(xdut.xn)"

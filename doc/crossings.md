@@ -42,17 +42,17 @@ After wetcoil_trim, wetcoil_detector and wetcoil_input were drawn and the gain-c
 
 ### Commands
 
-Each configuration was copied to build/work/ under a name of its own (cross_step and cross_trim from signoff/wetcoil.toml, cross_bank, cross_detector and cross_input from the cell configurations), so that every run keeps its own folder. ff_hot_low ran through the sign-off command:
+Each configuration was copied to a scratch folder under build under a name of its own (cross_step and cross_trim from signoff/wetcoil.toml, cross_bank, cross_detector and cross_input from the cell configurations), so that every run keeps its own folder. In the commands below CROSS_STEP and so on stand for those copies. ff_hot_low ran through the sign-off command:
 
 ```
-signoff sim build/work/cross_step.toml code_step --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
-signoff sim build/work/cross_trim.toml trim --corner fast --at vdd=1.08 --at temp=85 --at lspread=-6,6 --samples 0 -j 2
-signoff sim build/work/cross_bank.toml bank_cm --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
-signoff sim build/work/cross_detector.toml detector --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
-signoff sim build/work/cross_input.toml input_coupling --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
+signoff sim CROSS_STEP code_step --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
+signoff sim CROSS_TRIM trim --corner fast --at vdd=1.08 --at temp=85 --at lspread=-6,6 --samples 0 -j 2
+signoff sim CROSS_BANK bank_cm --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
+signoff sim CROSS_DETECTOR detector --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
+signoff sim CROSS_INPUT input_coupling --corner fast --at vdd=1.08 --at temp=85 --samples 0 -j 1
 ```
 
-The passive crossings ran by hand in build/work/cross/CROSSING/BENCH. The header of ss_passives_fast is the header.spice that the sign-off command writes for the slow corner of signoff/wetcoil.toml, and that of ff_passives_slow is the one it writes for the fast corner, each with only its res_ and cap_ sections swapped. A command bench ran with the cells.spice and the .spiceinit of its ff_hot_low run folder:
+The passive crossings ran by hand in a scratch folder for each crossing and bench. The header of ss_passives_fast is the header.spice that the sign-off command writes for the slow corner of signoff/wetcoil.toml, and that of ff_passives_slow is the one it writes for the fast corner, each with only its res_ and cap_ sections swapped. A command bench ran with the cells.spice and the .spiceinit of its ff_hot_low run folder:
 
 ```
 SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cells.spice SIGNOFF_DIR=. SIGNOFF_VDD=1.08 tclsh benches/code_step.tcl
