@@ -4,16 +4,6 @@ source [file join $::wetcoil_root tcl code_step.tcl]
 set frequency 2.44e9
 set period [expr {1.0 / $frequency}]
 
-# The tank is tuned by the trim code of largest AC gain at code 15, because sixteen AC analyses
-# take seconds where the transient search takes minutes.
-proc pick_trim {context} {
-    set pick [::measure::peak_index [::trim::ac_gains $context]]
-    if {$pick == 0 || $pick == 15} {
-        error "largest ac gain at trim code $pick, the resonance lies outside the bank's range"
-    }
-    return $pick
-}
-
 # pwl sources of the four gain pins for a list of {time code}, 100 ps edges
 proc gain_sources {changes vdd} {
     set sources {}
@@ -47,7 +37,7 @@ proc step_run {context trim name changes stop step} {
 ::bench::main {
     set context [::ngspice::context {}]
     set step [expr {[llength $argv] ? [lindex $argv 0] : "10p"}]
-    set trim [pick_trim $context]
+    set trim [::trim::ac_pick $context]
     ::ngspice::figure trim_code $trim
 
     # Each run starts settled at its first code and steps twice, on period boundaries. The

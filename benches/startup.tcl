@@ -4,7 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 # read 480 ns after its last event because the input bias takes about 300 ns to settle
 ::bench::main {
     set context [::ngspice::context {}]
-    set trim [::trim::search $context]
+    # the tank at the trim code of largest AC gain at code 15: these rows quote no gain after trim
+    set trim [::trim::ac_pick $context]
+    ::ngspice::figure trim_code $trim
     set vdd [dict get $context vdd]
     set cases [dict create \
         ramp20n [list "pwl(0 0 20n $vdd)" "pwl(0 0 20n 100u)" {480e-9 500e-9} {500e-9 515e-9}] \

@@ -4,10 +4,11 @@ namespace eval ::trim {
     variable frequency 2.44e9
     variable amplitude 0.05
     variable codes 16
-    # Trap at 5 ps reads every code within 0.05 dB of the same run at 2.5 ps. Gear at 20 ps damped
-    # the tank by up to 1.9 dB at high codes and picked two codes low.
+    # Trap at a fixed step has no numerical damping, and its one error on the tank is a warp of
+    # frequency, which the source undoes (see warped). Gear at 20 ps damped the tank by up to 1.9 dB
+    # at high codes and picked two codes low.
     variable method trap
-    variable step 5e-12
+    variable step 10e-12
     # a step whose half-windows differ by more than this share of the largest reading is not settled
     variable settle_share 0.005
     # a sweep whose spread is under this share of the largest reading is flat
@@ -37,6 +38,24 @@ proc ::trim::sources {vdd} {
     return $sources
 }
 
+# The trapezoidal rule at a fixed step h maps a resonance at f onto tan(pi f h)/(pi h), so a source
+# driven at atan(pi f h)/(pi h) lands on the tank as f does. It holds for the fundamental only.
+proc ::trim::warped {frequency step} {
+    ::measure::number $frequency "frequency"
+    ::measure::number $step "time step"
+    if {$frequency <= 0 || $step < 0} {
+        error "the frequency must be positive and the step not negative, given $frequency Hz and $step s"
+    }
+    if {$step == 0} {
+        return [expr {double($frequency)}]
+    }
+    set pi [expr {acos(-1)}]
+    if {$frequency * $step >= 0.5} {
+        error "a step of $step s does not resolve $frequency Hz"
+    }
+    return [expr {atan($pi * $frequency * $step) / ($pi * $step)}]
+}
+
 proc ::trim::deck {context} {
     variable dwell
     variable frequency
@@ -46,7 +65,8 @@ proc ::trim::deck {context} {
     variable step
     set vdd [dict get $context vdd]
     set half [expr {$amplitude / 2.0}]
-    set source [list "dc 0 sin(0 $half $frequency)" "dc 0 sin(0 -$half $frequency)"]
+    set tone [format %.10g [warped $frequency $step]]
+    set source [list "dc 0 sin(0 $half $tone)" "dc 0 sin(0 -$half $tone)"]
     set stop [expr {$codes * $dwell}]
     set lines [list [::ngspice::preamble $context "wetcoil trim search"]]
     lappend lines [::ngspice::harness -gain 15 -trim [sources $vdd] -source $source -vdd $vdd]
@@ -194,13 +214,19 @@ proc ::trim::ac_gains {context} {
     return $result
 }
 
-# the search, then what its pick gives up against the trim code of largest ac gain
-proc ::trim::main {options} {
-    if {[llength $options] % 2} {
-        error "options come in pairs: $options"
+# The trim code of largest ac gain at gain code 15, for benches that quote no absolute gain after
+# trim: sixteen ac points take seconds where the search takes minutes.
+proc ::trim::ac_pick {context} {
+    variable codes
+    set pick [::measure::peak_index [ac_gains $context]]
+    if {$pick == 0 || $pick == $codes - 1} {
+        error "largest ac gain at trim code $pick, the resonance lies outside the bank's range"
     }
-    set context [::ngspice::context $options]
-    set pick [search $context]
+    return $pick
+}
+
+# AC gain of every trim code at gain code 15, the best of them, and what the pick gives up against it
+proc ::trim::pick_loss {context pick} {
     set gains [ac_gains $context]
     set code 0
     foreach gain $gains {
@@ -209,4 +235,13 @@ proc ::trim::main {options} {
     }
     ::ngspice::figure trim_ac_best [::measure::peak_index $gains]
     ::ngspice::figure pick_loss_db [::measure::pick_loss $gains $pick]
+}
+
+# the search, then what its pick gives up against the trim code of largest AC gain
+proc ::trim::main {options} {
+    if {[llength $options] % 2} {
+        error "options come in pairs: $options"
+    }
+    set context [::ngspice::context $options]
+    pick_loss $context [search $context]
 }
