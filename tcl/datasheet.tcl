@@ -20,17 +20,14 @@ namespace eval ::datasheet {
 
     # what each command bench simulates; a deck's title line says it for the deck
     variable descriptions {
-        gain "Trim search, then the ac gain at 2.44 GHz at code 15 and the picked trim code"
-        gain_range "Trim search, the ac gain at 2.44 GHz at codes 1 to 15, and the gain from 1.5 to 3.5 GHz at codes 1, 3, 7 and 15"
+        trimmed "Trim search, then at its pick the ac gain of codes 1 to 15, the ac gain of every trim code, the gain from 1.5 to 3.5 GHz at codes 1, 3, 7 and 15, four-port s-parameters from 0.1 to 10 GHz at every gain code with differential and common-mode mu, the whole macro from power-up with a 20 mV burst, and the Verilog-A model fitted at the corner after its own search"
+        gain_range "The trim code of largest ac gain at code 15, then the ac gain at 2.44 GHz at codes 1 to 15"
         compression "Trim search, then a transient at code 15 whose source steps from 10 to 400 mV, read at 2.44 GHz at every step"
         tank_trim "Trim search at an inductance spread, the gain peak from 2.04 to 2.84 GHz, and the gain against a second search at nominal inductance"
-        stability "Trim search, then four-port s-parameters from 0.1 to 10 GHz at every gain code, differential and common-mode mu"
-        stability_coupled "The stability bench on a top level with 10 fF from each output to its own input gate"
+        stability_coupled "The trim code of largest ac gain, then four-port s-parameters of both modes at every gain code on a top level with 10 fF from each output to its own input gate"
         trim "The trim search alone, all sixteen detector readings and the interpolated peak, then the ac gain of every trim code and the gain that the pick gives up"
-        function "The whole macro from power-up, then a 20 mV burst at 2.44 GHz, transient gain"
-        startup "Supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current"
+        startup "The trim code of largest ac gain, then supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current"
         stress "Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold"
-        model "The blocks at each corner, the Verilog-A model fitted to them, and the model's gain at 2.44 GHz against the transistors"
         tank_model "The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model"
         code_step "The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period and the excursions of vcas, vlow and x"
         symmetry "The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists"
@@ -402,7 +399,10 @@ proc ::datasheet::pending_reason {pending row} {
     return ""
 }
 
-proc ::datasheet::source_label {bench} {
+proc ::datasheet::source_label {bench {figure {}}} {
+    if {$bench eq "trimmed" && [string match "model_*" $figure]} {
+        return "model against six cells extracted"
+    }
     switch -- $bench {
         model - tank_model { return model }
         spiral { return "spiral model" }
@@ -558,8 +558,8 @@ proc ::datasheet::parameters {settings} {
         if {[llength $found] && [dict get $units $name] ne [entry $row unit]} {
             error "row $name is in [dict get $units $name] in spec/values.csv and in '[entry $row unit]' in the configuration"
         }
-        set source [source_label $bench]
-        if {$source eq "six cells extracted"} {
+        set source [source_label $bench [lindex [split [dict get $row figure] .] 1]]
+        if {[string match "*six cells extracted" $source]} {
             foreach pair $found {
                 set where [lindex $pair 0]
                 if {![dict exists $checked $bench $where]} {
@@ -672,7 +672,7 @@ proc ::datasheet::records {settings parameters} {
     set records [dict create]
 
     # gain against frequency and code at typical
-    set folder [file join $run spec gain_range typical]
+    set folder [file join $run spec trimmed typical]
     set rows [read_record [file join $folder gain_frequency.csv] {frequency_hz code gain_db}]
     foreach code {1 3 7 15} {
         if {[llength [lsearch -all -index 1 -exact $rows $code]] < 2} {
@@ -736,9 +736,9 @@ proc ::datasheet::records {settings parameters} {
     dict set records spiral [list [figure $figures l_nh $log] [figure $figures q $log]]
     dict set records geometry [spiral_geometry [path $settings makefile]]
 
-    # trim range in inductance, from the model bench; missing until that bench runs
+    # trim range in inductance over the codes the search can pick, from the trimmed bench's model
     set range {}
-    foreach {folder where} [runs $run model * $values] {
+    foreach {folder where} [runs $run trimmed * $values] {
         set log [file join $folder command.log]
         set figures [log_figures $log]
         if {![dict exists $figures trim_low_pct] || ![dict exists $figures trim_high_pct]} {
@@ -1027,12 +1027,12 @@ proc ::datasheet::datasheet_text {settings state} {
     set range [dict get $records trim_range]
     if {[llength $range]} {
         lassign [trim_span $range] low high
-        lappend ratings [list "Inductance covered by the trim, every corner" \
+        lappend ratings [list "Inductance covered by trim codes 1 to 14, every corner" \
             "[format %+.3g $low] to [format %+.3g $high] % of the tool's value" \
-            [join [lmap item $range {lindex $item 0}] {, }] "model bench, trim_low_pct and trim_high_pct"]
+            [join [lmap item $range {lindex $item 0}] {, }] "trimmed bench's model, trim_low_pct and trim_high_pct"]
     } else {
         lappend ratings [list "Inductance covered by the trim" "missing" "" \
-            "no model bench in this run prints trim_low_pct and trim_high_pct"]
+            "no trimmed bench in this run prints trim_low_pct and trim_high_pct"]
     }
     lappend lines [markdown_table {Rating Value Where Source} $ratings] ""
     lappend lines "The input is the differential peak at the input pins, the least over the stress bench's corners.\
@@ -1060,8 +1060,8 @@ proc ::datasheet::datasheet_text {settings state} {
 
     lappend lines "## Plots" ""
     set captions [list \
-        gain_frequency "Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (gain_range bench, gain_frequency.csv)" \
-        gain_code "Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (gain_range bench, gainN_db)" \
+        gain_frequency "Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (trimmed bench, gain_frequency.csv)" \
+        gain_code "Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (trimmed bench, gainN_db)" \
         trim_readings "The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv)" \
         compression "Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv)"]
     foreach {name caption} $captions {
@@ -1089,7 +1089,8 @@ proc ::datasheet::results_table {parameters} {
         }
         set source [dict get $row source]
         set words [dict get [dict create "six cells extracted" "with the six cells extracted" \
-            model "on the model" "spiral model" "on the spiral model"] $source]
+            model "on the model" "spiral model" "on the spiral model" \
+            "model against six cells extracted" "on the model against the six cells extracted"] $source]
         set word [dict get $row status]
         if {$word eq "measured"} {
             set word stated
@@ -1275,7 +1276,7 @@ proc ::datasheet::main {arguments} {
     write_text [path $settings readme] $readme
 
     if {[llength [dict get $records trim_range]] == 0} {
-        error "the trim range in inductance is missing: no model bench in [dict get $settings run] prints trim_low_pct and trim_high_pct; [file join [dict get $settings doc] datasheet.md] says so"
+        error "the trim range in inductance is missing: no trimmed bench in [dict get $settings run] prints trim_low_pct and trim_high_pct; [file join [dict get $settings doc] datasheet.md] says so"
     }
     return [file join [dict get $settings doc] datasheet.md]
 }

@@ -9,6 +9,8 @@ namespace eval ::trim {
     # at high codes and picked two codes low.
     variable method trap
     variable step 10e-12
+    # 0 drives the source at the plain frequency, for accuracy runs against smaller steps
+    variable warp 1
     # a step whose half-windows differ by more than this share of the largest reading is not settled
     variable settle_share 0.005
     # a sweep whose spread is under this share of the largest reading is flat
@@ -63,9 +65,10 @@ proc ::trim::deck {context} {
     variable codes
     variable method
     variable step
+    variable warp
     set vdd [dict get $context vdd]
     set half [expr {$amplitude / 2.0}]
-    set tone [format %.10g [warped $frequency $step]]
+    set tone [format %.10g [expr {$warp ? [warped $frequency $step] : $frequency}]]
     set source [list "dc 0 sin(0 $half $tone)" "dc 0 sin(0 -$half $tone)"]
     set stop [expr {$codes * $dwell}]
     set lines [list [::ngspice::preamble $context "wetcoil trim search"]]

@@ -104,7 +104,7 @@ test datasheet-source-1 {the source label follows the bench, not signoff's netli
     lmap name {gain spiral_inductance model_agreement} {
         dict get [::datasheet::test::row $parameters $name] source
     }
-} -result {{six cells extracted} {spiral model} model}
+} -result {{six cells extracted} {spiral model} {model against six cells extracted}}
 
 test datasheet-pending-1 {pending rows are unmet, with the run's figure and the pending reason} -body {
     set parameters [::datasheet::parameters [::datasheet::test::settings tests/cases/datasheet/run]]
@@ -156,16 +156,16 @@ test datasheet-fail-5 {figures of a row that the configuration does not hold fai
 
 test datasheet-fail-6 {a drawn cell simulated as its schematic fails} -body {
     set run [::datasheet::test::copy schematic]
-    set path [file join $run spec gain slow cells.spice]
+    set path [file join $run spec trimmed slow cells.spice]
     ::datasheet::test::spill $path [string map {"wetcoil_core, extracted by Magic" wetcoil_core} [::datasheet::test::slurp $path]]
     ::datasheet::parameters [::datasheet::test::settings $run]
-} -returnCodes error -match glob -result {bench gain at slow simulated wetcoil_core as its schematic *}
+} -returnCodes error -match glob -result {bench trimmed at slow simulated wetcoil_core as its schematic *}
 
 test datasheet-fail-7 {a missing record, a missing spread and a garbled figure in a bench log fail} -body {
     set settings [::datasheet::test::settings tests/cases/datasheet/run]
     set results {}
     foreach {name change} {
-        record {file delete [file join $run spec gain_range typical gain_frequency.csv]}
+        record {file delete [file join $run spec trimmed typical gain_frequency.csv]}
         spread {
             file delete -force [file join $run spec tank_trim typical_lspread_6]
             ::datasheet::test::drop [file join $run spec values.csv] {lspread=6,}
@@ -223,9 +223,9 @@ test datasheet-toml-1 {the configuration reader takes arrays over lines and inli
 
 test datasheet-benches-1 {the bench index takes times from the design review and lists every configured bench} -body {
     set text [::datasheet::benches_text [::datasheet::test::settings tests/cases/datasheet/run]]
-    list [regexp -line {^\| gain \|.*\| gain \| every corner \| 67 to 88, each corner \|$} $text] \
+    list [regexp -line {^\| trimmed \|.*\| gain, gain_step, model_agreement \| every corner \| 67 to 88, each corner \|$} $text] \
         [regexp -line {^\| spiral \|.*\| typical only, because .* \| 60 and 65, fast at -20 C and 85 C \|$} $text] \
-        [regexp -line {^\| model \| tests/cases/datasheet/wetcoil.toml \| The blocks .*\| model_agreement \|} $text] \
+        [regexp -line {^\| trimmed \| tests/cases/datasheet/wetcoil.toml \| Trim search, .*\| gain, gain_step, model_agreement \|} $text] \
         [regexp -line {^\| switch_q \| signoff/wetcoil_trim_switch.toml \|.*\| not in the design review \|$} $text]
 } -result {1 1 1 1}
 
@@ -241,15 +241,16 @@ test datasheet-main-1 {a whole run writes the datasheet, its plots, the bench in
     list [llength [glob -directory [file join $doc plots] *.png]] [file exists [file join $doc benches.md]] \
         [string match "*Prose before the table stays.*Prose after the table stays.*" $readme] \
         [string match "*old table*" $readme] \
-        [string match "*| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | gain | met with the six cells extracted |*" $readme] \
-        [string match "*| Inductance covered by the trim, every corner | -6.9 to +7.1 % of the tool's value |*" $sheet] \
+        [string match "*| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | trimmed | met with the six cells extracted |*" $readme] \
+        [string match "*| Inductance covered by trim codes 1 to 14, every corner | -6.9 to +7.1 % of the tool's value |*" $sheet] \
         [expr {[string first {![gain_frequency](plots/gain_frequency.png)} $sheet] >= 0}]
 } -result {10 1 1 0 1 1 1}
 
-test datasheet-main-2 {without the model bench's trim range the datasheet says so and the run fails} -body {
+test datasheet-main-2 {without the trimmed bench's trim range the datasheet says so and the run fails} -body {
     ::datasheet::test::fresh_readme
     set run [::datasheet::test::copy no_model]
-    file delete -force [file join $run spec model]
+    set log [file join $run spec trimmed typical command.log]
+    ::datasheet::test::spill $log [regsub -all -line {^trim_(low|high)_pct = .*\n} [::datasheet::test::slurp $log] ""]
     set settings [::datasheet::test::settings $run]
     set status [catch {::datasheet::main [concat {*}[lmap key {config pending review readme doc scratch} {
         list -$key [dict get $settings $key]}] $run]} message]

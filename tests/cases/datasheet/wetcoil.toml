@@ -2,12 +2,8 @@
 include = "signoff/corners.toml"
 
 [[bench]]
-name = "gain"
-command = "tclsh benches/gain.tcl"
-
-[[bench]]
-name = "gain_range"
-command = "tclsh benches/gain_range.tcl"
+name = "trimmed"
+command = "tclsh benches/trimmed.tcl"
 
 [[bench]]
 name = "compression"
@@ -22,24 +18,20 @@ name = "stress"
 command = "tclsh benches/stress.tcl"
 
 [[bench]]
-name = "model"
-command = "tclsh benches/model.tcl"
-
-[[bench]]
 name = "spiral"
 deck = "benches/spiral.sp"
 no_corners = "the spiral model follows from its geometry"
 
 [[spec]]
 name = "gain"
-figure = "gain.gain_db"
+figure = "trimmed.gain_db"
 min = 12
 unit = "dB"
 about = "Voltage gain at 2.44 GHz, maximum code, picked trim code"
 
 [[spec]]
 name = "gain_step"
-figure = "gain_range.step_error_db"
+figure = "trimmed.step_error_db"
 max = 0.5
 unit = "dB"
 about = "Worst gain error of codes 1 to 15 against 20log(code/15)"
@@ -63,7 +55,7 @@ about = "Resonance error after trim, transistors"
 
 [[spec]]
 name = "model_agreement"
-figure = "model.gain_error_db"
+figure = "trimmed.model_error_db"
 max = 0.5
 unit = "dB"
 about = "Model gain against transistors at 2.44 GHz"
