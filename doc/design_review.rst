@@ -236,6 +236,56 @@ The changed plan was reviewed by reading it with the netlists and by short runs 
      - The plan now carries 1.05 pF plus the drawn cells' parasitics, on which the bank is centred. The model bench prints the fixed capacitance a side fitted to the blocks with the drawn cells extracted.
      - model bench (fixed_capacitance_pf); supply_current
 
+Review of the converged trim, the drivers and the three cells drawn
+-------------------------------------------------------------------
+
+The macro was reviewed with six cells extracted by a clean-clone CI run, by reading its netlists, and by runs of its own decks: code steps at slow and fast with the make-before-break overlap held on, stability at slow_cold with 0 to 15 fF from each output to its gate, and the search at steps of 2.5 to 20 ps. The changed plan was then reviewed again by a reviewer who modelled the CI time from the sign-off command's scheduling. A failure of the trimmed bench at a corner fails all nine rows that read it there (gain, gain_stretch, gain_range, gain_step, gain_monotonic, stability, function, function_typical and model_agreement), and stability_cm and trim_pick_loss_typical with them, so no planted fault is aimed at any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R29
+     - Each code step was judged only against the end of its own 70 ns record. With the make-before-break overlap held on, step 1 to 15 ended 5.8 dB short of code 15's AC gain and read 0.005 dB of settle error, and a gain closing a 3 dB gap with a 300 ns time constant read 0.148 dB where the error at 50 ns is 2.54 dB.
+     - the code-step rows could not see a stuck overlap or a slow tail
+     - Each step's gain 50 ns after the change and at the end of its record is held against the AC gain of its destination code at the same trim code, the round trip 7 to 8 to 7 against its starting gain, and the dip against the lower of the two codes' AC gains. The bench prints the sag and the overshoot of x apart.
+     - rows code_step_settle and code_step_dip at slow_cold and fast; the measurement tests with a 3 dB, 300 ns tail and with a step that stops 5 dB short, which must both fail
+   * - R30
+     - With 10 fF from each output to its own gate the common-mode mu at slow_cold fell to 1.0066 at 2.82 GHz and code 15, a loop through the gain lines, which reach their rails only through the drivers. The coupled bench computed the differential mode alone.
+     - a common-mode oscillation near 2.7 GHz once layout coupling passes about 10 fF, seen by no row
+     - The coupled bench computes both modes, and row stability_coupled_cm holds the common mode above 1 with 10 fF at slow_cold and fast. The drivers hold their lines at RF (R33).
+     - rows stability_coupled and stability_coupled_cm; code-step rows rerun after the driver change
+   * - R31
+     - One search at typical took 38,498 steps of 5 ps, and the locked rows named five benches that each searched at every corner. CI took 50.6 minutes against its 30-minute aim.
+     - CI could not hold its aim
+     - The locked rows after trim read one bench, trimmed, with one search a corner. The search drives its source at atan(pi f h)/(pi h) at a fixed trap step h of 10 ps, which undoes trap's frequency warp on the tank. The harmonic benches (compression, stress) keep a converged plain step. The extracted netlist is simulated as the sign-off command writes it.
+     - the search rows of the transient accuracy notes (typical nominal, fast -6% and slow +6%, transistors and model, against plain 5 and 2.5 ps); the CI time and bench times below
+   * - R32
+     - Even with one search a corner the mismatch samples searched, the steering fault reran the whole merged bench at four corners, and the modelled CI came to about 39 minutes once the three cells still undrawn and the power-down benches are added.
+     - the CPU budget
+     - The mismatch samples of gain_range, code_step, startup and stability_coupled tune the tank to the trim code of largest AC gain at code 15, which trim_pick_loss holds within 0.05 dB of the search's pick. The steering fault is aimed at steer_monotonic, and the bank fault at tank_resonance_model_high, one run of the model's tank at typical with the inductance 6% high.
+     - the fault entries of signoff/wetcoil.toml; the AC-code rows of the transient accuracy notes; the bench times below
+   * - R33
+     - Any capacitor from a gain line to a node that does not follow it is recharged from the rails at every code change. 2 pF and 10 Ω on every line moved vcas by -99 mV and vlow by +128 mV on a 7 to 8 carry at slow_cold.
+     - the example fix for R30 brings R24 back
+     - No line capacitor. The output stages of the drivers are widened so that each line is held at RF through its driver (about 30 Ω on the MSB line, scaled with the units), with their junction charge budgeted against the rails.
+     - stability_coupled_cm at slow_cold and fast; code-step rows and the rail excursions that the code-step bench prints; the attempt records of stability_coupled_cm
+   * - R34
+     - Any error in the merged bench exits it, and so fails its nine rows together at that corner. A fault aimed at one of them would be a crash, not a catch.
+     - one failure reads as nine
+     - No planted fault is aimed at a row of trimmed, and this section, the README and the configuration say that a failure of trimmed fails its nine rows at that corner.
+     - the fault entries; this table
+   * - R35
+     - The plan as written still ran five searches at typical (trimmed, trim, and three inside tank_trim), three at slow_cold and two or three at fast, and the locked comment that every figure after trim comes from trimmed was untrue.
+     - about 1200 CPU-s of duplicate searches, and a wrong statement in a locked file
+     - trim_pick_loss at typical reads trimmed, and startup and stability_coupled tune by AC. The searches left are trimmed at every corner, tank_trim at typical (lspread 0, and -6 and +6 each with its nominal reference), trim at fast -6% and slow +6%, and compression at slow.
+     - the bench list of signoff/wetcoil.toml; the bench times below
+
 Bench times
 -----------
 

@@ -136,3 +136,21 @@ test trim-source-1 {bit 0 rises at 12 ns with a 100 ps edge and falls at 24 ns} 
 test trim-source-2 {bit 3 rises once, at code 8} -body {
     lindex [::trim::sources 1.2] 3
 } -result {pwl(0 0 9.6e-08 0 9.61e-08 1.2)}
+
+test trim-warp-1 {the warped tone lands on the tank at the wanted frequency under trap's map} -body {
+    set warped [::trim::warped 2.44e9 10e-12]
+    set pi [expr {acos(-1)}]
+    list [format %.6f [expr {$warped / 1e9}]] [format %.9f [expr {tan($pi * $warped * 10e-12) / ($pi * 10e-12) / 1e9}]]
+} -result {2.435238 2.440000000}
+
+test trim-warp-2 {the warp shrinks as the square of the step, and a zero step leaves the tone alone} -body {
+    set ten [expr {2.44e9 - [::trim::warped 2.44e9 10e-12]}]
+    set five [expr {2.44e9 - [::trim::warped 2.44e9 5e-12]}]
+    list [format %.1f [expr {$ten / $five}]] [::trim::warped 2.44e9 0]
+} -result {4.0 2440000000.0}
+
+test trim-warp-3 {a negative or garbled frequency or step, or a step that cannot resolve the tone, fails} -body {
+    lmap arguments {{-2.44e9 10e-12} {2.44e9 -1e-12} {2.44x 10e-12} {2.44e9 {}} {2.44e9 205e-12}} {
+        catch {::trim::warped {*}$arguments}
+    }
+} -result {1 1 1 1 1}
