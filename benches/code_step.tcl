@@ -45,6 +45,16 @@ proc step_run {context trim name changes stop step} {
     set lead [expr {100 * $period}]
     set dwell [expr {172 * $period}]
     set runs {carry {7 8 7} range {1 15 1}}
+
+    # ac gain of every code stepped through, at the same trim code
+    set stepped [lsort -integer -unique [concat {*}[dict values $runs]]]
+    set amplitudes [::bench::ac_amplitudes $context $trim $stepped 2.44g]
+    set references [dict create]
+    foreach code $stepped {
+        dict set references $code [::bench::gain_at $amplitudes $code 2.44g]
+        ::ngspice::figure ac_gain${code}_db [dict get $references $code]
+    }
+
     set errors [dict create]
     set dips [dict create]
     foreach {name codes} $runs {
@@ -67,6 +77,7 @@ proc step_run {context trim name changes stop step} {
         }
 
         # each step judged on the periods from the end of the one before to the start of the next
+        set start {}
         for {set k 1} {$k < [llength $codes]} {incr k} {
             set from [lindex $codes [expr {$k - 1}]]
             set to [lindex $codes $k]
@@ -80,15 +91,31 @@ proc step_run {context trim name changes stop step} {
                     lappend gains [list $mid [::measure::gain_db [lindex $output 1] [lindex $input 1]]]
                 }
             }
-            set result [::code_step::measure $gains $t 50e-9]
+            set trip {}
+            if {$k == [llength $codes] - 1 && $to == [lindex $codes 0]} {
+                set trip $start
+            }
+            set result [::code_step::measure $gains $t 50e-9 \
+                [dict get $references $from] [dict get $references $to] $trip]
+            if {$k == 1} {
+                set start [dict get $result initial_db]
+            }
             set label ${from}_to_$to
             ::ngspice::figure gain_${label}_before_db [dict get $result initial_db]
+            ::ngspice::figure gain_${label}_50ns_db [dict get $result reading_db]
             ::ngspice::figure gain_${label}_final_db [dict get $result final_db]
+            ::ngspice::figure error_${label}_50ns_db [dict get $result reading_error_db]
+            ::ngspice::figure error_${label}_final_db [dict get $result final_error_db]
+            if {[dict exists $result return_error_db]} {
+                ::ngspice::figure return_error_${name}_db [dict get $result return_error_db]
+            }
             ::ngspice::figure settle_error_${label}_db [dict get $result settle_error_db]
             ::ngspice::figure dip_${label}_db [dict get $result dip_db]
             ::ngspice::figure least_${label}_ns [expr {1e9 * [dict get $result dip_time]}]
             dict set errors $label [dict get $result settle_error_db]
             dict set dips $label [dict get $result dip_db]
+
+            # rails as their largest change, x as its sag and its overshoot
             foreach node {vcas vlow xp xn} {
                 set means {}
                 foreach point [dict get $rails $node] {
@@ -96,7 +123,13 @@ proc step_run {context trim name changes stop step} {
                         lappend means $point
                     }
                 }
-                ::ngspice::figure ${node}_${label}_mv [expr {1000 * [::code_step::excursion $means $t]}]
+                if {$node in {vcas vlow}} {
+                    ::ngspice::figure ${node}_${label}_mv [expr {1000 * [::code_step::excursion $means $t]}]
+                } else {
+                    lassign [::code_step::swing $means $t] sag rise
+                    ::ngspice::figure ${node}_sag_${label}_mv [expr {1000 * $sag}]
+                    ::ngspice::figure ${node}_overshoot_${label}_mv [expr {1000 * $rise}]
+                }
             }
         }
     }

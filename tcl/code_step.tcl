@@ -101,13 +101,20 @@ proc ::code_step::settled {points what} {
     return $last
 }
 
-# Settle error and dip of a gain code step from per-period gains in dB, {mid gain} pairs. The
-# gain before the step and the final gain at the end of the record must both be settled.
-proc ::code_step::measure {gains step delay} {
+# Settle error and dip of a gain code step from per-period gains in dB, {mid gain} pairs, against
+# the AC gains of the codes before and after it. The settle error is the larger distance from the
+# AC gain of the new code, at the check and at the end of the record. The last step of a round trip
+# also takes the gain before its first step, and its final gain must come back to it.
+proc ::code_step::measure {gains step delay from_db to_db {start_db {}}} {
     variable window
     points $gains "gain record"
     ::measure::number $step "step time"
     ::measure::number $delay "settling delay"
+    ::measure::number $from_db "ac gain of the code before the step"
+    ::measure::number $to_db "ac gain of the code after the step"
+    if {$start_db ne ""} {
+        ::measure::number $start_db "gain before the round trip"
+    }
     set before {}
     set after {}
     foreach point $gains {
@@ -144,8 +151,19 @@ proc ::code_step::measure {gains step delay} {
         error "the end windows begin at [format %.4g $first_window] s, before the settling check"
     }
 
-    # deepest period after the step against the lower of the two settled gains
-    set lower [expr {min($initial, $final)}]
+    set reading_error [expr {$reading - $to_db}]
+    set final_error [expr {$final - $to_db}]
+    set settle_error [expr {max(abs($reading_error), abs($final_error))}]
+    set result [dict create initial_db $initial final_db $final reading_db $reading \
+        reading_error_db $reading_error final_error_db $final_error]
+    if {$start_db ne ""} {
+        set return_error [expr {$final - $start_db}]
+        set settle_error [expr {max($settle_error, abs($return_error))}]
+        dict set result return_error_db $return_error
+    }
+
+    # deepest period after the step against the lower of the two ac gains
+    set lower [expr {min($from_db, $to_db)}]
     set least Inf
     set least_time 0
     foreach point $after {
@@ -155,13 +173,14 @@ proc ::code_step::measure {gains step delay} {
             set least_time $t
         }
     }
-    return [dict create initial_db $initial final_db $final reading_db $reading \
-        settle_error_db [expr {abs($reading - $final)}] \
-        dip_db [expr {max(0.0, $lower - $least)}] dip_time [expr {$least_time - $step}]]
+    dict set result settle_error_db $settle_error
+    dict set result dip_db [expr {max(0.0, $lower - $least)}]
+    dict set result dip_time [expr {$least_time - $step}]
+    return $result
 }
 
-# largest distance of per-period means after the step from their settled value before it
-proc ::code_step::excursion {means step} {
+# settled level of per-period means before the step, and the means after it
+proc ::code_step::split_level {means step} {
     variable window
     points $means "record"
     set before {}
@@ -177,6 +196,12 @@ proc ::code_step::excursion {means step} {
         error "the record needs $window periods before the step and one after it"
     }
     set level [expr {[tcl::mathop::+ {*}[lrange $before end-[expr {$window - 1}] end]] / double($window)}]
+    return [list $level $after]
+}
+
+# largest distance of per-period means after the step from their settled value before it
+proc ::code_step::excursion {means step} {
+    lassign [split_level $means $step] level after
     set largest 0.0
     foreach value $after {
         if {abs($value - $level) > abs($largest)} {
@@ -184,6 +209,18 @@ proc ::code_step::excursion {means step} {
         }
     }
     return $largest
+}
+
+# largest fall below and largest rise above the settled value before the step, each zero or more
+proc ::code_step::swing {means step} {
+    lassign [split_level $means $step] level after
+    set sag 0.0
+    set rise 0.0
+    foreach value $after {
+        set sag [expr {max($sag, $level - $value)}]
+        set rise [expr {max($rise, $value - $level)}]
+    }
+    return [list $sag $rise]
 }
 
 # the largest value of a dict and its key, the first key on a tie

@@ -42,6 +42,17 @@ namespace eval ::code_step::test {
     proc overshoot {t} { expr {12.0 + 1.0 * [bump $t 10e-9 2e-9]} }
     # still rising 0.1 dB in the last 5 ns
     proc creep {t} { expr {10.0 + 0.02e9 * $t} }
+    # a 3 dB gap to 13 dB closing with a time constant of 300 ns, 2.54 dB short at 50 ns
+    proc tail {t} { expr {13.0 - 3.0 * exp(-$t / 300e-9)} }
+    # up from 10 dB in 5 ns, then held at 13 dB
+    proc stuck {t} { expr {10.0 + 3.0 * min(1.0, $t / 5e-9)} }
+    # 0.4 dB short at 50 ns, then 0.2 dB over at the end
+    proc late {t} { expr {$t < 55e-9 ? 11.6 : 12.2} }
+    # 0.2 dB over at 50 ns, then 0.4 dB short at the end
+    proc drop {t} { expr {$t < 55e-9 ? 12.2 : 11.6} }
+    # 12 dB back down to 10.6 dB, which is where the ac reference of the code puts it
+    proc back {t} { expr {10.6 + 1.4 * max(0.0, 1.0 - $t / 10e-9)} }
+    proc still {t} { expr {0.4} }
 
     # a tone whose amplitude steps from 1 to 0.5 at 20 periods, on a level of 0.3, with the
     # step sample written twice as a simulator writes a breakpoint
@@ -89,39 +100,98 @@ test code_step-amplitude-4 {a window past the record fails} -body {
 
 test code_step-settle-1 {a ramp 0.333 dB short 50 ns after the step is read as such} -body {
     set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] \
-        $::code_step::test::step 50e-9]
+        $::code_step::test::step 50e-9 10.0 12.0]
     list [format %.3f [dict get $result settle_error_db]] [format %.3f [dict get $result initial_db]] \
         [format %.2f [dict get $result final_db]] [format %.3f [dict get $result dip_db]]
 } -result {0.333 10.000 12.00 0.000}
 
 test code_step-settle-2 {the same step read 25 ns after it shows the larger shortfall} -body {
     set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] \
-        $::code_step::test::step 25e-9]
+        $::code_step::test::step 25e-9 10.0 12.0]
     format %.2f [dict get $result settle_error_db]
 } -result 1.17
 
+test code_step-settle-3 {a 3 dB gap closing in 300 ns reads its shortfall at 50 ns, over the limit} -body {
+    set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::tail] \
+        $::code_step::test::step 50e-9 10.0 13.0]
+    set error [dict get $result settle_error_db]
+    list [format %.2f $error] [format %.2f [dict get $result reading_error_db]] [expr {$error > 0.5}]
+} -result {2.54 -2.54 1}
+
+test code_step-settle-4 {a step held 5 dB short of its ac gain reads 5 dB, over the limit} -body {
+    set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::stuck] \
+        $::code_step::test::step 50e-9 10.0 18.0]
+    set error [dict get $result settle_error_db]
+    list [format %.3f $error] [format %.3f [dict get $result reading_error_db]] \
+        [format %.3f [dict get $result final_error_db]] [expr {$error > 0.5}]
+} -result {5.000 -5.000 -5.000 1}
+
+test code_step-settle-5 {a clean step onto its ac gain reads no error and no dip} -body {
+    set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::quick] \
+        $::code_step::test::step 50e-9 10.0 12.0]
+    list [format %.3f [dict get $result settle_error_db]] [format %.3f [dict get $result dip_db]]
+} -result {0.000 0.000}
+
+test code_step-settle-6 {short at 50 ns and over at the end, the larger distance counts} -body {
+    set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::late] \
+        $::code_step::test::step 50e-9 10.0 12.0]
+    list [format %.3f [dict get $result reading_error_db]] [format %.3f [dict get $result final_error_db]] \
+        [format %.3f [dict get $result settle_error_db]]
+} -result {-0.400 0.200 0.400}
+
+test code_step-settle-7 {over at 50 ns and short at the end, the larger distance counts} -body {
+    set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::drop] \
+        $::code_step::test::step 50e-9 10.0 12.0]
+    list [format %.3f [dict get $result reading_error_db]] [format %.3f [dict get $result final_error_db]] \
+        [format %.3f [dict get $result settle_error_db]]
+} -result {0.200 -0.400 0.400}
+
+test code_step-trip-1 {a round trip that ends 0.6 dB above its start counts 0.6 dB} -body {
+    set result [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::back] \
+        $::code_step::test::step 50e-9 12.0 10.6 10.0]
+    list [format %.3f [expr {abs([dict get $result final_error_db])}]] [format %.3f [dict get $result return_error_db]] \
+        [format %.3f [dict get $result settle_error_db]]
+} -result {0.000 0.600 0.600}
+
+test code_step-trip-2 {a round trip that ends 0.6 dB below its start counts 0.6 dB} -body {
+    set result [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::back] \
+        $::code_step::test::step 50e-9 12.0 10.6 11.2]
+    list [format %.3f [dict get $result return_error_db]] [format %.3f [dict get $result settle_error_db]]
+} -result {-0.600 0.600}
+
+test code_step-trip-3 {a round trip back to its start counts nothing more} -body {
+    set result [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::back] \
+        $::code_step::test::step 50e-9 12.0 10.6 10.6]
+    list [format %.3f [expr {abs([dict get $result return_error_db])}]] [format %.3f [dict get $result settle_error_db]]
+} -result {0.000 0.000}
+
+test code_step-trip-4 {a step that is no round trip gives no return error} -body {
+    dict exists [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::back] \
+        $::code_step::test::step 50e-9 12.0 10.6] return_error_db
+} -result 0
+
 test code_step-dip-1 {the deeper dip is found when it comes first} -body {
     set result [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::dips_early] \
-        $::code_step::test::step 50e-9]
+        $::code_step::test::step 50e-9 12.0 10.0]
     list [format %.2f [dict get $result dip_db]] [expr {round([dict get $result dip_time] * 1e9)}]
 } -result {1.50 10}
 
 test code_step-dip-2 {the deeper dip is found when it comes last} -body {
     set result [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::dips_late] \
-        $::code_step::test::step 50e-9]
+        $::code_step::test::step 50e-9 12.0 10.0]
     list [format %.2f [dict get $result dip_db]] [expr {round([dict get $result dip_time] * 1e9)}]
 } -result {1.50 30}
 
 test code_step-dip-3 {the dip of a rising step counts below the lower gain, the one before it} -body {
     proc ::code_step::test::sag {t} { expr {12.0 - 2.8 * [bump $t $::code_step::test::first 2e-9]} }
     set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::sag] \
-        $::code_step::test::step 50e-9]
+        $::code_step::test::step 50e-9 10.0 12.0]
     format %.2f [dict get $result dip_db]
 } -result 0.80
 
 test code_step-dip-4 {an overshoot above the final gain is no dip} -body {
     set result [::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::overshoot] \
-        $::code_step::test::step 50e-9]
+        $::code_step::test::step 50e-9 10.0 12.0]
     dict get $result dip_db
 } -result 0.0
 
@@ -134,19 +204,25 @@ test code_step-dip-5 {a dip before the step does not count} -body {
         }
         lappend gains [list $t $value]
     }
-    format %.2f [dict get [::code_step::measure $gains $::code_step::test::step 50e-9] dip_db]
+    format %.2f [dict get [::code_step::measure $gains $::code_step::test::step 50e-9 12.0 10.0] dip_db]
 } -result 1.50
 
+test code_step-dip-6 {the dip counts below the lower ac gain, not the settled gain} -body {
+    set result [::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::dips_early] \
+        $::code_step::test::step 50e-9 12.0 10.5]
+    format %.2f [dict get $result dip_db]
+} -result 2.00
+
 test code_step-end-1 {an end still rising fails} -body {
-    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::creep] $::code_step::test::step 50e-9
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::creep] $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*end of the record is not settled*}
 
 test code_step-end-2 {a record that stops before the check fails} -body {
-    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::quick 200] $::code_step::test::step 50e-9
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::quick 200] $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*ends before*}
 
 test code_step-end-3 {end windows that reach back before the check fail} -body {
-    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::quick 240] $::code_step::test::step 50e-9
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::quick 240] $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*before the settling check*}
 
 test code_step-end-4 {a start that has not settled before the step fails} -body {
@@ -158,32 +234,48 @@ test code_step-end-4 {a start that has not settled before the step fails} -body 
         }
         lappend gains [list $t $value]
     }
-    ::code_step::measure $gains $::code_step::test::step 50e-9
+    ::code_step::measure $gains $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*before the step is not settled*}
 
 test code_step-input-1 {an empty record fails} -body {
-    ::code_step::measure {} 1e-9 50e-9
+    ::code_step::measure {} 1e-9 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*empty*}
 
 test code_step-input-2 {a garbled gain fails} -body {
     set gains [lreplace [::code_step::test::gains 10.0 ::code_step::test::rise] 150 150 {6.1e-8 11.9x}]
-    ::code_step::measure $gains $::code_step::test::step 50e-9
+    ::code_step::measure $gains $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*not a number*}
 
 test code_step-input-3 {a period without its gain fails} -body {
     set gains [lreplace [::code_step::test::gains 10.0 ::code_step::test::rise] 150 150 6.1e-8]
-    ::code_step::measure $gains $::code_step::test::step 50e-9
+    ::code_step::measure $gains $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*not a time and a value*}
 
 test code_step-input-4 {times that do not rise fail} -body {
     set gains [::code_step::test::gains 10.0 ::code_step::test::rise]
     set gains [lreplace $gains 150 151 [lindex $gains 151] [lindex $gains 150]]
-    ::code_step::measure $gains $::code_step::test::step 50e-9
+    ::code_step::measure $gains $::code_step::test::step 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*does not rise*}
 
 test code_step-input-5 {a garbled step time fails} -body {
-    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] 4.1e-8x 50e-9
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] 4.1e-8x 50e-9 10.0 12.0
 } -returnCodes error -match glob -result {*not a number*}
+
+test code_step-input-6 {a missing ac gain fails} -body {
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] $::code_step::test::step 50e-9 10.0 {}
+} -returnCodes error -match glob -result {*ac gain of the code after the step is not a number*}
+
+test code_step-input-7 {a garbled ac gain fails} -body {
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] $::code_step::test::step 50e-9 10.0x 12.0
+} -returnCodes error -match glob -result {*ac gain of the code before the step is not a number*}
+
+test code_step-input-8 {a garbled start of a round trip fails} -body {
+    ::code_step::measure [::code_step::test::gains 12.0 ::code_step::test::back] $::code_step::test::step 50e-9 12.0 10.6 nan
+} -returnCodes error -match glob -result {*gain before the round trip is not*}
+
+test code_step-input-9 {an ac gain that is not finite fails} -body {
+    ::code_step::measure [::code_step::test::gains 10.0 ::code_step::test::rise] $::code_step::test::step 50e-9 10.0 Inf
+} -returnCodes error -match glob -result {*ac gain of the code after the step is not finite*}
 
 test code_step-excursion-1 {a rail that sags 0.2 V and recovers reads -0.2 V} -body {
     set means [::code_step::test::gains 1.0 ::code_step::test::sag_rail]
@@ -198,6 +290,32 @@ test code_step-excursion-2 {a rail that rises 0.1 V reads +0.1 V} -body {
 } -setup {
     proc ::code_step::test::lift_rail {t} { expr {0.5 + 0.1 * [bump $t 5e-9 3e-9]} }
 } -result 0.100
+
+test code_step-swing-1 {x up 50 mV and then down 25 mV reads both apart} -body {
+    lmap value [::code_step::swing [::code_step::test::gains 0.4 ::code_step::test::lift_first] $::code_step::test::step] {
+        format %.3f $value
+    }
+} -setup {
+    proc ::code_step::test::lift_first {t} { expr {0.4 + 0.05 * [bump $t 5e-9 2e-9] - 0.025 * [bump $t 20e-9 2e-9]} }
+} -result {0.025 0.050}
+
+test code_step-swing-2 {x down 50 mV and then up 25 mV reads both apart} -body {
+    lmap value [::code_step::swing [::code_step::test::gains 0.4 ::code_step::test::sag_first] $::code_step::test::step] {
+        format %.3f $value
+    }
+} -setup {
+    proc ::code_step::test::sag_first {t} { expr {0.4 - 0.05 * [bump $t 5e-9 2e-9] + 0.025 * [bump $t 20e-9 2e-9]} }
+} -result {0.050 0.025}
+
+test code_step-swing-3 {a still x reads no sag and no overshoot} -body {
+    lmap value [::code_step::swing [::code_step::test::gains 0.4 ::code_step::test::still] $::code_step::test::step] {
+        format %.3f $value
+    }
+} -result {0.000 0.000}
+
+test code_step-swing-4 {a record without its level before the step fails} -body {
+    ::code_step::swing [lrange [::code_step::test::gains 0.4 ::code_step::test::still] 95 end] $::code_step::test::step
+} -returnCodes error -match glob -result {*periods before the step*}
 
 test code_step-worst-1 {the worst of four steps is found in one order} -body {
     ::code_step::worst {7_to_8 0.2 8_to_7 0.45 1_to_15 0.1 15_to_1 0.3}
