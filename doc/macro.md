@@ -4,9 +4,9 @@
 
 The top level, circuits/wetcoil.sp, connects the leaf cells, the two spirals and the estimated wire loads of the undrawn routing between cells (25 fF on each output). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every bench of signoff/wetcoil.toml simulates their extraction, which carries the wiring of x, of the pair's gates and of the outputs inside each cell. wetcoil_bias, wetcoil_steer_drive and wetcoil_decap are still schematics. Every bench feeds the macro from a 50 Ω source a side, loads it with the class-E gate (0.3 pF in parallel with 2 kΩ differential) and the tester (2 pF in parallel with 100 kΩ on det and on detref), and supplies it through 1 nH and 0.5 Ω. The reference current comes from a PMOS mirror on the bench supply, so that it has the compliance of a real reference and ramps with the supply. Code pins are driven through 100 Ω.
 
-The trim search runs one transient with 50 mV peak differential at 2.44 GHz and gain code 15, steps the trim code every 12 ns with 100 ps edges, and reads det minus detref over the last five RF periods of each step. It fails on a missing or non-finite reading, on a largest reading that is not positive, on a sweep whose spread is under 5% of its largest reading, on a pick at code 0 or 15, and on a picked step whose two half-windows differ by more than 0.5% of the largest reading.
+The trim search runs one transient with 50 mV peak differential at gain code 15, steps the trim code every 12 ns with 100 ps edges, and reads det minus detref over the last five RF periods of each step. It fails on a missing or non-finite reading, on a largest reading that is not positive, on a sweep whose spread is under 5% of its largest reading, on a pick at code 0 or 15, and on a picked step whose two half-windows differ by more than 0.5% of the largest reading. It integrates with trap at a fixed 10 ps step and drives its source at 2.435238 GHz, atan(πfh)/(πh) for f of 2.44 GHz and h of 10 ps, because trap maps a resonance at f onto tan(πfh)/(πh) and the pre-warped tone lands on the tank at 2.44 GHz (doc/transient-accuracy.md). The trimmed bench runs this search once at each corner and takes every figure that the specification quotes after trim at its pick. Benches that quote no gain after trim (gain_range with its mismatch samples, code_step, startup and stability_coupled) tune the tank to the trim code of largest AC gain at code 15 instead, which trim_pick_loss holds within 0.05 dB of the search's pick.
 
-The macro settles within about 300 ns of a 20 ns supply ramp. The input coupling capacitors (3.3 pF) charge from the reference through the gate bias resistors, and the function bench starts its burst at 250 ns, when the supply current is still about 2% short of its final value. The start-up bench reads the current and the gain 480 ns after a 20 ns or a 2 µs ramp and after the reference arrives 500 ns late.
+The macro settles within about 300 ns of a 20 ns supply ramp. The input coupling capacitors (3.3 pF) charge from the reference through the gate bias resistors, and the power-up run of the trimmed bench starts its burst at 250 ns, when the supply current is still about 2% short of its final value. The start-up bench reads the current and the gain 480 ns after a 20 ns or a 2 µs ramp and after the reference arrives 500 ns late.
 
 ## Design failures
 
@@ -40,4 +40,4 @@ The first start-up bench read the supply current 230 ns after a 20 ns ramp and a
 
 ### Planted steering fault after the array was drawn
 
-The planted fault that puts one MSB out unit of each side on the bit-2 line patched only the schematic. Once wetcoil_steer was drawn, every row simulated its extraction, the patch changed nothing that was simulated, and the sign-off run reported that no item of gain_step went from pass to fail. The patch now makes the same slip in the schematic and in the layout script, and its entry rebuilds the layout, so LVS still matches and the extraction carries the wrong gate line. gain_range then gave 1.29 dB of step error at typical, and the CI run of commit d7d7dbd caught the fault. Sign-off runs of signoff/wetcoil.toml, cells extracted.
+The planted fault that puts one MSB out unit of each side on the bit-2 line patched only the schematic. Once wetcoil_steer was drawn, every row simulated its extraction, the patch changed nothing that was simulated, and the sign-off run reported that no item of gain_step went from pass to fail. The patch now makes the same slip in the schematic and in the layout script, and its entry rebuilds the layout, so LVS still matches and the extraction carries the wrong gate line. gain_range then gave 1.29 dB of step error at typical, and the CI run of commit d7d7dbd caught the fault. Sign-off runs of signoff/wetcoil.toml, cells extracted. The fault is now aimed at steer_monotonic, whose steer deck runs in seconds, where gain_step would rerun the trimmed bench at every corner. With the patch the steer deck reads a least step of -0.112 dB and 1.36 dB of step error at typical (`signoff sim signoff/wetcoil.toml steer --corner typical` on a patched copy, the array extracted).

@@ -21,7 +21,7 @@ The array term in code (15 - code) / 15 is there because an on unit loads the ou
 
 ## Parameters from block simulations
 
-The bench `model` and the bench `tank_model` fit the model at the corner they run at, from decks that `tcl/model.tcl` writes through the corner's header and the configured cells (the three drawn cells from their extraction). Every parameter comes from a simulation at 2.44 GHz in the same run, and no result is kept between runs.
+The benches `trimmed` and `tank_model` fit the model at the corner they run at, from decks that `tcl/model.tcl` writes through the corner's header and the configured cells (the drawn cells from their extraction). Every parameter comes from a simulation at 2.44 GHz in the same run, and no result is kept between runs.
 
 | Block deck | Simulated | Gives |
 |---|---|---|
@@ -65,4 +65,4 @@ The search rejects a pick at code 0 or 15, so the usable range is about one step
 
 ## Planted fault
 
-tests/faults/trim_msb_bias_tenth.patch types the bit-3 bias resistors of the bank 0.5 µm long in place of 4.9 µm, in the schematic and in the layout script, and its entry rebuilds the drawn bank. An open MSB cell then loads the tank through its terminals, the fitted loss of the MSB becomes large, and the model's search is drawn to the codes with the MSB closed (code 8 at nominal inductance and +6%). At typical with the inductance 6% high that leaves 3.93% of resonance error, which tank_resonance_model catches (tank_model on a patched copy, typical, six cells extracted). The first version of this fault typed the resistors 49 µm long, which no longer fits the drawn bank, so its DRC and LVS failed and the fault would have been a crash, not a catch.
+tests/faults/trim_msb_bias_tenth.patch types the bit-3 bias resistors of the bank 0.5 µm long in place of 4.9 µm, in the schematic and in the layout script, and its entry rebuilds the drawn bank. An open MSB cell then loads the tank through its terminals, the fitted loss of the MSB becomes large, and the model's search is drawn to the codes with the MSB closed (code 8 at nominal inductance and at +6%). At typical with the inductance 6% high that leaves 3.93% of resonance error (tank_model on a patched copy, `signoff sim signoff/wetcoil.toml tank_model --corner typical --at lspread=6`, six cells extracted, pre-warped search). The fault is aimed at tank_resonance_model_high, the project's row of that one run, so that its check simulates one model fit and two model searches rather than the twelve runs of tank_resonance_model. The first version of this fault typed the resistors 49 µm long, which no longer fits the drawn bank, so its DRC and LVS failed and the fault would have been a crash, not a catch.
