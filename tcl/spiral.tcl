@@ -43,12 +43,26 @@ namespace eval ::spiral {
         -temp   {-55 150 C}
         -lscale {0.5 2 {}}
     }
+
+    # TM2.a and TM2.b, SG13G2 Layout Rules, section 5.25 (TopMetal2)
+    variable minimum_width 2e-6
+    variable minimum_space 2e-6
 }
 
-proc ::spiral::parse_number {text} {
-    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|[tgkmunpf])?$}
+# A number with SPICE's scale letters, then optionally the unit's own letters (15um, 2.44GHz).
+# SPICE ignores any letters after the scale, but here only the unit is taken, so that 15xx fails.
+proc ::spiral::parse_number {text {unit ""}} {
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|[tgkmunpf])?}
+    if {$unit ne ""} {
+        append pattern "(?:$unit)?"
+    }
+    append pattern $
     if {![regexp -nocase $pattern $text -> mantissa suffix]} {
-        error "not a number: \"$text\""
+        set letters "scale letters f p n u m k meg g t"
+        if {$unit ne ""} {
+            append letters ", then $unit"
+        }
+        error "not a number: \"$text\" ($letters)"
     }
     set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} \
         [string tolower $suffix]]
@@ -65,6 +79,16 @@ proc ::spiral::quantity {value unit} {
         if {abs($value) >= $from * 0.9999999} break
     }
     return "[format %g [expr {$value / $scale}]] $prefix$unit"
+}
+
+# the unit letters that a value of the option may carry after its scale
+proc ::spiral::unit {option} {
+    variable ranges
+    set unit [lindex [dict get $ranges $option] 2]
+    if {$unit in {m Hz}} {
+        return $unit
+    }
+    return ""
 }
 
 proc ::spiral::check_range {option text value} {
@@ -106,7 +130,7 @@ proc ::spiral::parse_options {arguments} {
         if {[dict exists $typed $option]} {
             error "option $option is given twice (\"[dict get $typed $option]\" and \"$text\")"
         }
-        if {[catch {parse_number $text} value]} {
+        if {[catch {parse_number $text [unit $option]} value]} {
             error "option $option: $value"
         }
         check_range $option $text $value
@@ -445,7 +469,25 @@ proc ::spiral::netlist {options command} {
     return [join $lines \n]
 }
 
+# TopMetal2 width and space rules that the geometry breaks; a warning only, because the model holds
+proc ::spiral::rule_warnings {options} {
+    variable minimum_width
+    variable minimum_space
+    set warnings {}
+    foreach {option minimum rule what} [list -w $minimum_width TM2.a width -s $minimum_space TM2.b space] {
+        set value [dict get $options $option]
+        if {$value < $minimum * (1 - 1e-9)} {
+            lappend warnings "line $what [quantity $value m] is below the TopMetal2 minimum of\
+                [quantity $minimum m] (rule $rule)"
+        }
+    }
+    return $warnings
+}
+
 proc ::spiral::main {arguments} {
     set options [parse_options $arguments]
+    foreach warning [rule_warnings $options] {
+        puts stderr "wetcoil spiral: warning: $warning"
+    }
     puts [netlist $options [join [concat {tclsh wetcoil.tcl spiral} $arguments]]]
 }

@@ -179,6 +179,23 @@ test spiral-numbers-1 {SPICE suffixes} -body {
     lmap text {2.44g 500meg 15u 1.5U 3k 2m 7n 5p 40f 10 1e-6} {format %.6g [::spiral::parse_number $text]}
 } -result {2.44e+09 5e+08 1.5e-05 1.5e-06 3000 0.002 7e-09 5e-12 4e-14 10 1e-06}
 
+test spiral-numbers-2 {unit letters after the scale} -body {
+    list {*}[lmap text {15um 201.5u 15UM 1mm 2.5m} {format %.6g [::spiral::parse_number $text m]}] \
+        {*}[lmap text {2.44GHz 2.44g 2.44ghz 1meg 1megHz 10Hz 500MEGHZ} {format %.6g [::spiral::parse_number $text Hz]}]
+} -result {1.5e-05 0.0002015 1.5e-05 0.001 0.0025 2.44e+09 2.44e+09 2.44e+09 1e+06 1e+06 10 5e+08}
+
+test spiral-numbers-3 {garbled, empty or foreign unit letters fail} -body {
+    lmap {text unit} {15xx m {} m 15umm m um m 15Hz m 15um Hz 2.44GHzz Hz 2.44gm Hz 15um {} 1meg2 {}} {
+        list [catch {::spiral::parse_number $text $unit} message] [string match "not a number: *" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test spiral-numbers-4 {a tool run with unit letters gives the same model as one without} -body {
+    set plain [::spiral::parse_options {-n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g}]
+    set units [::spiral::parse_options {-n 3.5 -w 10um -d 201.5um -s 2um -t 3um -f 2.44GHz}]
+    expr {$plain eq $units}
+} -result 1
+
 test spiral-arguments-1 {a missing value fails} -body {
     ::spiral::main {-n 4.5 -w 15u -d 250.5u -s}
 } -returnCodes error -result {option -s needs a value}
@@ -368,3 +385,43 @@ test spiral-temperature-coefficient-3 {every resistor of the tank model stays po
     }
     list $resistors $coefficients $failures
 } -result {4 2 {}}
+
+# TopMetal2 rules
+
+# the spiral tool from the shell: exit status, standard output and standard error
+proc spiral_run {arguments} {
+    set folder [file join $::root build tests spiral]
+    file mkdir $folder
+    set errors [file join $folder stderr.txt]
+    set status 0
+    if {[catch {exec -ignorestderr tclsh [file join $::root wetcoil.tcl] spiral {*}$arguments 2> $errors} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set channel [open $errors]
+    set text [read $channel]
+    close $channel
+    return [list $status $output [string trim $text]]
+}
+
+test spiral-rules-1 {a width and a space under 2 um warn on standard error and the model is still written} -body {
+    lassign [spiral_run {-n 4.5 -w 1.5u -d 250.5u -s 1.5u -t 2u -f 2.44g}] status output errors
+    list $status [string match "*.subckt wetcoil_spiral*.ends wetcoil_spiral" $output] [string match "*warning*" $output] \
+        [split $errors \n]
+} -result {0 1 0 {{wetcoil spiral: warning: line width 1.5 um is below the TopMetal2 minimum of 2 um (rule TM2.a)} {wetcoil spiral: warning: line space 1.5 um is below the TopMetal2 minimum of 2 um (rule TM2.b)}}}
+
+test spiral-rules-2 {the tank geometry and widths at the 2 um edge give no warning} -body {
+    list [spiral_run [spiral_tank_arguments]] \
+        [::spiral::rule_warnings [::spiral::parse_options {-n 2 -w 2um -d 100u -s 2000n}]]
+} -match glob -result {{0 {*.ends wetcoil_spiral} {}} {}}
+
+test spiral-rules-3 {each rule warns on its own, just under its value} -body {
+    lmap arguments {{-n 2 -w 1.99u -d 100u} {-n 2 -w 10u -d 100u -s 1.99u}} {
+        ::spiral::rule_warnings [::spiral::parse_options $arguments]
+    }
+} -result {{{line width 1.99 um is below the TopMetal2 minimum of 2 um (rule TM2.a)}} {{line space 1.99 um is below the TopMetal2 minimum of 2 um (rule TM2.b)}}}
+
+test spiral-rules-4 {a garbled value fails with status 1 and no model} -body {
+    lassign [spiral_run {-n 3.5 -w 15xx -d 201.5u}] status output errors
+    list $status $output $errors
+} -match glob -result {1 {} {wetcoil spiral: option -w: not a number: "15xx"*}}

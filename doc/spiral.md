@@ -15,11 +15,11 @@ Each port has an oxide capacitance of half the line area over 11.23 um of oxide 
 | Option | Meaning | Range | Default |
 |---|---|---|---|
 | -n | turns, fractional allowed | 1 to 20 | required |
-| -w | line width | 0.1 um to 100 um | required |
-| -d | outer diameter | 10 um to 1 mm | required |
-| -s | line space | 0.1 um to 100 um | 2u (TM2.b) |
-| -t | metal thickness | 0.1 um to 100 um | 3u (TTM2) |
-| -f | frequency of the skin-effect fit | 100 MHz to 20 GHz | 2.44g |
+| -w | line width in metres (10u or 10um) | 0.1 um to 100 um, with a warning below 2 um (TM2.a) | required |
+| -d | outer diameter in metres | 10 um to 1 mm | required |
+| -s | line space in metres | 0.1 um to 100 um, with a warning below 2 um (TM2.b) | 2u (TM2.b) |
+| -t | metal thickness in metres | 0.1 um to 100 um | 3u (TTM2) |
+| -f | frequency of the skin-effect fit in hertz (2.44g or 2.44GHz) | 100 MHz to 20 GHz | 2.44g |
 | -temp | temperature in degrees C | -55 to 150 | 27 |
 | -lscale | factor on every inductance, resistances kept | 0.5 to 2 | 1 |
 
