@@ -1,5 +1,7 @@
 CORNER ?= typical
 LSPREAD ?= 0
+BENCHES ?=
+RUNS ?= build/runs
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all bench trim test check rules datasheet clean layout sweep
@@ -29,18 +31,18 @@ build/gds/%.gds: layout/%.tcl
 	test -s build/gds/$*.run/$*.gds || { tail -20 build/gds/$*.run/magic.log; exit 1; }
 	mv build/gds/$*.run/$*.gds $@
 
+# signoff empties a bench's run folder on every run, so each run is copied to RUNS/BENCH/CORNER
 bench: all
-	tclsh tcl/bench.tcl signoff/wetcoil.toml "$(CORNER)"
+	tclsh tcl/bench.tcl signoff/wetcoil.toml "$(CORNER)" --runs "$(RUNS)" --benches "$(BENCHES)"
 
 # The search runs on the macro's own configuration, so it simulates the netlist of the sign-off
 # benches, drawn cells from their extraction. The spread is in percent of the tool's inductance; the
-# value reaches the shell through the environment.
+# value reaches the shell through the environment. The run is copied to RUNS/trim/CORNER_lspreadX.
 trim: export LSPREAD := $(LSPREAD)
 trim: all
 	@test -n "$$LSPREAD" || { echo "make trim: LSPREAD is empty; give the inductance spread in percent, for example LSPREAD=+6" >&2; exit 2; }
 	@printf '%s\n' "$$LSPREAD" | grep -Eqx '[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)' || { echo "make trim: LSPREAD=$$LSPREAD is not a number of percent" >&2; exit 2; }
-	@tclsh tcl/bench.tcl signoff/wetcoil.toml "$(CORNER)" --check
-	signoff sim signoff/wetcoil.toml trim --corner $(CORNER) --at lspread=$(LSPREAD) --samples 0
+	@tclsh tcl/trim_run.tcl signoff/wetcoil.toml "$(CORNER)" "$$LSPREAD" --runs "$(RUNS)"
 
 # the model's tank over the inductance spread at each corner, written to doc/sweep.md; each run of
 # signoff empties its folder, so a corner's tables are copied out before the next corner runs

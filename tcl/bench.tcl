@@ -19,6 +19,7 @@ proc ::benchrun::configuration {path {root .} {seen {}}} {
     set corners {}
     set stretch {}
     set includes {}
+    set title [file rootname [file tail $path]]
     set table ""
     set name ""
     set number 0
@@ -53,6 +54,9 @@ proc ::benchrun::configuration {path {root .} {seen {}}} {
         } elseif {$table eq "" && [regexp {^include\s*=\s*"([^"]+)"} $line -> value]} {
             lappend includes $value
         }
+        if {$table eq "" && [regexp {^name\s*=\s*"([^"]*)"} $line -> value]} {
+            set title $value
+        }
     }
 
     foreach include $includes {
@@ -61,16 +65,22 @@ proc ::benchrun::configuration {path {root .} {seen {}}} {
         lappend corners {*}[dict get $part corners]
         lappend stretch {*}[dict get $part stretch]
     }
-    return [dict create benches $benches corners $corners stretch $stretch]
+    return [dict create name $title benches $benches corners $corners stretch $stretch]
 }
 
-# one bench through signoff sim, echoing its output; returns the exit status and the missed rows
-proc ::benchrun::run {command} {
+# One bench through signoff sim, echoing its output except the lines that match hold. Returns the
+# exit status, the missed rows and the held lines.
+proc ::benchrun::run {command {hold {}}} {
     set channel [open |[concat $command [list 2>@1]] r]
     set missed {}
+    set held {}
     while {[gets $channel line] >= 0} {
-        puts $line
-        flush stdout
+        if {$hold ne "" && [regexp $hold $line]} {
+            lappend held $line
+        } else {
+            puts $line
+            flush stdout
+        }
         if {[regexp {^row (\S+), missed\y} $line -> row]} {
             lappend missed $row
         }
@@ -84,7 +94,40 @@ proc ::benchrun::run {command} {
             set status "failed: $message"
         }
     }
-    return [list $status $missed]
+    return [list $status $missed $held]
+}
+
+# the folder that signoff sim empties and fills for a bench of a configuration
+proc ::benchrun::sim_folder {parsed bench} {
+    regsub -all {[^\w+-]} $bench _ name
+    return [file join build signoff "[dict get $parsed name].sim.[string range $name 0 79]"]
+}
+
+# folder name of a kept run: the corner, and the inductance spread where one was given
+proc ::benchrun::run_name {corner {spread ""}} {
+    if {$spread eq ""} {
+        return $corner
+    }
+    if {![string is double -strict $spread]} {
+        error "spread \"$spread\" is not a number"
+    }
+    if {$spread == 0} {
+        return ${corner}_lspread0
+    }
+    return [format %s_lspread%+g $corner $spread]
+}
+
+# Copy a finished run out of the folder that the next signoff sim empties. signoff rewrites the
+# folder's .signoff mark when it starts, so an older mark means that this call left no run there.
+proc ::benchrun::keep {from to started} {
+    set mark [file join $from .signoff]
+    if {![file exists $mark] || [file mtime $mark] < $started} {
+        error "signoff sim left no run of its own in $from"
+    }
+    file delete -force $to
+    file mkdir [file dirname $to]
+    file copy $from $to
+    return $to
 }
 
 # the corner, checked against the configuration before anything runs, because signoff sim empties a
@@ -102,32 +145,62 @@ proc ::benchrun::check_corner {parsed config corner} {
     }
 }
 
-# Every bench of the configuration at one corner. A bench counts as missed when signoff sim names a
-# missed row that is not a stretch row, and as failed when it exits non-zero without one. With
-# --check, only the corner is checked.
+# Options after the configuration and the corner: --check, --runs FOLDER and --benches NAMES.
+proc ::benchrun::options {arguments usage} {
+    set options [dict create check 0 runs build/runs benches {}]
+    set index 2
+    while {$index < [llength $arguments]} {
+        set option [lindex $arguments $index]
+        if {$option eq "--check"} {
+            dict set options check 1
+            incr index
+        } elseif {$option in {--runs --benches} && $index + 1 < [llength $arguments]} {
+            dict set options [string range $option 2 end] [lindex $arguments [expr {$index + 1}]]
+            incr index 2
+        } else {
+            error "usage: $usage"
+        }
+    }
+    if {[llength $arguments] < 2} {
+        error "usage: $usage"
+    }
+    if {[dict get $options runs] eq ""} {
+        error "no folder given for the kept runs"
+    }
+    return $options
+}
+
+# Every bench of the configuration at one corner, or those named with --benches. A bench counts as
+# missed when signoff sim names a missed row that is not a stretch row, and as failed when it exits
+# non-zero without one or leaves no run to keep. With --check, only the corner is checked.
 proc ::benchrun::main {arguments} {
-    set check [expr {[lindex $arguments end] eq "--check"}]
-    if {$check} {
-        set arguments [lrange $arguments 0 end-1]
-    }
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh tcl/bench.tcl CONFIG CORNER ?--check?"
-    }
+    set options [options $arguments "tclsh tcl/bench.tcl CONFIG CORNER ?--check? ?--runs FOLDER? ?--benches NAMES?"]
     lassign $arguments config corner
     set parsed [configuration $config]
     check_corner $parsed $config $corner
-    if {$check} {
+    if {[dict get $options check]} {
         return 0
     }
     set benches [dict get $parsed benches]
     if {[llength $benches] == 0} {
         error "$config lists no bench"
     }
+    if {[llength [dict get $options benches]]} {
+        set unknown [lmap bench [dict get $options benches] {
+            if {$bench in $benches} continue
+            set bench
+        }]
+        if {[llength $unknown]} {
+            error "no bench [join $unknown {, }] in $config; nothing was run"
+        }
+        set benches [dict get $options benches]
+    }
 
     set bad {}
     foreach bench $benches {
         puts "== $bench at $corner"
         flush stdout
+        set started [clock seconds]
         lassign [run [list signoff sim $config $bench --corner $corner --samples 0]] status missed
         set binding {}
         set stretch {}
@@ -145,6 +218,12 @@ proc ::benchrun::main {arguments} {
         if {$status != 0 && ([llength $binding] == 0 || $status != 1)} {
             lappend notes "failed with status $status"
         }
+        set kept [file join [dict get $options runs] $bench [run_name $corner]]
+        if {[catch {keep [sim_folder $parsed $bench] $kept $started} message]} {
+            lappend notes $message
+        } else {
+            puts "== $bench at $corner: run folder $kept"
+        }
         if {[llength $notes]} {
             lappend bad "$bench ([join $notes {; }])"
         }
@@ -153,19 +232,20 @@ proc ::benchrun::main {arguments} {
         }
     }
 
-    set count [llength $benches]
+    set count "[llength $benches] [expr {[llength $benches] == 1 ? "bench" : "benches"}]"
     if {[llength $bad] == 0} {
-        puts "make bench at $corner: $count benches run, none with a missed row or a failure"
+        puts "make bench at $corner: $count run, none with a missed row or a failure;\
+            run folders kept under [dict get $options runs]"
         return 0
     }
-    puts "make bench at $corner: $count benches run, [llength $bad] with a missed row or a failure:\
+    puts "make bench at $corner: $count run, [llength $bad] with a missed row or a failure:\
         [join $bad {, }]"
     return 1
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {::benchrun::main $argv} status]} {
-        puts stderr "[expr {[lindex $argv end] eq "--check" ? "make" : "make bench"}]: $status"
+        puts stderr "[expr {"--check" in $argv ? "make" : "make bench"}]: $status"
         exit 2
     }
     exit $status

@@ -79,12 +79,14 @@ unit = \"V\"
         write $folder/empty.toml $corner
     }
 
-    # tcl/bench.tcl from the project's root: its exit status and its last line
+    # tcl/bench.tcl from the project's root, runs kept under the test's folder: its exit status and
+    # its last line
     proc run {config {corner typical} args} {
+        variable folder
         set here [pwd]
         cd $::root
         set status 0
-        if {[catch {exec tclsh tcl/bench.tcl $config $corner {*}$args 2>@1} output options]} {
+        if {[catch {exec tclsh tcl/bench.tcl $config $corner --runs $folder/runs {*}$args 2>@1} output options]} {
             set status [lindex [dict get $options -errorcode] 2]
             regsub {\n?child process exited abnormally$} $output "" output
         }
@@ -97,7 +99,7 @@ unit = \"V\"
 
 test bench-configuration-1 {benches and stretch rows are read, through an include} -body {
     ::benchrun::configuration build/tests/bench/mixed.toml $::root
-} -result {benches {met missed broken stretched} corners typical stretch stretch_row}
+} -result {name mixed benches {met missed broken stretched} corners typical stretch stretch_row}
 
 test bench-configuration-2 {the project's configuration lists the short benches} -body {
     set benches [dict get [::benchrun::configuration signoff/wetcoil.toml $::root] benches]
@@ -127,7 +129,7 @@ test bench-run-1 {every bench runs past a missed row and a failed bench, and the
 
 test bench-run-2 {a clean configuration ends with status 0, a missed stretch row gating nothing} -body {
     ::benchrun::test::run build/tests/bench/clean.toml
-} -result {0 {make bench at typical: 2 benches run, none with a missed row or a failure}}
+} -result {0 {make bench at typical: 2 benches run, none with a missed row or a failure; run folders kept under build/tests/bench/runs}}
 
 test bench-run-3 {a configuration without benches fails} -body {
     ::benchrun::test::run build/tests/bench/empty.toml
@@ -136,3 +138,53 @@ test bench-run-3 {a configuration without benches fails} -body {
 test bench-run-4 {a missing configuration fails} -body {
     ::benchrun::test::run build/tests/bench/nothing.toml
 } -result {2 {make bench: cannot read the configuration build/tests/bench/nothing.toml}}
+
+test bench-configuration-4 {a top-level name in the configuration names its run folders} -setup {
+    ::benchrun::test::write build/tests/bench/named.toml "name = \"other\"\n\[\[corner\]\]\nname = \"typical\"\n"
+} -body {
+    set parsed [::benchrun::configuration build/tests/bench/named.toml $::root]
+    list [dict get $parsed name] [::benchrun::sim_folder $parsed trim] \
+        [::benchrun::sim_folder [dict create name wetcoil] {odd name/x}]
+} -result {other build/signoff/other.sim.trim build/signoff/wetcoil.sim.odd_name_x}
+
+test bench-name-1 {kept runs are named by corner and spread} -body {
+    list [::benchrun::run_name typical] [::benchrun::run_name fast -6] [::benchrun::run_name slow +6] \
+        [::benchrun::run_name slow 6.0] [::benchrun::run_name typical 0] [::benchrun::run_name typical -0.0] \
+        [::benchrun::run_name fast 4.5] [::benchrun::run_name fast -.5]
+} -result {typical fast_lspread-6 slow_lspread+6 slow_lspread+6 typical_lspread0 typical_lspread0 fast_lspread+4.5 fast_lspread-0.5}
+
+test bench-name-2 {a spread that is not a number names no run} -body {
+    ::benchrun::run_name fast 6x
+} -returnCodes error -result {spread "6x" is not a number}
+
+test bench-keep-1 {each bench's run is kept under the bench and corner, and a run at another corner stays} -setup {
+    set other [file join $::root build/tests/bench/runs/met/slow]
+    file delete -force [file join $::root build/tests/bench/runs]
+    file mkdir $other
+} -body {
+    set result [::benchrun::test::run build/tests/bench/clean.toml]
+    list [lindex $result 0] \
+        [file exists [file join $::root build/tests/bench/runs/met/typical/spec/values.csv]] \
+        [file exists [file join $::root build/tests/bench/runs/stretched/typical/spec/values.csv]] \
+        [file isdirectory $other]
+} -result {0 1 1 1}
+
+test bench-keep-2 {a run folder that signoff did not write in this call is not kept} -setup {
+    set from [file join $::root build/tests/bench/stale]
+    file delete -force $from
+    file mkdir $from
+    close [open [file join $from .signoff] w]
+    file mtime [file join $from .signoff] [expr {[clock seconds] - 100}]
+} -body {
+    list [catch {::benchrun::keep $from [file join $::root build/tests/bench/kept] [expr {[clock seconds] - 10}]} message] \
+        $message [file exists [file join $::root build/tests/bench/kept]] \
+        [catch {::benchrun::keep [file join $::root build/tests/bench/none] [file join $::root build/tests/bench/kept] 0}]
+} -match glob -result {1 {signoff sim left no run of its own in */build/tests/bench/stale} 0 1}
+
+test bench-benches-1 {--benches runs only the benches named} -body {
+    ::benchrun::test::run build/tests/bench/mixed.toml typical --benches met
+} -result {0 {make bench at typical: 1 bench run, none with a missed row or a failure; run folders kept under build/tests/bench/runs}}
+
+test bench-benches-2 {an unknown bench stops before any run} -body {
+    ::benchrun::test::run build/tests/bench/mixed.toml typical --benches {met nokit}
+} -result {2 {make bench: no bench nokit in build/tests/bench/mixed.toml; nothing was run}}
