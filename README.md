@@ -79,12 +79,18 @@ The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md
 
 ## Set-up
 
+`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit a51b55c it took 51 minutes on eight cores.
+
+The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took 49 minutes of that CI run (2378 s for the rows and 567 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules` and `signoff run` on each of the seven configurations in signoff/.
+
 | Command | What it does |
 |---|---|
-| `make bench` | runs every bench of signoff/wetcoil.toml at the typical corner through `signoff sim` (`CORNER=slow` and so on for another corner), goes on past a missed row or a failed bench, and ends with a summary line and a non-zero status if any bench missed a row or failed |
+| `make bench` | runs every bench of signoff/wetcoil.toml at the typical corner through `signoff sim` (`CORNER=slow` and so on for another corner, `BENCHES="steer stress"` for some of them), goes on past a missed row or a failed bench, and ends with a summary line and a non-zero status if any bench missed a row or failed. signoff empties a bench's run folder on every run, so each finished run is copied to build/runs/BENCH/CORNER (`RUNS=` for another folder), and a run at another corner stays in place |
+| `make trim CORNER=fast LSPREAD=-6` | the trim search of the trim bench at one corner and inductance spread. It prints every figure of the bench from its run (the sixteen readings, the pick and its interpolated peak, the AC gain of every code, the best AC code and the pick loss), passes on signoff's verdicts for the rows specified at that corner and spread only, and names the other rows as not judged there. The run is copied to build/runs/trim/CORNER_lspreadX (fast_lspread-6 here). An LSPREAD outside -10.8 to +11 %, the spread that trim codes 1 to 14 cover at every corner, stops before any simulation |
+| `make check` | runs the Tcl tests, which end with a line 'N passed, N failed'. They take under a minute, and the few that run `signoff sim` use small divider decks or a stand-in, so no trim search runs |
 | `make layout` | builds the GDS of the drawn cells with Magic in build/gds/ |
 | `make rules` | measures rule LU.b and the wide-metal spacing rules on the drawn cells with the project's own KLayout script (needs `$PYTHON_EXE` with the klayout module), and fails on a violation or a GDS it cannot read |
-| `make test` | runs the Tcl tests, which end with a line 'N passed, N failed', then `make rules`, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs the Tcl tests, then `make rules`, then `signoff run` on each configuration in signoff/ |
 
 ## Use
 
