@@ -22,7 +22,7 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit a51b55c (`.ci/run` in a fresh clone with an empty HOME, 50 minutes 36 seconds on eight cores). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every transistor row simulates their extraction (capacitance only), with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the six cells extracted" instead. Every transient that reads an RF amplitude runs with trap integration at a step checked against half of it (doc/transient-accuracy.md). The rows of the benches model and tank_model come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The six analog configurations (signoff/wetcoil_input.toml, signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml, signoff/wetcoil_trim_switch.toml, signoff/wetcoil_trim.toml and signoff/wetcoil_detector.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: three of its four planted faults were caught, and the fourth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed are listed in signoff/pending with their reasons and attempts.
+`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit a51b55c (`.ci/run` in a fresh clone with an empty HOME, 50 minutes 36 seconds on eight cores). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every transistor row simulates their extraction (capacitance only), with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the six cells extracted" instead. Every transient that reads an RF amplitude runs with trap integration at a step checked against half of it (doc/transient-accuracy.md). The rows of the benches model and tank_model come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The six analog configurations (signoff/wetcoil_input.toml, signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml, signoff/wetcoil_trim_switch.toml, signoff/wetcoil_trim.toml and signoff/wetcoil_detector.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: three of its four planted faults were caught, and the fourth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed in signoff/pending with their reasons and attempts.
 
 <!-- results: written by make datasheet from the run named below -->
 The table below comes from the run folder build/signoff/wetcoil at commit a51b55c, which ended SIGNOFF OPEN.
@@ -96,13 +96,11 @@ The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of
 
 | Command | What it does |
 |---|---|
-| `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 1.5u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral (this example geometry is not the tank's, which the Makefile writes to circuits/wetcoil_spiral.sp from `-n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g`) |
-| `make bench CORNER=slow` | every bench at one corner, with a summary line naming each bench that missed a row or failed. A corner that signoff/wetcoil.toml does not have, or an empty one, stops with the list of corners before any run, so earlier run folders stay in place |
-| `make trim CORNER=fast LSPREAD=+6` | the trim search at one corner and inductance spread on the sign-off netlist (the trim bench of signoff/wetcoil.toml, with every drawn cell from its extraction), printing all sixteen readings, the picked code, the AC gain of every code and the gain that the pick gives up against the best. LSPREAD is in percent of the tool's inductance (default 0); an empty or non-numeric spread, or a corner that the configuration does not have, stops with a message before anything runs |
+| `tclsh wetcoil.tcl spiral -n 4.5 -w 15u -d 250.5u -s 2u -t 2u -f 2.44g > tank.sp` | writes the pi-model of a square TopMetal2 spiral (this example geometry is not the tank's, which the Makefile writes to circuits/wetcoil_spiral.sp from `-n 3.5 -w 10u -d 201.5u -s 2u -t 3u -f 2.44g`) |
 | `make sweep` | fits the Verilog-A model at each corner, runs the trim search on it from -10% to +10% of inductance and the sixteen gain codes from 0.1 to 10 GHz, and writes doc/sweep.md, misses included |
 | `make datasheet RUN=build/signoff/wetcoil` | writes doc/datasheet.md with its plots and cell pictures, doc/benches.md and the Results table above from a run folder of `signoff run signoff/wetcoil.toml` (the default), and stops with a message on a missing or garbled record, a row with no figure and no pending entry, or a missing trim range. Without a run folder it names the sign-off run that makes one and its time |
 
-The spiral tool takes these options. Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f. A value outside its range, a repeated option, an unknown option or a missing value stops the tool with a message that quotes the value as typed.
+The spiral tool takes these options. Values take the SPICE suffixes t, g, meg, k, m, u, n, p and f, and unit letters after them as SPICE allows (15um, 2.44GHz). A line width or space below the TopMetal2 minimum of 2 µm is warned about on standard error, and the model is still written. A value outside its range, a repeated option, an unknown option or a missing value stops the tool with a message that quotes the value as typed.
 
 | Option | Meaning | Default | Range |
 |---|---|---|---|
