@@ -76,7 +76,7 @@ test: all check
 # doc/datasheet.md, its plots, doc/benches.md and the README's results from one sign-off run
 RUN ?= build/signoff/wetcoil
 datasheet:
-	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN); it comes from 'signoff run signoff/wetcoil.toml', which takes most of the time of .ci/run on 8 cores (doc/benches.md), or name another with RUN=" >&2; exit 2; }
+	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN); it comes from 'signoff run signoff/wetcoil.toml', which takes tens of minutes on 8 cores (doc/benches.md records the last CI run), or name another with RUN=" >&2; exit 2; }
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tcl/datasheet.tcl $(RUN)
 
 clean:

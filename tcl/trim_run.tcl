@@ -4,21 +4,28 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 namespace eval ::trimrun {
     # The inductance spread, in percent of the spiral tool's value, that trim codes 1 to 14 bring
-    # back to 2.44 GHz at every corner: the datasheet's rating "Inductance covered by the trim", from
-    # trim_low_pct and trim_high_pct of the model bench in the CI run of commit a51b55c.
-    variable lowest -10.8
-    variable highest 11
+    # back to 2.44 GHz at each corner, rounded inwards: trim_low_pct and trim_high_pct of the
+    # trimmed bench's model, from signoff sim of that bench at each corner on commit 2f61f0f.
+    variable ranges {
+        typical {-12.8 10.3}
+        slow {-15.9 8.6}
+        slow_cold {-16.1 8.3}
+        fast {-9.3 12.3}
+    }
 }
 
-proc ::trimrun::check_spread {spread} {
-    variable lowest
-    variable highest
+proc ::trimrun::check_spread {corner spread} {
+    variable ranges
     if {![string is double -strict $spread]} {
         error "LSPREAD=$spread is not a number of percent"
     }
+    if {![dict exists $ranges $corner]} {
+        error "no trim range is known at the corner '$corner'"
+    }
+    lassign [dict get $ranges $corner] lowest highest
     if {$spread < $lowest || $spread > $highest} {
         error "LSPREAD=$spread is outside [format %+g $lowest] to [format %+g $highest] %, the inductance spread\
-            that trim codes 1 to 14 cover at every corner (datasheet ratings); nothing was run"
+            that trim codes 1 to 14 cover at $corner; nothing was run"
     }
 }
 
@@ -149,7 +156,7 @@ proc ::trimrun::main {arguments} {
     lassign $arguments config corner spread
     set parsed [::benchrun::configuration $config]
     ::benchrun::check_corner $parsed $config $corner
-    check_spread $spread
+    check_spread $corner $spread
     if {"trim" ni [dict get $parsed benches]} {
         error "$config has no trim bench"
     }

@@ -59,15 +59,15 @@ test make-trim-5 {a signoff that leaves no run of its own stops make trim, so th
 test make-trim-6 {an LSPREAD beyond the trim range stops before signoff and ngspice and states the range} -setup {
     file delete [file join $::make::test::folder ngspice-called]
 } -body {
-    lmap value {12 -11 11.01 -10.81 100} {
+    lmap value {12.4 -10 12.31 -9.31 100} {
         lassign [::make::test::make trim CORNER=fast LSPREAD=$value] status output
-        list [expr {$status != 0}] [string match "*LSPREAD=$value is outside -10.8 to +11 %*codes 1 to 14*nothing was run*" $output] \
+        list [expr {$status != 0}] [string match "*LSPREAD=$value is outside -9.3 to +12.3 %*codes 1 to 14 cover at fast*nothing was run*" $output] \
             [string match "*signoff called*" $output] [file exists [file join $::make::test::folder ngspice-called]]
     }
 } -result {{1 1 0 0} {1 1 0 0} {1 1 0 0} {1 1 0 0} {1 1 0 0}}
 
 test make-trim-7 {the ends of the trim range reach signoff} -body {
-    lmap value {-10.8 11 +11.0} {
+    lmap value {-15.9 8.6 +8.6} {
         lassign [::make::test::make trim CORNER=slow LSPREAD=$value] status output
         string match "*signoff called: sim signoff/wetcoil.toml trim --corner slow --at lspread=$value --samples 0*" $output
     }
@@ -237,10 +237,12 @@ test trim-run-rows-1 {rows are specified at their own corners and spreads, every
 } -result {{trim_peak_fast trim_pick_loss_fast trim_code_spread} {trim_peak_fast trim_pick_loss_fast trim_code_spread} {trim_peak_slow trim_code_spread} trim_code_spread {}}
 
 test trim-run-spread-1 {the spread is checked against the trim range} -body {
-    lmap spread {-10.8 11 0 -10.81 11.01 abc} {
-        list [catch {::trimrun::check_spread $spread} message] $message
-    }
-} -match glob -result {{0 {}} {0 {}} {0 {}} {1 {LSPREAD=-10.81 is outside -10.8 to +11 %*}} {1 {LSPREAD=11.01 is outside*}} {1 {LSPREAD=abc is not a number of percent}}}
+    set results [lmap spread {-9.3 12.3 0 -9.31 12.31 abc} {
+        list [catch {::trimrun::check_spread fast $spread} message] $message
+    }]
+    lappend results [catch {::trimrun::check_spread slow 9} message] $message \
+        [catch {::trimrun::check_spread nokit 0} message] $message
+} -match glob -result {{0 {}} {0 {}} {0 {}} {1 {LSPREAD=-9.31 is outside -9.3 to +12.3 %*}} {1 {LSPREAD=12.31 is outside*}} {1 {LSPREAD=abc is not a number of percent}} 1 {LSPREAD=9 is outside -15.9 to +8.6 %*} 1 {no trim range is known at the corner 'nokit'}}
 
 test trim-run-main-1 {make trim prints every figure, passes on the verdicts of the rows specified here, names the others and keeps the run} -setup {
     file delete -force [file join $::root build tests trim runs]

@@ -86,7 +86,7 @@ The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of
 | Command | What it does |
 |---|---|
 | `make bench` | runs every bench of signoff/wetcoil.toml at the typical corner through `signoff sim` (`CORNER=slow` and so on for another corner, `BENCHES="steer stress"` for some of them), goes on past a missed row or a failed bench, and ends with a summary line and a non-zero status if any bench missed a row or failed. signoff empties a bench's run folder on every run, so each finished run is copied to build/runs/BENCH/CORNER (`RUNS=` for another folder), and a run at another corner stays in place |
-| `make trim CORNER=fast LSPREAD=-6` | the trim search of the trim bench at one corner and inductance spread. It prints every figure of the bench from its run (the sixteen readings, the pick and its interpolated peak, the AC gain of every code, the best AC code and the pick loss), passes on signoff's verdicts for the rows specified at that corner and spread only, and names the other rows as not judged there. The run is copied to build/runs/trim/CORNER_lspreadX (fast_lspread-6 here). An LSPREAD outside -10.8 to +11 %, the spread that trim codes 1 to 14 cover at every corner, stops before any simulation |
+| `make trim CORNER=fast LSPREAD=-6` | the trim search of the trim bench at one corner and inductance spread. It prints every figure of the bench from its run (the sixteen readings, the pick and its interpolated peak, the AC gain of every code, the best AC code and the pick loss), passes on signoff's verdicts for the rows specified at that corner and spread only, and names the other rows as not judged there. The run is copied to build/runs/trim/CORNER_lspreadX (fast_lspread-6 here). An LSPREAD outside the spread that trim codes 1 to 14 cover at that corner (-12.8 to +10.3 % at typical, -15.9 to +8.6 % at slow, -16.1 to +8.3 % at slow_cold, -9.3 to +12.3 % at fast, from the trimmed bench's model) stops before any simulation and states the range |
 | `make check` | runs the Tcl tests, which end with a line 'N passed, N failed'. They take under a minute, and the few that run `signoff sim` use small divider decks or a stand-in, so no trim search runs |
 | `make layout` | builds the GDS of the drawn cells with Magic in build/gds/ |
 | `make rules` | measures rule LU.b and the wide-metal spacing rules on the drawn cells with the project's own KLayout script (needs `$PYTHON_EXE` with the klayout module), and fails on a violation or a GDS it cannot read |

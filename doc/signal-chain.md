@@ -30,7 +30,7 @@ Every stage except the delay is scaled with the number of units on its line, so 
 
 The lines carry no decoupling of their own, so a code change switches only the unit gates. The rising lines draw their charge from vcas and the falling lines return it to vlow. Each rail carries seven 30 µm MIM squares (9.45 pF, the largest square of the kit's generator) in the drive cell, next to the drivers that draw the charge. A carry then moves vcas down and vlow up by 35 to 45 mV. The vcas branch of the bias cell runs at four times its former current (0.7 kΩ over a 4 µm by 8 µm diode, 45 to 125 µA), at the same level, so that vcas recovers with a time constant of 7.5 ns at slow_cold and 5 ns at fast (read from the records of the code_step runs below). The vlow replica runs at twice its former current (100 µA), with the finger widths of the former replica so that vlow sits where it did, and returns vlow with a time constant of 12 ns at slow_cold and 10 ns at fast. 50 ns after a carry every rail is within 1 mV of its former value. The stiff output devices hold each line to its rail, and the rails' capacitance holds the lines in common mode, which is what the line decoupling did before (see the failures below).
 
-The code_step bench picks the trim code of largest AC gain at 2.44 GHz at code 15, then steps the gain pins with 100 ps edges under a 20 mV peak differential input at 2.44 GHz and reads the gain period by period. Each step gives the gain error 50 ns after the code change against the settled gain at the end of its 70 ns record, and the deepest period below the lower of the two settled gains. The figures below come from `signoff sim` of the code_step bench at slow_cold and fast on commit c47f3f3 with this change, on the schematic with the six drawn cells extracted (wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector and wetcoil_input). The same bench with only the first three extracted read the same to the digits shown. The rail columns are the largest change of the per-period mean from its value before the step, and xp and xn agree within 0.1 mV.
+The code_step bench picks the trim code of largest AC gain at 2.44 GHz at code 15, then steps the gain pins with 100 ps edges under a 20 mV peak differential input at 2.44 GHz and reads the gain period by period. Each step is held against the AC gain at 2.44 GHz of its destination code at the same trim code, 50 ns after the code change and at the end of its 70 ns record, and the round trips 7 to 8 to 7 and 1 to 15 to 1 must return to their starting gain. The dip is the deepest period below the lower of the two codes' AC gains. A line that does not move within the record, or a tail that closes slowly, therefore reads as an error. The table below was taken against the settled gain at the end of each record, before the AC reference. The figures below come from `signoff sim` of the code_step bench at slow_cold and fast on commit c47f3f3 with this change, on the schematic with the six drawn cells extracted (wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector and wetcoil_input). The same bench with only the first three extracted read the same to the digits shown. The rail columns are the largest change of the per-period mean from its value before the step, and xp and xn agree within 0.1 mV.
 
 | Step | Corner | Error at 50 ns | Dip | vcas | vlow | x |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,6 @@ The steering array's step error alone (steer bench, tank stand-in retuned to 0.3
 
 - The array's step error alone misses its budget (see the attempts below).
 - Past compression the out units exceed the stress limits at fast and -20 C (see the attempts below).
-- The code_step bench judges each step against the settled gain at the end of its own record, so a line that does not move within the record reads as settled. With the overlap capacitors drawn 80 µm square in place of 8 µm it reads 0.004 dB at slow_cold, while vlow, which takes the charge of the falling lines, does not rise within the record (a copy of the bench, schematic with six drawn cells extracted). Comparing each final gain with the AC gain of its code would catch this.
 
 ## Failures
 
