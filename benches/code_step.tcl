@@ -57,6 +57,7 @@ proc step_run {context trim name changes stop step} {
 
     set errors [dict create]
     set dips [dict create]
+    set sags [dict create]
     foreach {name codes} $runs {
         set changes [list [list 0 [lindex $codes 0]]]
         set times {}
@@ -127,6 +128,7 @@ proc step_run {context trim name changes stop step} {
                     ::ngspice::figure ${node}_${label}_mv [expr {1000 * [::code_step::excursion $means $t]}]
                 } else {
                     lassign [::code_step::swing $means $t] sag rise
+                    dict set sags ${node}_$label $sag
                     ::ngspice::figure ${node}_sag_${label}_mv [expr {1000 * $sag}]
                     ::ngspice::figure ${node}_overshoot_${label}_mv [expr {1000 * $rise}]
                 }
@@ -135,4 +137,5 @@ proc step_run {context trim name changes stop step} {
     }
     ::ngspice::figure settle_error_db [lindex [::code_step::worst $errors] 0]
     ::ngspice::figure dip_db [lindex [::code_step::worst $dips] 0]
+    ::ngspice::figure x_sag_mv [expr {1000 * [lindex [::code_step::worst $sags] 0]}]
 }

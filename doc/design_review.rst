@@ -273,8 +273,8 @@ The macro was reviewed with six cells extracted by a clean-clone CI run, by read
    * - R33
      - Any capacitor from a gain line to a node that does not follow it is recharged from the rails at every code change. 2 pF and 10 Ω on every line moved vcas by -99 mV and vlow by +128 mV on a 7 to 8 carry at slow_cold.
      - the example fix for R30 brings R24 back
-     - No line capacitor. The output stages of the drivers are widened so that each line is held at RF through its driver (about 30 Ω on the MSB line, scaled with the units), with their junction charge budgeted against the rails.
-     - stability_coupled_cm at slow_cold and fast; code-step rows and the rail excursions that the code-step bench prints; the attempt records of stability_coupled_cm
+     - No line capacitor. The output stages of the drivers are 6 µm (PMOS) and 7.5 µm (NMOS) a unit, about 30 Ω on the MSB line, and the pin inverters scale with the units so that every bit rises together. Common-mode mu with 10 fF is 1.136 at slow_cold and fast (the low-frequency floor), 1.337 at RF. Their junction charge moves vcas by -61 mV and vlow by +51 mV on a carry at slow_cold, and x by at most 42 mV. With the wider stages the gain dip of a carry with the rails' decoupling taken away is 0.77 dB, under code_step_dip's 1 dB, so that planted fault is aimed at code_step_x_sag.
+     - stability_coupled_cm at slow_cold and fast; code-step rows, among them code_step_x_sag, which holds the fall of x within 100 mV and catches the planted fault that takes the rails' decoupling away (x 195 mV down at slow_cold with it, 35 mV without); the attempt records of stability_coupled_cm
    * - R34
      - Any error in the merged bench exits it, and so fails its nine rows together at that corner. A fault aimed at one of them would be a crash, not a catch.
      - one failure reads as nine

@@ -29,7 +29,7 @@ namespace eval ::datasheet {
         startup "The trim code of largest ac gain, then supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current"
         stress "Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold"
         tank_model "The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model"
-        code_step "The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period and the excursions of vcas, vlow and x"
+        code_step "The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period against the AC gain of each code, the excursions of vcas and vlow, and the sag and overshoot of x"
         symmetry "The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists"
     }
 }

@@ -8,40 +8,6 @@ The trim search runs one transient with 50 mV peak differential at gain code 15,
 
 The macro settles within about 300 ns of a 20 ns supply ramp. The input coupling capacitors (3.3 pF) charge from the reference through the gate bias resistors, and the power-up run of the trimmed bench starts its burst at 250 ns, when the supply current is still about 2% short of its final value. The start-up bench reads the current and the gain 480 ns after a 20 ns or a 2 µs ramp and after the reference arrives 500 ns late.
 
-## Gain-code drivers
-
-wetcoil_steer_drive drives the eight gate lines of the steering array (on0 to on3 and dump0 to dump3), and bit b switches 2^b units a side, so 2^(b+1) unit gates hang on each of its lines. Each line has an inverter-like output stage between vcas and vlow. Its gate is driven from gnd to vdd by a NOR gate of the pin and of a copy of the pin delayed by 10 kΩ of rppd into 0.1 pF of MIM. A line so rises as soon as its pin asks for it and falls once the delayed copy agrees, and the unit that turns on conducts before its partner turns off.
-
-The lines carry no decoupling of their own, because any capacitor from a line to a node that does not follow it is recharged from the rails at every code change. At RF each line is held in common mode only by the on-resistance of its output stage. With 10 fF from each output to its own input gate that resistance closes a common-mode loop through the on lines near 2.8 GHz, so the output stages are sized for about 30 Ω on the MSB lines.
-
-| Stage | Size a unit on the line | At bit 3 | Reason |
-|---|---|---|---|
-| pin inverter and buffer | PMOS 1 µm, NMOS 0.5 µm | 16 µm, 8 µm | same fanout into the NOR gates of every bit, so the rising lines of all bits move together |
-| delayed copy and its inverse | PMOS 2 µm, NMOS 1 µm, every bit | 2 µm, 1 µm | light load on the RC, only times the falling lines |
-| NOR gates | series PMOS 1.5 µm, NMOS 0.5 µm | 24 µm, 8 µm | the NMOS sets the rise of the line |
-| output pull-up to vcas | PMOS 6 µm | 96 µm | holds the on lines at RF |
-| output pull-down to vlow | NMOS 7.5 µm | 120 µm | its gate has only vdd less vlow |
-
-Every device is 0.13 µm long. Each rail carries seven 30 µm MIM squares (9.45 pF) in the cell, which take the line charge of a carry, and the bias cell returns vcas and vlow afterwards.
-
-The stability_coupled bench (`signoff sim`, the drivers, the bias cell and the decap as schematics with six cells extracted) gives these figures. The common-mode minimum at code 15 between 1.5 and 6 GHz is read from the same runs' S-parameters.
-
-| Corner | mu_min | mu_cc_min | Least cc, 1.5 to 6 GHz, code 15 |
-|---|---|---|---|
-| slow_cold | 1.0301 (code 0, 10 GHz) | 1.1361 (0.1 GHz) | 1.337 (3.16 GHz) |
-| fast | 1.0298 (code 0, 10 GHz) | 1.1359 (0.1 GHz) | 1.417 (3.16 GHz) |
-
-The common-mode minimum is the low-frequency floor that every code shares. With 15 fF of coupling a copy of the slow_cold deck reduced to codes 14 and 15 gives 1.252 between 1.5 and 6 GHz.
-
-The code_step bench steps the code 7 to 8 and back and 1 to 15 and back under a 20 mV peak differential input at 2.44 GHz. These figures come from `signoff sim` at each corner on the same netlist, and the rail columns are the largest excursion of any step.
-
-| Corner | Settle error at 50 ns | Dip | vcas | vlow | x |
-|---|---|---|---|---|---|
-| slow_cold | 0.004 dB | 0.12 dB | -61 mV | +51 mV | +38 mV |
-| fast | 0.001 dB | 0.07 dB | -77 mV | +61 mV | -42 mV |
-
-With the bench's 100 ps pin edges at slow_cold the bit-3 on line rises from 10% to 90% of its swing between 0.31 and 0.44 ns after the pin, and the bit-3 dump line falls between 2.34 and 2.62 ns (a copy of the code_step bench's 7 to 8 run that records the lines, same netlist). The supply bench at slow gives M1 0.147 V and the bias replica 0.118 V above their saturation voltages at code 15, with 8.16 mA (`signoff sim`, same netlist).
-
 ## Design failures
 
 ### Gain step error at fast

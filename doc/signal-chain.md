@@ -16,38 +16,38 @@ The eight gate lines (on0 to on3, dump0 to dump3) are shared by the two sides, s
 
 ## Gain-code drivers
 
-Gain code bit k switches 2^k units a side between out and dump through its own pair of lines, on k and dump k. The wetcoil_steer_drive cell drives each pair from the pin and from a copy of the pin delayed by 10 kΩ of rppd into 0.1 pF of MIM and squared by two inverters. A NOR gate of the pin and the delayed copy drives each line's output inverter, so a line rises as soon as the pin asks for it and falls only when the delayed copy agrees. The unit that turns on therefore conducts before its partner turns off, and x always has a path for its current. The overlap comes from the delay and not from a weak device, and the fall after it is as fast as the rise. The output inverters run between vcas and vlow, while their gates swing from gnd to vdd, beyond both rails, so each output device is fully on or fully off and no level shifter is needed.
+Gain code bit k switches 2^k units a side between out and dump through its own pair of lines, on k and dump k, so 2^(k+1) unit gates hang on each line. The wetcoil_steer_drive cell drives each pair from the pin and from a copy of the pin delayed by 10 kΩ of rppd into 0.1 pF of MIM and squared by two inverters. A NOR gate of the pin and the delayed copy drives each line's output stage, so a line rises as soon as the pin asks for it and falls only when the delayed copy agrees. The unit that turns on therefore conducts before its partner turns off, and x always has a path for its current. The output stages run between vcas and vlow, while their gates swing from gnd to vdd, beyond both rails, so each output device is fully on or fully off and no level shifter is needed.
 
-| Stage | Devices | Reason |
-|---|---|---|
-| pin inverter and buffer, delayed copy and its inverse | PMOS 2 µm, NMOS 1 µm, l = 0.13 µm | same for every bit |
-| delay | rppd 0.5 µm by 18.5 µm (10 kΩ), cap_cmim 8 µm by 8 µm (0.1 pF) | about 1.4 ns of overlap at slow_cold and 0.8 ns at fast |
-| NOR gates | series PMOS 0.75 µm, NMOS 0.25 µm a unit on the line | the NMOS sets the rise of the line |
-| output pull-up to vcas | PMOS 2 µm a unit on the line (32 µm at bit 3) | holds the line in common mode at RF |
-| output pull-down to vlow | NMOS 1.5 µm a unit on the line (24 µm at bit 3) | its gate has only vdd less vlow |
+| Stage | Size a unit on the line | At bit 3 | Reason |
+|---|---|---|---|
+| pin inverter and buffer | PMOS 1 µm, NMOS 0.5 µm | 16 µm, 8 µm | the NOR gates of every bit see the same fanout, so the rising lines of all bits move together |
+| delayed copy and its inverse | PMOS 2 µm, NMOS 1 µm, every bit | 2 µm, 1 µm | a light load on the RC, and they only time the falling lines |
+| delay | rppd 0.5 µm by 18.5 µm, cap_cmim 8 µm by 8 µm, every bit | | about 1.4 ns of overlap at slow_cold and 0.8 ns at fast |
+| NOR gates | series PMOS 1.5 µm, NMOS 0.5 µm | 24 µm, 8 µm | the NMOS sets the rise of the line |
+| output pull-up to vcas | PMOS 6 µm | 96 µm | about 30 Ω on the MSB line, which holds the on lines in common mode at RF |
+| output pull-down to vlow | NMOS 7.5 µm | 120 µm | about 30 Ω with only vdd less vlow on its gate |
 
-Every stage except the delay is scaled with the number of units on its line, so the four bits switch together and a carry, where every line moves, has no instant with fewer units conducting than the lower code. With the bench's 100 ps pin edges at slow_cold, a rising line goes from 10% to 90% of its swing between 0.4 and 0.7 ns after the pin, and a falling line between 2.0 and 2.9 ns (0.2 to 0.4 ns and 1.1 to 1.6 ns at fast). These times come from a copy of the code_step bench's 7 to 8 run that records the lines, on the schematic with the three drawn cells extracted.
+Every device is 0.13 µm long. The lines carry no decoupling of their own, because any capacitor from a line to a node that does not follow it is recharged from the rails at every code change. At RF each line is held in common mode only by the on-resistance of its output stage, and with 10 fF from each output to its own input gate a resistance of 89 Ω on the MSB line closed a common-mode loop near 2.8 GHz (see the failures below). The rising lines draw their charge from vcas and the falling lines return it to vlow. Each rail carries seven 30 µm MIM squares (9.45 pF, the largest square of the kit's generator) next to the drivers. The vcas branch of the bias cell runs at 45 to 125 µA through 0.7 kΩ over a 4 µm by 8 µm diode and returns vcas with a time constant of 5 to 7.5 ns, and the vlow replica runs at 100 µA and returns vlow in 10 to 12 ns.
 
-The lines carry no decoupling of their own, so a code change switches only the unit gates. The rising lines draw their charge from vcas and the falling lines return it to vlow. Each rail carries seven 30 µm MIM squares (9.45 pF, the largest square of the kit's generator) in the drive cell, next to the drivers that draw the charge. A carry then moves vcas down and vlow up by 35 to 45 mV. The vcas branch of the bias cell runs at four times its former current (0.7 kΩ over a 4 µm by 8 µm diode, 45 to 125 µA), at the same level, so that vcas recovers with a time constant of 7.5 ns at slow_cold and 5 ns at fast (read from the records of the code_step runs below). The vlow replica runs at twice its former current (100 µA), with the finger widths of the former replica so that vlow sits where it did, and returns vlow with a time constant of 12 ns at slow_cold and 10 ns at fast. 50 ns after a carry every rail is within 1 mV of its former value. The stiff output devices hold each line to its rail, and the rails' capacitance holds the lines in common mode, which is what the line decoupling did before (see the failures below).
+With the bench's 100 ps pin edges at slow_cold the bit-3 on line rises from 10% to 90% of its swing between 0.31 and 0.44 ns after the pin, and the bit-3 dump line falls between 2.34 and 2.62 ns (a copy of the code_step bench's 7 to 8 run that records the lines, the drivers, the bias cell and the decap as schematics with six cells extracted).
 
-The code_step bench picks the trim code of largest AC gain at 2.44 GHz at code 15, then steps the gain pins with 100 ps edges under a 20 mV peak differential input at 2.44 GHz and reads the gain period by period. Each step is held against the AC gain at 2.44 GHz of its destination code at the same trim code, 50 ns after the code change and at the end of its 70 ns record, and the round trips 7 to 8 to 7 and 1 to 15 to 1 must return to their starting gain. The dip is the deepest period below the lower of the two codes' AC gains. A line that does not move within the record, or a tail that closes slowly, therefore reads as an error. The table below was taken against the settled gain at the end of each record, before the AC reference. The figures below come from `signoff sim` of the code_step bench at slow_cold and fast on commit c47f3f3 with this change, on the schematic with the six drawn cells extracted (wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector and wetcoil_input). The same bench with only the first three extracted read the same to the digits shown. The rail columns are the largest change of the per-period mean from its value before the step, and xp and xn agree within 0.1 mV.
+The code_step bench picks the trim code of largest AC gain at 2.44 GHz at code 15, then steps the gain pins with 100 ps edges under a 20 mV peak differential input at 2.44 GHz and reads the gain period by period. Each step is held against the AC gain at 2.44 GHz of its destination code at the same trim code, 50 ns after the code change and at the end of its 70 ns record, and the round trips 7 to 8 to 7 and 1 to 15 to 1 must return to their starting gain. The dip is the deepest period below the lower of the two codes' AC gains, and the sag of x is its largest fall below its level before the step. A line that does not move within the record, or a tail that closes slowly, therefore reads as an error. These figures come from `signoff sim signoff/wetcoil.toml code_step --corner CORNER` on commit d296232 with the drivers above and the x sag figure, the drivers, the bias cell and the decap as schematics with six cells extracted. The rail columns are the largest change of the per-period mean from its value before the step, over the four steps.
 
-| Step | Corner | Error at 50 ns | Dip | vcas | vlow | x |
-|---|---|---|---|---|---|---|
-| 7 to 8 | slow_cold | 0.001 dB | 0.35 dB | -37 mV | +38 mV | +51 mV |
-| 8 to 7 | slow_cold | 0.002 dB | 0.09 dB | -37 mV | +37 mV | +46 mV |
-| 1 to 15 | slow_cold | 0.001 dB | 0.00 dB | -34 mV | +35 mV | +46 mV |
-| 15 to 1 | slow_cold | 0.001 dB | 0.07 dB | -35 mV | +34 mV | +49 mV |
-| 7 to 8 | fast | 0.001 dB | 0.07 dB | -45 mV | +45 mV | +38 mV |
-| 8 to 7 | fast | 0.001 dB | 0.06 dB | -45 mV | +45 mV | +38 mV |
-| 1 to 15 | fast | 0.000 dB | 0.00 dB | -42 mV | +42 mV | +38 mV |
-| 15 to 1 | fast | 0.001 dB | 0.04 dB | -43 mV | +41 mV | +41 mV |
+| Corner | Settle error | Dip | vcas | vlow | x sag |
+|---|---|---|---|---|---|
+| slow_cold | 0.025 dB | 0.10 dB | -61 mV | +51 mV | 35 mV |
+| fast | 0.010 dB | 0.07 dB | -77 mV | +61 mV | 42 mV |
 
-x rises during the overlap, because twice as many units share the pair's current, and then follows vcas down by 20 to 30 mV before both recover. The dip of a carry at slow_cold falls in the first nanosecond, while the lines rise.
+The wider output stages move the rails about 60% further on a carry than the former ones did (vcas -37 mV at slow_cold and -45 mV at fast before), because their junction and channel charge is switched with the lines. x falls at most 42 mV, against M1's 0.147 V of room above saturation at slow and 0.17 V at slow_cold, and the row code_step_x_sag holds it within 100 mV. The bench runs trap at a fixed 10 ps step. The same bench at 5 ps (slow_cold, the former drivers) read every settled gain within 0.014 dB of the 10 ps run, every settle error within 0.0001 dB and every dip within 0.001 dB.
 
-The bench runs trap at a fixed 10 ps step. The same bench at 5 ps (slow_cold) read every settled gain within 0.014 dB of the 10 ps run, every settle error within 0.0001 dB and every dip within 0.001 dB.
+The stability_coupled bench gives these figures with 10 fF from each output to its own gate (`signoff sim`, same netlist). The common-mode minimum is now the low-frequency floor that every code shares, and the least common-mode mu at code 15 between 1.5 and 6 GHz is read from the same runs' S-parameters.
 
-The change adds about 0.09 mA to the supply current at typical (the vcas and vlow branches), 8.42 mA in all against 8.33 mA with the former drivers and bias in the same tree, both from a copy of the supply bench that also reads the pair's current, on the schematic with three drawn cells extracted (the supply bench with six gives 8.41 mA). Bias, drivers, rails, bank bias and detector then take 0.52 mA. The supply bench (`signoff sim`, slow and slow_cold, same netlist) gives M1 0.168 V above its saturation voltage at slow and 0.190 V at slow_cold (the bias replica 0.122 V and 0.153 V), and a carry takes x down by at most 20 mV at slow_cold. The settling does not rest on the pull-downs' strength. With 0.5 µm by 0.5 µm pull-downs the line of bit 3 falls from 90% to 10% of its swing in about 16 ns at slow_cold, and the bench still reads a settle error near 0.001 dB and a dip of 0.56 dB.
+| Corner | mu_min | mu_cc_min | Least cc, 1.5 to 6 GHz, code 15 |
+|---|---|---|---|
+| slow_cold | 1.0301 (code 0, 10 GHz) | 1.1361 (0.1 GHz) | 1.337 (3.16 GHz) |
+| fast | 1.0298 (code 0, 10 GHz) | 1.1359 (0.1 GHz) | 1.417 (3.16 GHz) |
+
+With 15 fF of coupling a copy of the slow_cold deck reduced to codes 14 and 15 gives 1.252 between 1.5 and 6 GHz. The supply bench at slow gives M1 0.147 V and the bias replica 0.118 V above their saturation voltages at code 15, with 8.16 mA (`signoff sim`, same netlist). The settling does not rest on the pull-downs' strength. With 0.5 µm by 0.5 µm pull-downs the line of bit 3 falls in about 17 ns at slow_cold, and the code-step rows still hold (see the planted faults in signoff/pending).
 
 ## Results
 
@@ -116,6 +116,10 @@ The first drivers put 2 pF of MIM on every gate line, for the common-mode hold a
 ### Common-mode hold of the lines at 2.2 GHz
 
 With the first cut of the new drivers (output pull-up 1 µm a unit on the line) the stability bench gave a least common-mode mu of 1.007 at 2.24 GHz, code 15, at slow_cold, against 1.136 at 0.1 GHz for the former drivers in the same tree. A line that is on is held only by its pull-up, whose resistance no longer has 2 pF beside it at RF. Pull-ups of 2 µm a unit restore 1.136, where 3 µm a unit gives nothing more. The faster rise that came with them, with the NOR pull-downs scaled alike, deepened the dip of a 7 to 8 carry at slow_cold from 0.28 dB to 0.54 dB, so the NOR pull-downs stay at 0.25 µm a unit (0.35 dB). Shown by the stability bench with its trim code fixed at 6 (the AC pick), slow_cold, and by the code_step bench, slow_cold, schematic with the three drawn cells extracted.
+
+### Common-mode loop with output-to-gate coupling
+
+With 10 fF from each output to its own input gate the stability_coupled bench, once it computed the common mode as well, gave a least common-mode mu of 1.0066 at 2.82 GHz, code 15, at slow_cold (0.902 with 15 fF). The on lines reached vcas only through pull-ups of 2 µm a unit, 89 Ω on the MSB line. A capacitor from each line to its rail would have brought back the rail excursions of the gain steps. Pull-ups of 6 µm and pull-downs of 7.5 µm a unit, about 30 Ω on the MSB line, remove the loop (1.337 at 3.16 GHz, the floor 1.136 at 0.1 GHz). Doubled NOR gates behind a fixed pin inverter first put the bit-3 line 0.3 ns behind bit 0 and doubled the dip of a 7 to 8 carry to 0.66 dB, and narrower pull-downs did not help, so the pin inverter and buffer now scale with the units too. The three attempts are recorded in doc/attempts (stability_coupled_cm-1 to -3), and the third stands. stability_coupled bench at slow_cold and fast, and code_step bench, the drivers as schematics with six cells extracted.
 
 ### Start-up with the larger coupling caps
 
