@@ -289,7 +289,7 @@ The macro was reviewed with six cells extracted by a clean-clone CI run, by read
 Bench times
 -----------
 
-Times are wall-clock seconds of each run in the CI run of commit a51b55c (``.ci/run`` in a fresh clone with an empty HOME, ``signoff run signoff/wetcoil.toml`` with six cells extracted, eight cores, 3036 s for the whole of CI), read from the times of the files that each run wrote. The spec check took 2378 s in all and the four planted faults 567 s. The searches now run with trap at 5 ps (the transient accuracy notes), so a bench that starts with a search takes about 260 to 340 s, against 86 to 135 s with gear at 20 ps.
+Times are wall-clock seconds of each run in the CI run of commit 4fb070f (``.ci/run`` in a fresh clone with an empty HOME, ``signoff run signoff/wetcoil.toml`` with six cells extracted, eight cores, 1353 s for the whole of CI), read from the times of the files that each run wrote. The spec check took 873 s in all and the four planted faults 363 s. A transistor search, trap at a fixed 10 ps with a pre-warped source, takes about 110 to 170 s of a bench's time.
 
 .. list-table::
    :header-rows: 1
@@ -297,48 +297,41 @@ Times are wall-clock seconds of each run in the CI run of commit a51b55c (``.ci/
    * - Bench
      - Seconds
      - Corner
-   * - gain
-     - 257 to 317
+   * - trimmed
+     - 326 to 380
      - each corner
    * - gain_range
-     - 271 to 329
-     - each corner, 10 mismatch samples at typical (268 to 319) and 10 at fast (264 to 302)
+     - 17 to 40
+     - 10 mismatch samples at typical (25 to 40) and 10 at fast (17 to 31)
    * - compression
-     - 348
+     - 231
      - slow
    * - tank_trim
-     - 322 (nominal), 570 and 583 (two searches)
-     - typical at lspread 0, -6 and +6
+     - 181 (one search), 308 and 329 (two searches)
+     - typical at lspread 0, +6 and -6
    * - tank_model
-     - 60 to 89
+     - 59 to 84
      - each corner at lspread -6, 0 and +6
-   * - model
-     - 318 to 393
-     - each corner
-   * - stability
-     - 281 to 340
-     - each corner
    * - stability_coupled
-     - 387
-     - slow_cold
+     - 19 and 27
+     - fast and slow_cold
    * - trim
-     - 298, 301 and 312
-     - typical, fast at -6%, slow at +6%
-   * - function
-     - 294 to 343
-     - each corner
+     - 186 and 167
+     - fast at -6%, slow at +6%
    * - startup
-     - 439 and 505
+     - 220 and 245
      - fast and slow_cold
    * - stress
-     - 157 and 199
+     - 168 and 197
      - fast at -20 C and 85 C
    * - code_step
-     - 266 and 306
+     - 286 and 357
      - fast and slow_cold
    * - supply
-     - 52 to 65
+     - 51 to 65
      - typical, slow and slow_cold
    * - detector, steer, cm_impedance, spiral, symmetry
-     - 0 to 9
+     - 0 to 11
      - each corner
+
+The planted faults took 23 s (steering, steer_monotonic at every corner with the array rebuilt), 66 s (bank, tank_resonance_model_high), 360 s (rails, code_step_x_sag at slow_cold and fast) and 340 s (weak pull-downs, code_step_settle at slow_cold and fast).

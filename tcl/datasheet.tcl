@@ -1154,6 +1154,28 @@ proc ::datasheet::bench_times {path} {
     return $times
 }
 
+# the opening paragraph of the Bench times section, which names the CI run and its time
+proc ::datasheet::bench_run_text {path} {
+    set text [read_text $path "design review"]
+    set start [string first "\nBench times\n-" $text]
+    if {$start < 0} {
+        error "$path has no section Bench times"
+    }
+    set lines [lrange [split [string range $text $start end] \n] 3 end]
+    set paragraph {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} {
+            if {[llength $paragraph]} break
+            continue
+        }
+        lappend paragraph [string trim $line]
+    }
+    if {[llength $paragraph] == 0 || [string match "..*" [lindex $paragraph 0]]} {
+        error "the Bench times section of $path does not open with a paragraph that names its run"
+    }
+    return [string map {`` `} [join $paragraph " "]]
+}
+
 proc ::datasheet::conditions_text {row corners} {
     set names [entry $row corners]
     if {[llength $names] == 0 && [entry $row samples] ne ""} {
@@ -1230,6 +1252,7 @@ proc ::datasheet::benches_text {settings} {
     lappend lines $text ""
     lappend lines "Run times are wall-clock seconds in CI, taken from the Bench times table of the design review,\
         because a run folder records no time for each bench. That table covers the macro's configuration only." ""
+    lappend lines [bench_run_text [path $settings review]] ""
     lappend lines [markdown_table {Bench Configuration Simulates Rows Corners {CI time (s)}} $rows]
     return "[join $lines \n]\n"
 }

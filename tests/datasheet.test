@@ -263,3 +263,11 @@ test datasheet-make-1 {make datasheet passes RUN to the generator and stops with
     set status [catch {exec make -s -C $::root datasheet RUN=build/tests/datasheet/nosuch 2>@1} output]
     list $status [string match "*make datasheet: no run folder build/tests/datasheet/nosuch*" $output]
 } -result {1 1}
+
+test datasheet-benches-2 {the bench index quotes the run of the bench times, and a table with no opening paragraph fails} -body {
+    set text [::datasheet::benches_text [::datasheet::test::settings tests/cases/datasheet/run]]
+    set path [file join $::root build tests datasheet review_bare.rst]
+    ::datasheet::test::spill $path "Design review\n=============\n\nBench times\n-----------\n\n.. list-table::\n   :header-rows: 1\n\n   * - Bench\n     - Seconds\n     - Corner\n"
+    list [regexp -line {^Times are wall-clock seconds of each run in a CI run of 1234 s\.$} $text] \
+        [catch {::datasheet::bench_run_text $path} message] [string match "*does not open with a paragraph*" $message]
+} -result {1 1 1}

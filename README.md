@@ -22,66 +22,71 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit a51b55c (`.ci/run` in a fresh clone with an empty HOME, 50 minutes 36 seconds on eight cores). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every transistor row simulates their extraction (capacitance only), with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the six cells extracted" instead. Every transient that reads an RF amplitude runs with trap integration at a step checked against half of it (doc/transient-accuracy.md). The rows of the benches model and tank_model come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The six analog configurations (signoff/wetcoil_input.toml, signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml, signoff/wetcoil_trim_switch.toml, signoff/wetcoil_trim.toml and signoff/wetcoil_detector.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: three of its four planted faults were caught, and the fourth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed in signoff/pending with their reasons and attempts.
+`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit 4fb070f (`.ci/run` in a fresh clone with an empty HOME, 22 minutes 33 seconds on eight cores, of which the macro's rows took 873 s and its planted faults 363 s). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every transistor row simulates their extraction (capacitance only), with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the six cells extracted" instead. Every transient that reads an RF amplitude runs with trap integration at a step checked against smaller steps, and the trim search drives a pre-warped source at a fixed 10 ps (doc/transient-accuracy.md).
+
+The rows of the specification after trim (gain, gain_stretch, gain_range, gain_step, gain_monotonic, stability, function, function_typical and model_agreement), with the project's stability_cm and trim_pick_loss_typical, come from one bench, trimmed, which runs the trim search once at each corner and every analysis at its pick. A failure of trimmed at a corner therefore fails all of those rows at that corner. The mismatch samples run the lighter gain_range bench, which tunes the tank to the trim code of largest AC gain. The rows of tank_model and the model's half of model_agreement come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The six analog configurations (signoff/wetcoil_input.toml, signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml, signoff/wetcoil_trim_switch.toml, signoff/wetcoil_trim.toml and signoff/wetcoil_detector.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: three of its four planted faults were caught, and the fourth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed in signoff/pending with their reasons and attempts.
 
 <!-- results: written by make datasheet from the run named below -->
-The table below comes from the run folder build/signoff/wetcoil at commit a51b55c, which ended SIGNOFF OPEN.
+The table below comes from the run folder build/signoff/wetcoil at commit 4fb070f, which ended SIGNOFF OPEN.
 
 | Row | Limit | Typical | Worst, where | Bench | Status |
 |---|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB, slow | gain | met with the six cells extracted |
-| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB, slow | gain | met with the six cells extracted (stretch row) |
-| Gain range, code 15 to code 1 | at least 20 dB | 23.3 dB | 23.2 dB, slow | gain_range | met with the six cells extracted |
-| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.227 dB | 0.311 dB, slow | gain_range | met with the six cells extracted |
-| Least gain step from one code to the next | at least 0 dB | 0.665 dB | 0.638 dB, slow | gain_range | met with the six cells extracted |
-| Gain range under mismatch | at least 20 dB | 10 samples: 23.2 to 23.4 dB | 23.2 dB, typical sample 7 | gain_range | met with the six cells extracted |
-| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.207 to 0.31 dB | 0.31 dB, typical sample 7 | gain_range | met with the six cells extracted |
-| Least gain step under mismatch | at least 0 dB | 10 samples: 0.654 to 0.672 dB | 0.654 dB, typical sample 4 | gain_range | met with the six cells extracted |
+| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB, slow | trimmed | met with the six cells extracted |
+| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB, slow | trimmed | met with the six cells extracted (stretch row) |
+| Gain range, code 15 to code 1 | at least 20 dB | 23.2 dB | 23.2 dB, slow | trimmed | met with the six cells extracted |
+| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.277 dB | 0.311 dB, slow | trimmed | met with the six cells extracted |
+| Least gain step from one code to the next | at least 0 dB | 0.659 dB | 0.638 dB, slow | trimmed | met with the six cells extracted |
+| Gain range under mismatch | at least 20 dB | 10 samples: 23.2 to 23.3 dB | 23.2 dB, typical sample 6 | gain_range | met with the six cells extracted |
+| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.2 to 0.313 dB | 0.313 dB, typical sample 6 | gain_range | met with the six cells extracted |
+| Least gain step under mismatch | at least 0 dB | 10 samples: 0.654 to 0.666 dB | 0.654 dB, typical sample 4 | gain_range | met with the six cells extracted |
 | Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.23 V, slow | compression | met with the six cells extracted |
 | Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.23 V, slow | compression | met with the six cells extracted (stretch row) |
-| Resonance error after trim, transistors | at most 3 % | 0.016 % (lspread=-6), 0.301 % (lspread=0), 0.836 % (lspread=6) | 0.836 %, typical lspread=6 | tank_trim | met with the six cells extracted |
-| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.111 dB (lspread=-6), 0 dB (lspread=0), 0.0952 dB (lspread=6) | 0.111 dB, typical lspread=-6 | tank_trim | met with the six cells extracted |
+| Resonance error after trim, transistors | at most 3 % | 0.016 % (lspread=-6), 0.388 % (lspread=0), 0.836 % (lspread=6) | 0.836 %, typical lspread=6 | tank_trim | met with the six cells extracted |
+| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.117 dB (lspread=-6), 0 dB (lspread=0), 0.0899 dB (lspread=6) | 0.117 dB, typical lspread=-6 | tank_trim | met with the six cells extracted |
 | Resonance error after trim, model | at most 3 % | 0.151 % (lspread=-6), 0.353 % (lspread=0), 0.406 % (lspread=6) | 0.716 %, slow lspread=-6 | tank_model | met on the model |
 | Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.144 dB (lspread=-6), 0 dB (lspread=0), 0.101 dB (lspread=6) | 0.255 dB, slow lspread=-6 | tank_model | met on the model |
-| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, fast | stability | met with the six cells extracted |
+| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, fast | trimmed | met with the six cells extracted |
 | Supply current, maximum code | at most 12 mA | 8.77 mA | 8.77 mA, typical | supply | met with the six cells extracted |
 | Peak detector settling after an amplitude step | at most 10 ns | 7.96 ns | 8.33 ns, slow | detector | met with the six cells extracted |
-| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.3 dB | 17.3 dB, typical | function | met with the six cells extracted |
-| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.3 dB | 15.1 dB, slow | function | met with the six cells extracted |
-| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0639 dB | 0.0868 dB, fast | model | met on the model |
+| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.3 dB | 17.3 dB, typical | trimmed | met with the six cells extracted |
+| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.3 dB | 15.1 dB, slow | trimmed | met with the six cells extracted |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0693 dB | 0.0868 dB, fast | trimmed | met on the model against the six cells extracted |
 | Inductance of the chosen spiral at 2.44 GHz | 3.5 to 6 nH | 3.53 nH | 3.53 nH, typical | spiral | met on the spiral model |
 | Quality factor of the chosen spiral at 2.44 GHz, stated | stated | 16.1 | 16.1, typical | spiral | stated on the spiral model (stretch row) |
 | Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.207 dB | 0.274 dB, slow | steer | missed with the six cells extracted, pending |
 | Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.641 dB, slow | steer | met with the six cells extracted |
-| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 174 ohm | 183 ohm, fast | cm_impedance | met with the six cells extracted |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 185 ohm | 196 ohm, slow_cold | cm_impedance | met with the six cells extracted |
 | Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.289 dB, fast sample 6 | gain_range | met with the six cells extracted |
 | Largest difference of the extracted capacitance of outp and outn to gnd in a drawn cell on the tank, in percent of the smaller | at most 10 % | 0.215 % | 0.215 %, typical | symmetry | met with the six cells extracted |
-| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.16 | 1.14, fast | stability | met with the six cells extracted |
+| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code, picked trim code | at least 1 | 1.16 | 1.14, fast | trimmed | met with the six cells extracted |
 | Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03, slow_cold | stability_coupled | met with the six cells extracted |
+| Least common-mode stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.14, fast | stability_coupled | met with the six cells extracted |
 | Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.147 V, slow | supply | met with the six cells extracted |
 | Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.118 V, slow | supply | met with the six cells extracted |
-| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.1, fast lspread=-6 | trim | met with the six cells extracted |
-| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.2, slow lspread=6 | trim | met with the six cells extracted |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0.0053 dB | 0.0053 dB, typical | trim | met with the six cells extracted |
+| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.2, fast lspread=-6 | trim | met with the six cells extracted |
+| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.25, slow lspread=6 | trim | met with the six cells extracted |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0 dB | 0 dB, typical | trimmed | met with the six cells extracted |
 | AC gain at 2.44 GHz of the best trim code less that of the search's pick, fast, inductance -6% | at most 0.05 dB | not run at typical | 0 dB, fast lspread=-6 | trim | met with the six cells extracted |
 | AC gain at 2.44 GHz of the best trim code less that of the search's pick, slow, inductance +6% | at most 0.05 dB | not run at typical | 0 dB, slow lspread=6 | trim | met with the six cells extracted |
 | Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 18.7 dB, slow_cold | startup | met with the six cells extracted |
 | Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.304 %, slow_cold | startup | met with the six cells extracted |
-| Gain error 50 ns after a gain code change against the final gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.00262 dB, slow_cold | code_step | met with the six cells extracted |
-| Largest dip below the lower of the two codes' gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.352 dB, slow_cold | code_step | met with the six cells extracted |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.82 V, fast temp=-20 | stress | missed with the six cells extracted, pending |
-| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.67 V, fast temp=-20 | stress | missed with the six cells extracted, pending |
+| Gain error against the AC gain of the new code at the same trim code, 50 ns after a gain code change and at the end of its record, with the return of a round trip to its starting gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.025 dB, slow_cold | code_step | met with the six cells extracted |
+| Largest dip below the lower of the two codes' AC gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.104 dB, slow_cold | code_step | met with the six cells extracted |
+| Largest fall of x below its level before a gain code change, either side, same steps; the rails must take the line charge without letting x take M1 out of saturation, which has 0.15 V of room at the low supply | at most 100 mV | not run at typical | 41.7 mV, fast | code_step | met with the six cells extracted |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.79 V, fast temp=-20 | stress | missed with the six cells extracted, pending |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.63 V, fast temp=-20 | stress | missed with the six cells extracted, pending |
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the six cells extracted |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the six cells extracted |
+| Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 %, typical lspread=6 | tank_model | met on the model |
 <!-- end of results -->
 
 The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md lists every bench with the rows it feeds, its corners and its run time in CI. The crossings of the supply, temperature, process and passives that the corners leave out were run once outside CI (doc/crossings.md).
 
 ## Set-up
 
-`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit a51b55c it took 51 minutes on eight cores.
+`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit 4fb070f it took 22 minutes 33 seconds on eight cores.
 
-The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took 49 minutes of that CI run (2378 s for the rows and 567 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules` and `signoff run` on each of the seven configurations in signoff/.
+The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took about 21 minutes of that CI run (873 s for the rows and 363 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules` and `signoff run` on each of the seven configurations in signoff/.
 
 | Command | What it does |
 |---|---|

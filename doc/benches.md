@@ -5,27 +5,26 @@ Every [[bench]] of the macro's configuration and of the six analog configuration
 
 Run times are wall-clock seconds in CI, taken from the Bench times table of the design review, because a run folder records no time for each bench. That table covers the macro's configuration only.
 
+Times are wall-clock seconds of each run in the CI run of commit 4fb070f (`.ci/run` in a fresh clone with an empty HOME, `signoff run signoff/wetcoil.toml` with six cells extracted, eight cores, 1353 s for the whole of CI), read from the times of the files that each run wrote. The spec check took 873 s in all and the four planted faults 363 s. A transistor search, trap at a fixed 10 ps with a pre-warped source, takes about 110 to 170 s of a bench's time.
+
 | Bench | Configuration | Simulates | Rows | Corners | CI time (s) |
 |---|---|---|---|---|---|
-| gain | signoff/wetcoil.toml | Trim search, then the ac gain at 2.44 GHz at code 15 and the picked trim code (`tclsh benches/gain.tcl`) | gain, gain_stretch | every corner | 257 to 317, each corner |
-| gain_range | signoff/wetcoil.toml | Trim search, the ac gain at 2.44 GHz at codes 1 to 15, and the gain from 1.5 to 3.5 GHz at codes 1, 3, 7 and 15 (`tclsh benches/gain_range.tcl`) | gain_range, gain_step, gain_monotonic, gain_range_mismatch, gain_step_mismatch, gain_monotonic_mismatch, gain_step_mismatch_fast | every corner; fast, 10 mismatch samples; typical, 10 mismatch samples | 271 to 329, each corner, 10 mismatch samples at typical (268 to 319) and 10 at fast (264 to 302) |
-| compression | signoff/wetcoil.toml | Trim search, then a transient at code 15 whose source steps from 10 to 400 mV, read at 2.44 GHz at every step (`tclsh benches/compression.tcl`) | compression, compression_stretch | slow | 348, slow |
-| tank_trim | signoff/wetcoil.toml | Trim search at an inductance spread, the gain peak from 2.04 to 2.84 GHz, and the gain against a second search at nominal inductance (`tclsh benches/tank_trim.tcl`) | tank_resonance, tank_gain | typical at lspread -6, 0, 6 | 322 (nominal), 570 and 583 (two searches), typical at lspread 0, -6 and +6 |
-| stability | signoff/wetcoil.toml | Trim search, then four-port s-parameters from 0.1 to 10 GHz at every gain code, differential and common-mode mu (`tclsh benches/stability.tcl`) | stability, stability_cm | every corner | 281 to 340, each corner |
-| trim | signoff/wetcoil.toml | The trim search alone, all sixteen detector readings and the interpolated peak, then the ac gain of every trim code and the gain that the pick gives up (`tclsh wetcoil.tcl trim`) | trim_peak_fast, trim_peak_slow, trim_pick_loss_typical, trim_pick_loss_fast, trim_pick_loss_slow | fast at lspread -6; slow at lspread 6; typical | 298, 301 and 312, typical, fast at -6%, slow at +6% |
-| stability_coupled | signoff/wetcoil.toml | The stability bench on a top level with 10 fF from each output to its own input gate (`tclsh benches/stability.tcl coupled`) | stability_coupled | slow_cold | 387, slow_cold |
-| function | signoff/wetcoil.toml | The whole macro from power-up, then a 20 mV burst at 2.44 GHz, transient gain (`tclsh benches/function.tcl`) | function_typical, function | every corner; typical | 294 to 343, each corner |
-| startup | signoff/wetcoil.toml | Supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current (`tclsh benches/startup.tcl`) | startup_gain, startup_current | slow_cold, fast | 439 and 505, fast and slow_cold |
-| stress | signoff/wetcoil.toml | Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold (`tclsh benches/stress.tcl`) | stress_gate, stress_drain, stress_gate_swing, stress_drain_swing | fast at temp -20, 85 | 157 and 199, fast at -20 C and 85 C |
-| code_step | signoff/wetcoil.toml | The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period and the excursions of vcas, vlow and x (`tclsh benches/code_step.tcl`) | code_step_settle, code_step_dip | slow_cold, fast | 266 and 306, fast and slow_cold |
-| model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the model's gain at 2.44 GHz against the transistors (`tclsh benches/model.tcl`) | model_agreement | every corner | 318 to 393, each corner |
-| tank_model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model (`tclsh benches/tank_trim.tcl model`) | tank_resonance_model, tank_gain_model | every corner at lspread -6, 0, 6 | 60 to 89, each corner at lspread -6, 0 and +6 |
-| symmetry | signoff/wetcoil.toml | The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists (`tclsh benches/symmetry.tcl wetcoil_steer wetcoil_trim wetcoil_detector`) | output_symmetry | typical only, because it reads the extracted capacitance of the drawn cells on the tank, which no corner changes | 0 to 9, each corner |
-| supply | signoff/wetcoil.toml | wetcoil supply current and headroom after power-up, code 15, no input (benches/supply.sp) | supply_current, headroom_m1, headroom_replica | slow, slow_cold; typical | 52 to 65, typical, slow and slow_cold |
-| detector | signoff/wetcoil.toml | wetcoil detector, 2:1 amplitude steps at 2.44 GHz (benches/detector.sp), then `tclsh benches/detector_settle.tcl` | detector_settling | every corner | 0 to 9, each corner |
-| spiral | signoff/wetcoil.toml | wetcoil spiral inductance and quality factor at 2.44 GHz (benches/spiral.sp) | spiral_inductance, spiral_q | typical only, because the spiral model follows from its geometry, and its temperature is set by the spiral tool | 0 to 9, each corner |
-| steer | signoff/wetcoil.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_step, steer_monotonic | every corner | 0 to 9, each corner |
-| cm_impedance | signoff/wetcoil.toml | wetcoil common-mode impedance at the outputs, 4 to 6 GHz, trim codes 0 and 15 (benches/cm_impedance.sp) | cm_impedance | every corner | 0 to 9, each corner |
+| trimmed | signoff/wetcoil.toml | Trim search, then at its pick the ac gain of codes 1 to 15, the ac gain of every trim code, the gain from 1.5 to 3.5 GHz at codes 1, 3, 7 and 15, four-port s-parameters from 0.1 to 10 GHz at every gain code with differential and common-mode mu, the whole macro from power-up with a 20 mV burst, and the Verilog-A model fitted at the corner after its own search (`tclsh benches/trimmed.tcl`) | gain, gain_stretch, gain_range, gain_step, gain_monotonic, stability, function_typical, function, model_agreement, stability_cm, trim_pick_loss_typical | every corner; typical | 326 to 380, each corner |
+| gain_range | signoff/wetcoil.toml | The trim code of largest ac gain at code 15, then the ac gain at 2.44 GHz at codes 1 to 15 (`tclsh benches/gain_range.tcl`) | gain_range_mismatch, gain_step_mismatch, gain_monotonic_mismatch, gain_step_mismatch_fast | fast, 10 mismatch samples; typical, 10 mismatch samples | 17 to 40, 10 mismatch samples at typical (25 to 40) and 10 at fast (17 to 31) |
+| compression | signoff/wetcoil.toml | Trim search, then a transient at code 15 whose source steps from 10 to 400 mV, read at 2.44 GHz at every step (`tclsh benches/compression.tcl`) | compression, compression_stretch | slow | 231, slow |
+| tank_trim | signoff/wetcoil.toml | Trim search at an inductance spread, the gain peak from 2.04 to 2.84 GHz, and the gain against a second search at nominal inductance (`tclsh benches/tank_trim.tcl`) | tank_resonance, tank_gain | typical at lspread -6, 0, 6 | 181 (one search), 308 and 329 (two searches), typical at lspread 0, +6 and -6 |
+| trim | signoff/wetcoil.toml | The trim search alone, all sixteen detector readings and the interpolated peak, then the ac gain of every trim code and the gain that the pick gives up (`tclsh wetcoil.tcl trim`) | trim_peak_fast, trim_peak_slow, trim_pick_loss_fast, trim_pick_loss_slow | fast at lspread -6; slow at lspread 6 | 186 and 167, fast at -6%, slow at +6% |
+| stability_coupled | signoff/wetcoil.toml | The trim code of largest ac gain, then four-port s-parameters of both modes at every gain code on a top level with 10 fF from each output to its own input gate (`tclsh benches/stability_coupled.tcl`) | stability_coupled, stability_coupled_cm | slow_cold; slow_cold, fast | 19 and 27, fast and slow_cold |
+| startup | signoff/wetcoil.toml | The trim code of largest ac gain, then supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current (`tclsh benches/startup.tcl`) | startup_gain, startup_current | slow_cold, fast | 220 and 245, fast and slow_cold |
+| stress | signoff/wetcoil.toml | Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold (`tclsh benches/stress.tcl`) | stress_gate, stress_drain, stress_gate_swing, stress_drain_swing | fast at temp -20, 85 | 168 and 197, fast at -20 C and 85 C |
+| code_step | signoff/wetcoil.toml | The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period against the AC gain of each code, the excursions of vcas and vlow, and the sag and overshoot of x (`tclsh benches/code_step.tcl`) | code_step_settle, code_step_dip, code_step_x_sag | slow_cold, fast | 286 and 357, fast and slow_cold |
+| tank_model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model (`tclsh benches/tank_trim.tcl model`) | tank_resonance_model, tank_gain_model, tank_resonance_model_high | every corner at lspread -6, 0, 6; typical at lspread 6 | 59 to 84, each corner at lspread -6, 0 and +6 |
+| symmetry | signoff/wetcoil.toml | The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists (`tclsh benches/symmetry.tcl wetcoil_steer wetcoil_trim wetcoil_detector`) | output_symmetry | typical only, because it reads the extracted capacitance of the drawn cells on the tank, which no corner changes | 0 to 11, each corner |
+| supply | signoff/wetcoil.toml | wetcoil supply current and headroom after power-up, code 15, no input (benches/supply.sp) | supply_current, headroom_m1, headroom_replica | slow, slow_cold; typical | 51 to 65, typical, slow and slow_cold |
+| detector | signoff/wetcoil.toml | wetcoil detector, 2:1 amplitude steps at 2.44 GHz (benches/detector.sp), then `tclsh benches/detector_settle.tcl` | detector_settling | every corner | 0 to 11, each corner |
+| spiral | signoff/wetcoil.toml | wetcoil spiral inductance and quality factor at 2.44 GHz (benches/spiral.sp) | spiral_inductance, spiral_q | typical only, because the spiral model follows from its geometry, and its temperature is set by the spiral tool | 0 to 11, each corner |
+| steer | signoff/wetcoil.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_step, steer_monotonic | every corner | 0 to 11, each corner |
+| cm_impedance | signoff/wetcoil.toml | wetcoil common-mode impedance at the outputs, 4 to 6 GHz, trim codes 0 and 15 (benches/cm_impedance.sp) | cm_impedance | every corner | 0 to 11, each corner |
 | input_coupling | signoff/wetcoil_input.toml | wetcoil_input gate amplitude over pin amplitude at 2.44 GHz (benches/input_coupling.sp) | input_coupling | every corner | not in the design review |
 | core_gm | signoff/wetcoil_core.toml | wetcoil_core transconductance a side at its operating point, gain code 15 (benches/core_gm.sp) | core_gm | every corner | not in the design review |
 | steer | signoff/wetcoil_steer.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_array_monotonic | every corner | not in the design review |

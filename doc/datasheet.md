@@ -21,7 +21,7 @@ wetcoil is a 2.44 GHz differential transmit driver for the telemetry radio of a 
 
 A pseudo-differential common-source pair turns the input into current, and each side's current is split among fifteen equal cascode units that pass it either to the tank or to vdd. The same fifteen units a side are on at every code, so the impedance at the pair's drains, the supply current and the operating point do not change with the gain code. This constant-impedance current steering is the technique that sets the design apart.
 
-This datasheet was generated at commit a51b55c from the run folder build/signoff/wetcoil, which ended SIGNOFF OPEN.
+This datasheet was generated at commit 4fb070f from the run folder build/signoff/wetcoil, which ended SIGNOFF OPEN.
 The working tree held uncommitted changes to tracked files when it was generated.
 
 ## Pins
@@ -56,16 +56,16 @@ Figures come from the run named above. The worst figure is the one nearest a lim
 |---|---|---|---|---|---|---|
 | Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB | slow | six cells extracted | met |
 | Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB | slow | six cells extracted | met (stretch) |
-| Gain range, code 15 to code 1 | at least 20 dB | 23.3 dB | 23.2 dB | slow | six cells extracted | met |
-| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.227 dB | 0.311 dB | slow | six cells extracted | met |
-| Least gain step from one code to the next | at least 0 dB | 0.665 dB | 0.638 dB | slow | six cells extracted | met |
-| Gain range under mismatch | at least 20 dB | 10 samples: 23.2 to 23.4 dB | 23.2 dB | typical sample 7 | six cells extracted | met |
-| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.207 to 0.31 dB | 0.31 dB | typical sample 7 | six cells extracted | met |
-| Least gain step under mismatch | at least 0 dB | 10 samples: 0.654 to 0.672 dB | 0.654 dB | typical sample 4 | six cells extracted | met |
+| Gain range, code 15 to code 1 | at least 20 dB | 23.2 dB | 23.2 dB | slow | six cells extracted | met |
+| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.277 dB | 0.311 dB | slow | six cells extracted | met |
+| Least gain step from one code to the next | at least 0 dB | 0.659 dB | 0.638 dB | slow | six cells extracted | met |
+| Gain range under mismatch | at least 20 dB | 10 samples: 23.2 to 23.3 dB | 23.2 dB | typical sample 6 | six cells extracted | met |
+| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.2 to 0.313 dB | 0.313 dB | typical sample 6 | six cells extracted | met |
+| Least gain step under mismatch | at least 0 dB | 10 samples: 0.654 to 0.666 dB | 0.654 dB | typical sample 4 | six cells extracted | met |
 | Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.23 V | slow | six cells extracted | met |
 | Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.23 V | slow | six cells extracted | met (stretch) |
-| Resonance error after trim, transistors | at most 3 % | 0.016 % (lspread=-6), 0.301 % (lspread=0), 0.836 % (lspread=6) | 0.836 % | typical lspread=6 | six cells extracted | met |
-| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.111 dB (lspread=-6), 0 dB (lspread=0), 0.0952 dB (lspread=6) | 0.111 dB | typical lspread=-6 | six cells extracted | met |
+| Resonance error after trim, transistors | at most 3 % | 0.016 % (lspread=-6), 0.388 % (lspread=0), 0.836 % (lspread=6) | 0.836 % | typical lspread=6 | six cells extracted | met |
+| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.117 dB (lspread=-6), 0 dB (lspread=0), 0.0899 dB (lspread=6) | 0.117 dB | typical lspread=-6 | six cells extracted | met |
 | Resonance error after trim, model | at most 3 % | 0.151 % (lspread=-6), 0.353 % (lspread=0), 0.406 % (lspread=6) | 0.716 % | slow lspread=-6 | model | met |
 | Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.144 dB (lspread=-6), 0 dB (lspread=0), 0.101 dB (lspread=6) | 0.255 dB | slow lspread=-6 | model | met |
 | Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03 | fast | six cells extracted | met |
@@ -73,31 +73,34 @@ Figures come from the run named above. The worst figure is the one nearest a lim
 | Peak detector settling after an amplitude step | at most 10 ns | 7.96 ns | 8.33 ns | slow | six cells extracted | met |
 | Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.3 dB | 17.3 dB | typical | six cells extracted | met |
 | Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.3 dB | 15.1 dB | slow | six cells extracted | met |
-| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0639 dB | 0.0868 dB | fast | model | met |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0693 dB | 0.0868 dB | fast | model against six cells extracted | met |
 | Inductance of the chosen spiral at 2.44 GHz | 3.5 to 6 nH | 3.53 nH | 3.53 nH | typical | spiral model | met |
 | Quality factor of the chosen spiral at 2.44 GHz, stated | stated | 16.1 | 16.1 | typical | spiral model | stated (stretch) |
 | Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.207 dB | 0.274 dB | slow | six cells extracted | unmet, pending |
 | Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.641 dB | slow | six cells extracted | met |
-| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 174 ohm | 183 ohm | fast | six cells extracted | met |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 185 ohm | 196 ohm | slow_cold | six cells extracted | met |
 | Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.289 dB | fast sample 6 | six cells extracted | met |
 | Largest difference of the extracted capacitance of outp and outn to gnd in a drawn cell on the tank, in percent of the smaller | at most 10 % | 0.215 % | 0.215 % | typical | six cells extracted | met |
-| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.16 | 1.14 | fast | six cells extracted | met |
+| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code, picked trim code | at least 1 | 1.16 | 1.14 | fast | six cells extracted | met |
 | Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03 | slow_cold | six cells extracted | met |
+| Least common-mode stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.14 | fast | six cells extracted | met |
 | Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.147 V | slow | six cells extracted | met |
 | Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.118 V | slow | six cells extracted | met |
-| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.1 | fast lspread=-6 | six cells extracted | met |
-| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.2 | slow lspread=6 | six cells extracted | met |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0.0053 dB | 0.0053 dB | typical | six cells extracted | met |
+| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.2 | fast lspread=-6 | six cells extracted | met |
+| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.25 | slow lspread=6 | six cells extracted | met |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0 dB | 0 dB | typical | six cells extracted | met |
 | AC gain at 2.44 GHz of the best trim code less that of the search's pick, fast, inductance -6% | at most 0.05 dB | not run at typical | 0 dB | fast lspread=-6 | six cells extracted | met |
 | AC gain at 2.44 GHz of the best trim code less that of the search's pick, slow, inductance +6% | at most 0.05 dB | not run at typical | 0 dB | slow lspread=6 | six cells extracted | met |
 | Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 18.7 dB | slow_cold | six cells extracted | met |
 | Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.304 % | slow_cold | six cells extracted | met |
-| Gain error 50 ns after a gain code change against the final gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.00262 dB | slow_cold | six cells extracted | met |
-| Largest dip below the lower of the two codes' gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.352 dB | slow_cold | six cells extracted | met |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.82 V | fast temp=-20 | six cells extracted | unmet, pending |
-| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.67 V | fast temp=-20 | six cells extracted | unmet, pending |
+| Gain error against the AC gain of the new code at the same trim code, 50 ns after a gain code change and at the end of its record, with the return of a round trip to its starting gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.025 dB | slow_cold | six cells extracted | met |
+| Largest dip below the lower of the two codes' AC gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.104 dB | slow_cold | six cells extracted | met |
+| Largest fall of x below its level before a gain code change, either side, same steps; the rails must take the line charge without letting x take M1 out of saturation, which has 0.15 V of room at the low supply | at most 100 mV | not run at typical | 41.7 mV | fast | six cells extracted | met |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.79 V | fast temp=-20 | six cells extracted | unmet, pending |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.63 V | fast temp=-20 | six cells extracted | unmet, pending |
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V | fast temp=85 | six cells extracted | met |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V | fast temp=-20 | six cells extracted | met |
+| Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 % | typical lspread=6 | model | met |
 
 ### Unmet rows
 
@@ -105,17 +108,17 @@ These rows are listed in signoff/pending. The figure is the worst of this run, a
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| steer_step | 0.274 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI run of a51b55c); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
-| stress_gate | 1.82 V | 1.82 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of a51b55c; gear at 20 ps had read 1.77 V); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.20 V peak differential at the input pins at fast and -20 C, the datasheet's rating |
-| stress_drain | 1.67 V | 1.67 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of a51b55c; gear at 20 ps had read 1.62 V); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.20 V peak differential at the input pins |
+| steer_step | 0.274 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI runs of a51b55c and 4fb070f); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
+| stress_gate | 1.79 V | 1.79 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted and the drivers of about 30 ohm as schematic, CI run of 4fb070f; 1.82 V with the former drivers in the CI run of a51b55c); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.25 V peak differential at the input pins at fast and -20 C in the CI run of 4fb070f, the datasheet's rating |
+| stress_drain | 1.63 V | 1.63 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of 4fb070f; 1.67 V in the CI run of a51b55c); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.25 V peak differential at the input pins |
 
 ## Ratings
 
 | Rating | Value | Where | Source |
 |---|---|---|---|
-| Absolute maximum input, the largest at which every stress row holds | 0.201 V peak differential | fast temp=-20 | stress bench, held_input_vpk |
-| Next input level of the stress bench, where a stress row is missed | 0.253 V peak differential | fast temp=-20 | stress bench, missed_input_vpk |
-| Inductance covered by the trim, every corner | -10.8 to +11 % of the tool's value | fast, slow, slow_cold, typical | model bench, trim_low_pct and trim_high_pct |
+| Absolute maximum input, the largest at which every stress row holds | 0.251 V peak differential | fast temp=-20 | stress bench, held_input_vpk |
+| Next input level of the stress bench, where a stress row is missed | 0.315 V peak differential | fast temp=-20 | stress bench, missed_input_vpk |
+| Inductance covered by trim codes 1 to 14, every corner | -9.36 to +8.38 % of the tool's value | fast, slow, slow_cold, typical | trimmed bench's model, trim_low_pct and trim_high_pct |
 
 The input is the differential peak at the input pins, the least over the stress bench's corners. The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out at code 14 to 3 dB past its compression, and the rating is the highest level below the first that misses a stress row. It is an absolute maximum because above it an out steering unit exceeds the kit's 1.65 V from gate to any terminal or 1.5 V from drain to source (SG13G2 Process Specification, section 2.1). The two stress rows past compression are out of reach after the attempts that signoff/pending lists, so an upstream stage at full power must not drive the input beyond this level.
 
@@ -137,42 +140,42 @@ Each side of the tank is a square TopMetal2 spiral, modelled by the spiral tool 
 
 ![gain_frequency](plots/gain_frequency.png)
 
-Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (gain_range bench, gain_frequency.csv). From the run build/signoff/wetcoil, commit a51b55c, transistors with the six cells extracted.
+Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (trimmed bench, gain_frequency.csv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
 
 ![gain_code](plots/gain_code.png)
 
-Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (gain_range bench, gainN_db). From the run build/signoff/wetcoil, commit a51b55c, transistors with the six cells extracted.
+Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (trimmed bench, gainN_db). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
 
 ![trim_readings](plots/trim_readings.png)
 
-The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv). From the run build/signoff/wetcoil, commit a51b55c, transistors with the six cells extracted.
+The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
 
 ![compression](plots/compression.png)
 
-Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit a51b55c, transistors with the six cells extracted.
+Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
 
 ## Drawn cells
 
 ![wetcoil_input](plots/wetcoil_input.png)
 
-wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_input.gds at commit a51b55c.
+wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_input.gds at commit 4fb070f.
 
 ![wetcoil_core](plots/wetcoil_core.png)
 
-wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_core.gds at commit a51b55c.
+wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_core.gds at commit 4fb070f.
 
 ![wetcoil_steer](plots/wetcoil_steer.png)
 
-wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer.gds at commit a51b55c.
+wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer.gds at commit 4fb070f.
 
 ![wetcoil_trim_switch](plots/wetcoil_trim_switch.png)
 
-wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim_switch.gds at commit a51b55c.
+wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim_switch.gds at commit 4fb070f.
 
 ![wetcoil_trim](plots/wetcoil_trim.png)
 
-wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim.gds at commit a51b55c.
+wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim.gds at commit 4fb070f.
 
 ![wetcoil_detector](plots/wetcoil_detector.png)
 
-wetcoil_detector, 49.7 by 90.8 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_detector.gds at commit a51b55c.
+wetcoil_detector, 49.7 by 90.8 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_detector.gds at commit 4fb070f.

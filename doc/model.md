@@ -35,29 +35,29 @@ The 1 dB input of the tanh is 0.7127 isat/gm, found by quadrature of its fundame
 
 ## Agreement with the transistors
 
-The figures below come from `signoff run signoff/wetcoil.toml` in the CI run of commit c1644e9. The transistor gain simulates wetcoil_core, wetcoil_steer and wetcoil_trim_switch from their extraction and the other cells as schematics, and the model is fitted to block simulations of the same netlists at the same corner. Each gain is at code 15 and 2.44 GHz after its own trim search.
+The figures below come from the trimmed bench in the CI run of commit 4fb070f. The transistor gain simulates the six drawn cells from their extraction and the other cells as schematics, and the model is fitted to block simulations of the same netlists at the same corner. Each gain is at code 15 and 2.44 GHz after its own trim search, both searches with trap at a fixed 10 ps and a pre-warped source.
 
 | Corner | Transistor trim code | Transistor gain (dB) | Model trim code | Model gain (dB) | Difference (dB) |
 |---|---|---|---|---|---|
-| typical | 6 | 17.13 | 7 | 17.19 | 0.053 |
-| slow | 5 | 15.54 | 5 | 15.52 | 0.022 |
-| slow_cold | 5 | 18.15 | 5 | 18.11 | 0.042 |
-| fast | 8 | 18.21 | 9 | 18.26 | 0.043 |
+| typical | 7 | 17.734 | 6 | 17.664 | 0.069 |
+| slow | 5 | 16.024 | 5 | 15.968 | 0.056 |
+| slow_cold | 5 | 18.676 | 5 | 18.599 | 0.077 |
+| fast | 9 | 18.877 | 9 | 18.790 | 0.087 |
 
-The model's detector is a rectified mean of the output and not the follower peak detector of the macro, and the two searches pick neighbouring codes at typical and fast. Near the resonance the gain changes by about 0.1 dB from one code to the next (0.09 dB from code 6 to 7 at typical, from the block results of that run).
+The model's detector is a rectified mean of the output and not the follower peak detector of the macro, and at typical the two searches pick neighbouring codes. Near the resonance the gain changes by under 0.01 dB from one code to the next (17.728 dB at code 6 and 17.734 dB at code 7 on the transistors at typical, same run).
 
-In the same run the model's search at -6, 0 and +6% left the resonance at most 2.14% from 2.44 GHz (slow, -6%) and the gain at most 0.264 dB from its value at nominal inductance (slow, +6%). At typical the model gives 1.33% and 0.122 dB where the transistors give 1.93% and 0.098 dB.
+In the same run the model's search at -6, 0 and +6% left the resonance at most 0.72% from 2.44 GHz (slow, -6%) and the gain at most 0.255 dB from its value at nominal inductance (slow, -6%). At typical with the inductance 6% high the transistors give 0.84% and the model 0.41%.
 
-The bench also prints the inductance spread at which the tank resonates at 2.44 GHz with the bank at code 15 (trim_low_pct) and at code 0 (trim_high_pct), and the capacitance a side at gain code 15 and trim code 0 with the class-E load (fixed_capacitance_pf).
+The trimmed bench also prints the inductance spread at which the tank resonates at 2.44 GHz with the bank at code 14 (trim_low_pct) and at code 1 (trim_high_pct), the ends of the codes that the search can pick, and the capacitance a side at gain code 15 and trim code 0 with the class-E load (fixed_capacitance_pf).
 
-| Corner | Code 15 (%) | Code 0 (%) | Capacitance a side (pF) |
+| Corner | Code 14 (%) | Code 1 (%) | Capacitance a side (pF) |
 |---|---|---|---|
-| typical | -11.0 | +16.0 | 1.048 |
-| slow | -14.3 | +14.4 | 1.065 |
-| slow_cold | -14.5 | +14.1 | 1.064 |
-| fast | -7.3 | +17.8 | 1.030 |
+| typical | -12.9 | +10.4 | 1.077 |
+| slow | -16.0 | +8.6 | 1.094 |
+| slow_cold | -16.2 | +8.4 | 1.094 |
+| fast | -9.4 | +12.4 | 1.059 |
 
-The search rejects a pick at code 0 or 15, so the usable range is about one step (1.5% of inductance) inside these ends. The narrowest end is fast at -7.3%, where the transistor search at -6% peaks at code 12.8 (row trim_peak_fast).
+Every corner covers -9.4% to +8.4%, which is the trim range of the datasheet. The narrowest ends are fast at -9.4% and slow_cold at +8.4%. On the transistors the search at fast and -6% peaks at code 13.18 and at slow and +6% at code 2.25 (rows trim_peak_fast and trim_peak_slow, same run).
 
 ## Trim search and sweep on the model
 
