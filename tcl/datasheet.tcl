@@ -326,7 +326,7 @@ proc ::datasheet::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[catch {::csv::split $line} fields] || [llength $fields] != 5} {
+        if {![::csv::iscomplete $line] || [catch {::csv::split $line} fields] || [llength $fields] != 5} {
             error "line $number of $path is not five fields: '$line'"
         }
         lassign $fields row where value unit netlist

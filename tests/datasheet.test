@@ -271,3 +271,9 @@ test datasheet-benches-2 {the bench index quotes the run of the bench times, and
     list [regexp -line {^Times are wall-clock seconds of each run in a CI run of 1234 s\.$} $text] \
         [catch {::datasheet::bench_run_text $path} message] [string match "*does not open with a paragraph*" $message]
 } -result {1 1 1}
+
+test datasheet-fail-9 {a line of values.csv with an unbalanced quote fails} -body {
+    set path [file join $::root build tests datasheet quote_values.csv]
+    ::datasheet::test::spill $path "row,where,value,unit,netlist\ngain,slow,15.5,dB,\"schematic\n"
+    list [catch {::datasheet::read_values $path} message] [string match "line 2 of *quote_values.csv is not five fields*" $message]
+} -result {1 1}
