@@ -21,6 +21,7 @@ rg0 gainsrc gain0 100
 rg1 gainsrc gain1 100
 rg2 gainsrc gain2 100
 rg3 gainsrc gain3 100
+ren gainsrc en 100
 
 * trim code 0 or 15
 vtrim trimsrc 0 {trimbit*vdd}
@@ -41,7 +42,7 @@ rref detref 0 100k
 itestp 0 outp dc 0 ac 1
 itestn 0 outn dc 0 ac 1
 
-xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref wetcoil
+xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref wetcoil
 + lspread=0
 
 .control

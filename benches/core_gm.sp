@@ -38,8 +38,8 @@ xcore xp xn gatep gaten 0 wetcoil_core
 vprobep xp xsteerp dc 0
 vproben xn xsteern dc 0
 xsteer outp outn vdd xsteerp xsteern on0 on1 on2 on3 dump0 dump1 dump2 dump3 0 wetcoil_steer
-xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd 0 wetcoil_steer_drive
-xbias iref vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias
+xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd 0 wetcoil_steer_drive
+xbias iref vdd sleep vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias
 
 * tank stand-in and class-E gate load, as in benches/steer.sp
 ltankp vdd outp 3.75n

@@ -33,7 +33,7 @@ rdet det 0 100k
 cref detref 0 2p
 rref detref 0 100k
 
-xdet outp outn det detref vdetb vdda 0 wetcoil_detector
+xdet outp outn det detref vdetb 0 vdda 0 wetcoil_detector
 
 * trap, because gear at 10 ps reads the tank stand-in 0.24 dB low
 .options interp method=trap

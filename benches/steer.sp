@@ -37,8 +37,8 @@ rgain3 gain3source gain3 100
 xinput inp inn gatep gaten vbn 0 wetcoil_input
 xcore xp xn gatep gaten 0 wetcoil_core
 xsteer outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 0 wetcoil_steer
-xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd 0 wetcoil_steer_drive
-xbias iref vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias
+xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd 0 wetcoil_steer_drive
+xbias iref vdd sleep vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias
 
 * wire loads of the routing between blocks, as in the top level
 cwop outp 0 25f

@@ -13,7 +13,7 @@ irefsink refgate 0 pwl(0 0 20n 100u)
 * quiet inputs, class-E load and tester pins
 rsourcep inp 0 50
 rsourcen inn 0 50
-xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref wetcoil
+xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref wetcoil
 + lspread=0
 rload outp outn 2k
 cload outp outn 0.3p
@@ -39,6 +39,8 @@ rtrim0 trim_drive0 trim0 100
 rtrim1 trim_drive1 trim1 100
 rtrim2 trim_drive2 trim2 100
 rtrim3 trim_drive3 trim3 100
+ven en_drive 0 pwl(0 0 20n {vdd})
+ren en_drive en 100
 
 * A copy of one m1 device at the pair's own gate and drain voltages gives its saturation voltage,
 * because the drawn pair's devices lose their names in extraction.

@@ -1,6 +1,6 @@
 .include wetcoil_spiral.sp
 
-.subckt wetcoil vdd gnd inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref
+.subckt wetcoil vdd gnd inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref
 + lspread=0
 
 * input and gain core
@@ -9,11 +9,11 @@ xcore xp xn gatep gaten gnd wetcoil_core
 
 * steering
 xsteer outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 gnd wetcoil_steer
-xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd gnd
+xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd gnd
 + wetcoil_steer_drive
 
 * bias
-xbias iref vbn vcas vlow vmid vdetb vdd gnd wetcoil_bias
+xbias iref en sleep vbn vcas vlow vmid vdetb vdd gnd wetcoil_bias
 
 * tank
 xlp vdd outp gnd wetcoil_spiral lspread={lspread}
@@ -23,7 +23,7 @@ xtrim outp outn trim0 trim1 trim2 trim3 ap0 an0 ap1 an1 ap2 an2 ap3 an3 sw0 sw1 
 xswitch ap0 an0 ap1 an1 ap2 an2 ap3 an3 sw0 sw1 sw2 sw3 gnd wetcoil_trim_switch
 
 * detector and supply
-xdet outp outn det detref vdetb vdd gnd wetcoil_detector
+xdet outp outn det detref vdetb sleep vdd gnd wetcoil_detector
 xdecap vdd gnd wetcoil_decap
 
 * estimated wire loads of the undrawn routing between cells

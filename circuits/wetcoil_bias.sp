@@ -1,4 +1,10 @@
-.subckt wetcoil_bias iref vbn vcas vlow vmid vdetb vdd gnd
+.subckt wetcoil_bias iref en sleep vbn vcas vlow vmid vdetb vdd gnd
+
+* power-down
+* sleep is high with en low and cuts every branch below; iref, vbn, vcas, vlow and vdetb go to gnd
+xpsleep sleep en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnsleep sleep en gnd gnd sg13_lv_nmos w=1u l=0.13u
+xirefclamp iref sleep gnd gnd sg13_lv_nmos w=4u l=0.13u $ holds the pin near gnd, about 25 mV if the reference is left on
 
 * pair bias
 * The reference takes vbn from the cascode drain, so its m1 replica runs at the voltage of x.
@@ -23,7 +29,10 @@ xlow vlow vbn gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ 1/40 of m1, 100 uA, retur
 * the diode because no current source has the headroom there. The rising gate lines draw their
 * charge from vcas, and the branch runs at four times the current that the level alone needs, so that
 * vcas recovers from a carry with a time constant of 5 to 8 ns.
-xrcastop vdd vcas gnd rppd w=2u l=5u b=0 $ about 0.7 kohm, 45 to 125 uA
+xcasswitch castop sleep vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 30 ohm, a few mV off vcas
+xrcastop castop vcas gnd rppd w=2u l=5u b=0 $ about 0.7 kohm, 45 to 125 uA
+xcasclamp vcas sleep gnd gnd sg13_lv_nmos w=2u l=0.13u
+xlowclamp vlow sleep gnd gnd sg13_lv_nmos w=2u l=0.13u
 xcasdiode vcas vcas gnd gnd sg13_lv_nmos w=4u l=8u $ threshold sets the drop below vdd over process and temperature
 
 * detector sink bias
@@ -31,9 +40,12 @@ xdetsink pdet vbn gnd gnd sg13_lv_nmos w=2u l=0.13u $ 1/80 of m1, about 40 uA
 xdetdiode pdet pdet vdd vdd sg13_lv_pmos w=4u l=1u
 xdetmirror vdetb pdet vdd vdd sg13_lv_pmos w=4u l=1u
 xdetref vdetb vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2 $ the detector sinks are the same device, 40 uA each
+xdetpull pdet en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdetclamp vdetb sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * vmid
-xrmidtop vdd vmid gnd rppd w=0.5u l=115u b=0 $ 60 kohm each, 10 uA
+xmidswitch midtop sleep vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrmidtop midtop vmid gnd rppd w=0.5u l=115u b=0 $ 60 kohm each, 10 uA
 xrmidbottom vmid gnd gnd rppd w=0.5u l=115u b=0
 xcvmid vmid gnd cap_cmim w=10u l=10u
 .ends wetcoil_bias

@@ -1,9 +1,10 @@
-.subckt wetcoil_detector outp outn det detref vdetb vdd gnd
+.subckt wetcoil_detector outp outn det detref vdetb sleep vdd gnd
 
 * follower gate bias near 0.8 vdd
 * the followers are ac coupled and biased below vdd because a gate on the output would see 1.82 v to
 * bulk at 1.32 v with 0.5 v peak a side
-xrb1 vdd bias gnd rppd w=0.5u l=39u b=0
+xbiasswitch biastop sleep vdd vdd sg13_lv_pmos w=1u l=0.13u $ cuts the divider in power-down
+xrb1 biastop bias gnd rppd w=0.5u l=39u b=0
 xrb2 bias bot1 gnd rppd w=0.5u l=39u b=0
 xrb3 bot1 bot2 gnd rppd w=0.5u l=39u b=0
 xrb4 bot2 bot3 gnd rppd w=0.5u l=39u b=0
@@ -29,6 +30,7 @@ xfn vdd gaten det gnd sg13_lv_nmos w=20u l=0.13u ng=8
 xsink1 det vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
 xsink2 det vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
 xhold det gnd cap_cmim w=8u l=8u
+xclamp det sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * replica at zero amplitude
 xrfp vdd bias detref gnd sg13_lv_nmos w=20u l=0.13u ng=8
@@ -36,4 +38,5 @@ xrfn vdd bias detref gnd sg13_lv_nmos w=20u l=0.13u ng=8
 xrsink1 detref vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
 xrsink2 detref vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2
 xrhold detref gnd cap_cmim w=8u l=8u
+xrclamp detref sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
 .ends

@@ -1,4 +1,4 @@
-.subckt wetcoil_steer_drive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd gnd
+.subckt wetcoil_steer_drive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd gnd
 
 * A line rises as soon as its pin asks for it and falls only once a copy of the pin, delayed by an
 * RC, agrees. The unit that turns on so starts before its partner turns off, and x always has a path
@@ -101,6 +101,17 @@ xpon3 on3 ondrive3 vcas vdd sg13_lv_pmos w=96u l=0.13u ng=24
 xnon3 on3 ondrive3 vlow gnd sg13_lv_nmos w=120u l=0.13u ng=24
 xpdump3 dump3 dumpdrive3 vcas vdd sg13_lv_pmos w=96u l=0.13u ng=24
 xndump3 dump3 dumpdrive3 vlow gnd sg13_lv_nmos w=120u l=0.13u ng=24
+
+* power-down
+* The rails fall to gnd in power-down, where no output stage can hold a line, so each line has its own clamp.
+xclampon0 on0 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampon1 on1 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampon2 on2 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampon3 on3 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampdump0 dump0 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampdump1 dump1 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampdump2 dump2 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
+xclampdump3 dump3 sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * rail decoupling
 * The lines carry no decoupling of their own. Any capacitor from a line to a node that does not

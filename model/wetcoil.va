@@ -4,11 +4,11 @@
 // Each output is a half circuit to vdd in the differential mode: the spiral in series with its loss,
 // and the fixed part, the array and the bank as a conductance and a capacitance a side.
 module wetcoil_model(vdd, gnd, inp, inn, outp, outn, gain0, gain1, gain2, gain3,
-                     trim0, trim1, trim2, trim3, det, detref);
+                     trim0, trim1, trim2, trim3, en, det, detref);
     inout vdd, gnd, inp, inn, outp, outn, gain0, gain1, gain2, gain3;
-    inout trim0, trim1, trim2, trim3, det, detref;
+    inout trim0, trim1, trim2, trim3, en, det, detref;
     electrical vdd, gnd, inp, inn, outp, outn, gain0, gain1, gain2, gain3;
-    electrical trim0, trim1, trim2, trim3, det, detref;
+    electrical trim0, trim1, trim2, trim3, en, det, detref;
     electrical flux_p, flux_n, envelope;
 
     // input pins and pair
@@ -59,7 +59,7 @@ module wetcoil_model(vdd, gnd, inp, inn, outp, outn, gain0, gain1, gain2, gain3,
     // flux nodes carry the inductor current times rflux
     parameter real rflux = 1000 from (0:inf);
 
-    real half, code, trim_code, b0, b1, b2, b3, t0, t1, t2, t3;
+    real half, enable, code, trim_code, b0, b1, b2, b3, t0, t1, t2, t3;
     real lside, vin, ipair, iside, mixing, garray_code, carray_code, gside, cside, reading;
 
     analog begin
@@ -79,9 +79,12 @@ module wetcoil_model(vdd, gnd, inp, inn, outp, outn, gain0, gain1, gain2, gain3,
         t3 = 0.5 * (1 + tanh((V(trim3, gnd) - half) / vswitch));
         trim_code = t0 + 2 * t1 + 4 * t2 + 8 * t3;
 
+        // power-down cuts the pair's current and pulls det and detref to gnd
+        enable = 0.5 * (1 + tanh((V(en, gnd) - half) / vswitch));
+
         // pair with tanh compression, steered code/15 to the outputs
         vin = V(inp, inn);
-        ipair = isat * tanh(gm * vin / isat);
+        ipair = enable * isat * tanh(gm * vin / isat);
         iside = ipair * code / 15;
         I(inp, inn) <+ gin * vin + ddt(cin * vin);
         I(outp, vdd) <+ iside;
@@ -109,7 +112,7 @@ module wetcoil_model(vdd, gnd, inp, inn, outp, outn, gain0, gain1, gain2, gain3,
         // detector: the mean of the rectified output settles with tdet, and pi/2 of it is the peak
         I(envelope) <+ ddt(tdet * V(envelope)) + V(envelope) - abs(V(outp, outn));
         reading = kdet * `M_PI / 2 * V(envelope) + vdet;
-        I(det, gnd) <+ (V(det, gnd) - vdetref - reading) / rdet;
-        I(detref, gnd) <+ (V(detref, gnd) - vdetref) / rdet;
+        I(det, gnd) <+ (V(det, gnd) - enable * (vdetref + reading)) / rdet;
+        I(detref, gnd) <+ (V(detref, gnd) - enable * vdetref) / rdet;
     end
 endmodule

@@ -28,7 +28,7 @@ proc ::model::bias_lines {vdd} {
         "xrefdiode refgate refgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2" \
         "xrefout iref refgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2" \
         "irefsink refgate 0 dc 100u" \
-        "xbias iref vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias"] \n]
+        "xbias iref vdd sleep vbn vcas vlow vmid vdetb vdd 0 wetcoil_bias"] \n]
 }
 
 proc ::model::code_sources {bus} {
@@ -65,7 +65,7 @@ proc ::model::array_deck {context} {
     lappend lines "xinput inp inn gatep gaten vbn 0 wetcoil_input"
     lappend lines "xcore xp xn gatep gaten 0 wetcoil_core"
     lappend lines "xsteer outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 0 wetcoil_steer"
-    lappend lines "xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow vdd 0 wetcoil_steer_drive"
+    lappend lines "xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd 0 wetcoil_steer_drive"
     lappend lines [code_sources gain]
 
     # the tone of the compression sweep rides on the ac sources, which carry no transient part
@@ -219,7 +219,7 @@ proc ::model::detector_deck {context} {
     set dwell 15e-9
     set lines [list [::ngspice::preamble $context "wetcoil model blocks, detector"]]
     lappend lines [bias_lines $vdd]
-    lappend lines "xdet outp outn det detref vdetb vdd 0 wetcoil_detector"
+    lappend lines "xdet outp outn det detref vdetb sleep vdd 0 wetcoil_detector"
     set points [::bench::amplitude_steps $detector_amplitudes $dwell [expr {1.0 / $frequency}]]
     lappend lines "venvelope envelope 0 pwl([join $points { }])"
     lappend lines "boutp outp 0 v = $vdd + 0.5 * v(envelope) * sin(2 * pi * $frequency * time)"
@@ -490,9 +490,9 @@ proc ::model::write_top {path params} {
     }
     set lines [list "* wetcoil model with fitted parameters, written by the model bench"]
     lappend lines {*}$card
-    lappend lines ".subckt wetcoil vdd gnd inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref"
+    lappend lines ".subckt wetcoil vdd gnd inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref"
     lappend lines "+ lspread=0"
-    lappend lines "nmodel vdd gnd inp inn outp outn gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref wetcoil_va"
+    lappend lines "nmodel vdd gnd inp inn outp outn gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref wetcoil_va"
     lappend lines "+ lspread={lspread}"
     # the reference mirror of the bench needs a load on iref
     lappend lines "riref iref gnd 5k"

@@ -1,7 +1,7 @@
 namespace eval ::ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # bench nets on the macro's ports, in the order of its subcircuit
-    variable dut_nets {vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref}
+    variable dut_nets {vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref}
 }
 
 # opening of a control block whose records wrdata writes with one scale and named columns
@@ -139,6 +139,11 @@ proc ::ngspice::harness {args} {
             lappend lines "r$bus$bit ${bus}_drive$bit $bus$bit 100"
         }
     }
+    if {![dict exists $settings -en]} {
+        dict set settings -en [dict get $settings -high]
+    }
+    lappend lines "ven en_drive 0 [dict get $settings -en]"
+    lappend lines "ren en_drive en 100"
     return [join $lines \n]
 }
 

@@ -41,7 +41,7 @@ namespace eval ::model::test {
                 lappend deck "v$bus$bit $bus$bit 0 dc [expr {($code >> $bit) & 1 ? $vdd : 0}]"
             }
         }
-        lappend deck "xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref wetcoil lspread=$spread"
+        lappend deck "xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref wetcoil lspread=$spread"
         lappend deck {*}$lines
         lappend deck .control "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
         lappend deck {*}$control .endc
@@ -380,7 +380,7 @@ test model-write-2 {write_top writes the card and a subcircuit with the macro's 
     set text [read $channel]
     close $channel
     list [regexp -line {^\+ ls=3.5e-09$} $text] \
-        [regexp -line {^\.subckt wetcoil vdd gnd inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 det detref$} $text]
+        [regexp -line {^\.subckt wetcoil vdd gnd inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref$} $text]
 } -result {1 1}
 
 # fit
