@@ -25,7 +25,7 @@ namespace eval ::model::test {
 
     # The compiled model is loaded by the deck itself, so no PDK and no .spiceinit are needed. A missing
     # .osdi is an error, because a known-answer test that cannot run must not pass.
-    proc simulate {name changes lines control {spread 0} {gain 0} {trim 0}} {
+    proc simulate {name changes lines control {spread 0} {gain 0} {trim 0} {en 1}} {
         variable folder
         variable osdi
         variable base
@@ -41,6 +41,7 @@ namespace eval ::model::test {
                 lappend deck "v$bus$bit $bus$bit 0 dc [expr {($code >> $bit) & 1 ? $vdd : 0}]"
             }
         }
+        lappend deck "ven en 0 dc [expr {$en ? $vdd : 0}]"
         lappend deck "xdut vdd 0 inp inn outp outn iref gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 en det detref wetcoil lspread=$spread"
         lappend deck {*}$lines
         lappend deck .control "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
@@ -77,7 +78,7 @@ namespace eval ::model::test {
     }
 
     # differential gain and the output of each side at one frequency, the input on inp alone
-    proc gain {name changes code frequency} {
+    proc gain {name changes code frequency {en 1}} {
         set lines {
             "vinp inp 0 dc 0 ac 1"
             "vinn inn 0 dc 0"
@@ -86,7 +87,7 @@ namespace eval ::model::test {
         lappend control {*}[::model::echo_complex gain "(v(outp) - v(outn)) / (v(inp) - v(inn))"]
         lappend control {*}[::model::echo_complex outp "v(outp) / v(inp)"]
         lappend control {*}[::model::echo_complex outn "v(outn) / v(inp)"]
-        set results [::bench::results [simulate $name $changes $lines $control 0 $code]]
+        set results [::bench::results [simulate $name $changes $lines $control 0 $code 0 $en]]
         return [dict create \
             gain [::model::need_complex $results gain] \
             outp [::model::need_complex $results outp] \
@@ -264,6 +265,13 @@ test model-gain-4 {code 0 steers nothing to the outputs} -body {
     set frequency [::model::test::closed_resonance 3.5e-9 1.2e-12]
     expr {[::measure::cabs [dict get [::model::test::gain gain0 {} 0 $frequency] gain]] < 1e-6}
 } -result 1
+
+test model-gain-5 {en low cuts the gain of code 15 to nothing} -body {
+    set frequency [::model::test::closed_resonance 3.5e-9 1.2e-12]
+    set on [::measure::cabs [dict get [::model::test::gain gainon {} 15 $frequency] gain]]
+    set off [::measure::cabs [dict get [::model::test::gain gainoff {} 15 $frequency 0] gain]]
+    list [expr {$on > 1}] [expr {$off < 1e-6 * $on}]
+} -result {1 1}
 
 # compression
 
