@@ -33,7 +33,7 @@ rgain2 gainsource gain2 100
 rgain3 gainsource gain3 100
 
 * the block and its neighbours
-xinput inp inn gatep gaten vbn 0 wetcoil_input
+xinput inp inn gatep gaten vbn sleep 0 wetcoil_input
 xcore xp xn gatep gaten 0 wetcoil_core
 vprobep xp xsteerp dc 0
 vproben xn xsteern dc 0

@@ -32,7 +32,7 @@ rgain2 gainsource gain2 100
 rgain3 gainsource gain3 100
 
 * the block and its neighbours
-xinput inp inn gatep gaten vbn 0 wetcoil_input
+xinput inp inn gatep gaten vbn sleep 0 wetcoil_input
 xcore xp xn gatep gaten 0 wetcoil_core
 xsteer outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 0 wetcoil_steer
 xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd 0 wetcoil_steer_drive

@@ -4,7 +4,7 @@
 + lspread=0
 
 * input and gain core
-xinput inp inn gatep gaten vbn gnd wetcoil_input
+xinput inp inn gatep gaten vbn sleep gnd wetcoil_input
 xcore xp xn gatep gaten gnd wetcoil_core
 
 * steering

@@ -62,7 +62,7 @@ proc ::model::array_deck {context} {
     set vdd [dict get $context vdd]
     set lines [list [::ngspice::preamble $context "wetcoil model blocks, pair and steering array"]]
     lappend lines [bias_lines $vdd]
-    lappend lines "xinput inp inn gatep gaten vbn 0 wetcoil_input"
+    lappend lines "xinput inp inn gatep gaten vbn sleep 0 wetcoil_input"
     lappend lines "xcore xp xn gatep gaten 0 wetcoil_core"
     lappend lines "xsteer outp outn vdd xp xn on0 on1 on2 on3 dump0 dump1 dump2 dump3 0 wetcoil_steer"
     lappend lines "xdrive gain0 gain1 gain2 gain3 on0 on1 on2 on3 dump0 dump1 dump2 dump3 vcas vlow sleep vdd 0 wetcoil_steer_drive"
