@@ -114,6 +114,38 @@ foreach sign {-1 1} {
     side_rect $sign metal6 [expr {$x2 - $reach - 1.0}] -1.0 [expr {$x + 0.4}] 1.0
 }
 
+# power-down clamps under the resistors, drains up to the gate's metal2, sources and a ptap strip to
+# the ring on metal1, gate bars joined across the axis as sleep
+set clamp_x 3.0
+set clamp_y -4.0
+foreach sign {-1 1} {
+    set x [expr {$sign * $clamp_x}]
+    box values [expr {$x - 0.66}]um [expr {$clamp_y - 2.275}]um [expr {$x - 0.66}]um [expr {$clamp_y - 2.275}]um
+    magic::gencell sg13g2::sg13_lv_nmos CLAMP[expr {$sign < 0 ? "P" : "N"}] w 4 l 0.13 nf 2 m 1 guard 0 topc 1 botc 0 \
+        full_metal 1 conn_gates 1 gate_ring 0 viasrc 0 viadrn 0 viagate 0
+}
+foreach sign {-1 1} {
+    # drain, the middle column
+    side_rect $sign via1 [expr {-$clamp_x - 0.1}] [expr {$clamp_y - 1.5}] [expr {-$clamp_x + 0.1}] [expr {$clamp_y + 1.3}]
+    side_rect $sign metal2 [expr {-$clamp_x - 0.3}] [expr {$clamp_y - 1.6}] [expr {-$clamp_x + 0.3}] 0.3
+    # sources, the outer columns, onto a bar, the strip and the ring
+    foreach column {-0.51 0.51} {
+        set cx [expr {-$clamp_x + $column}]
+        side_rect $sign metal1 [expr {$cx - 0.13}] [expr {$clamp_y - 2.6}] [expr {$cx + 0.13}] [expr {$clamp_y - 2.0}]
+    }
+    side_rect $sign metal1 [expr {-$clamp_x - 0.64}] [expr {$clamp_y - 2.9}] [expr {-$clamp_x + 0.64}] [expr {$clamp_y - 2.4}]
+    side_rect $sign psd [expr {-$clamp_x - 1.0}] [expr {$clamp_y - 3.9}] [expr {-$clamp_x + 1.0}] [expr {$clamp_y - 3.1}]
+    side_rect $sign metal1 [expr {-$clamp_x - 1.0}] [expr {$clamp_y - 3.9}] [expr {-$clamp_x + 1.0}] [expr {$clamp_y - 3.1}]
+    side_rect $sign psc [expr {-$clamp_x - 0.88}] [expr {$clamp_y - 3.78}] [expr {-$clamp_x + 0.88}] [expr {$clamp_y - 3.22}]
+    side_rect $sign metal1 [expr {-$clamp_x - 0.2}] $ring_y1 [expr {-$clamp_x + 0.2}] [expr {$clamp_y - 2.4}]
+}
+# sleep: the gate bars joined on metal1, down the axis on metal2 to the south edge
+set bar [list [expr {$clamp_y + 2.045}] [expr {$clamp_y + 2.205}]]
+rect metal1 [expr {-$clamp_x - 0.51}] [lindex $bar 0] [expr {$clamp_x + 0.51}] [lindex $bar 1]
+rect metal1 -0.3 [expr {[lindex $bar 0] - 0.2}] 0.3 [expr {[lindex $bar 1] + 0.3}]
+rect via1 -0.1 [expr {[lindex $bar 0] - 0.1}] 0.1 [expr {[lindex $bar 1] + 0.2}]
+rect metal2 -0.3 $ring_y1 0.3 [expr {[lindex $bar 1] + 0.3}]
+
 # vbn: the upper pads joined across the axis, and up the axis to the north edge
 set vbn_y [expr {$resistor_y + $pad_y}]
 rect metal2 [expr {-$resistor_x - $pad_half}] [expr {$vbn_y - 0.3}] [expr {$resistor_x + $pad_half}] [expr {$vbn_y + 0.3}]
@@ -140,7 +172,8 @@ port_label inn metal5 [expr {-$west - 0.5}] -1.0 [expr {-$west}] 1.0 2
 port_label gatep metal6 [expr {-$gate_x - 1.0}] $south [expr {-$gate_x + 1.0}] [expr {$south + 0.3}] 3
 port_label gaten metal6 [expr {$gate_x - 1.0}] $south [expr {$gate_x + 1.0}] [expr {$south + 0.3}] 4
 port_label vbn metal2 -0.3 [expr {$ring_y2 - 1.0}] 0.3 $ring_y2 5
-port_label gnd metal1 -0.5 $ring_y1 0.5 [expr {$ring_y1 + $ring_w}] 6
+port_label sleep metal2 -0.3 $ring_y1 0.3 [expr {$ring_y1 + 1.0}] 6
+port_label gnd metal1 -1.5 $ring_y1 -0.5 [expr {$ring_y1 + $ring_w}] 7
 
 select top cell
 puts "wetcoil_input box: [box values]"
