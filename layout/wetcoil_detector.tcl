@@ -1,6 +1,7 @@
 # followers and replica in one row (dummy fp rfp rfn fn dummy), the sinks in a row below it (dummy sink1
 # rsink1 rsink2 sink2 dummy), coupling and shunt MIMs outside the rows, the bias string and its MIM above,
-# the hold MIMs below. Every shape of the outp and outn paths on side n is that of side p mirrored about x = 0.
+# the hold MIMs below, the divider switch under the string's foot and the clamps between the strip and the
+# hold MIMs. Every shape of the outp and outn paths on side n is that of side p mirrored about x = 0.
 # Coordinates in um, the follower row's centre at the origin.
 
 # the EXTBlock workaround of the rppd resistors
@@ -66,9 +67,9 @@ proc place {device name x y halfwidth halfheight args} {
     magic::gencell sg13g2::$device $name {*}$args
 }
 
-proc nmos {name x y w l nf halfwidth halfheight bar} {
+proc nmos {name x y w l nf halfwidth halfheight bar {device sg13_lv_nmos}} {
     set top [expr {$bar eq "top"}]
-    place sg13_lv_nmos $name $x $y $halfwidth $halfheight w $w l $l nf $nf m 1 guard 0 topc $top \
+    place $device $name $x $y $halfwidth $halfheight w $w l $l nf $nf m 1 guard 0 topc $top \
         botc [expr {!$top}] full_metal 1 conn_gates 1 gate_ring 0 viasrc 0 viadrn 0 viagate 0
 }
 
@@ -120,20 +121,29 @@ set shunt_y 9.5
 set gate_resistor_x -6.0
 
 # bias string and its MIM above the rows, hold MIMs below
-set string_bottom 6.0
-set string_top 45.48
+set string_bottom 7.5
+set string_top 46.98
 set string_x {-4 -2 0 2 4}
 set bias_x -3.0
-set bias_mim_y 58.6
+set bias_mim_y 60.1
 set hold_x 6.0
-set hold_y -12.9
+set hold_y -15.8
 set hold_riser 4.06
+
+# divider switch under the foot of rb1, its drain column on x = -4, and its ntap; sleep runs from its
+# gate east to the axis and down on metal4 to the clamps, which sit between the strip and the hold MIMs
+set switch_y 4.2
+set ntap {-2.0 4.5 -1.2 5.6}
+set vdd_riser -1.6
+set sleep_line {3.45 4.05}
+set clamp_y -10.17
+set clamp_line {-10.9 -10.4}
 
 # ptap ring and strip
 set ring_w 0.8
 set ring_x 24.0
-set ring_y1 -19.5
-set ring_y2 71.2
+set ring_y1 -22.4
+set ring_y2 72.7
 set strip {-8.2 -7.6}
 
 # devices
@@ -147,6 +157,9 @@ foreach {name place} $sinks {
 }
 nmos SDUMMY1 -$sink_dummy $sink_y 2.0 1.0 2 $sink_half 1.275 bottom
 nmos SDUMMY2 $sink_dummy $sink_y 2.0 1.0 2 $sink_half 1.275 bottom
+nmos BIASSWITCH -3.745 [expr {$switch_y + 0.775}] 1.0 0.13 1 0.715 0.775 bottom sg13_lv_pmos
+nmos CLAMP -3.805 [expr {$clamp_y + 0.775}] 1.0 0.13 1 0.405 0.775 bottom
+nmos RCLAMP 3.805 [expr {$clamp_y + 0.775}] 1.0 0.13 1 0.405 0.775 bottom
 
 mim CCP $coupling_x $coupling_y 5.8
 mim CCN [expr {-$coupling_x}] $coupling_y 5.8
@@ -249,10 +262,42 @@ foreach {a b y} [list 1 2 $string_top 2 3 $string_bottom 3 4 $string_top 4 5 $st
     set xb [lindex $string_x [expr {$b - 1}]]
     rect metal2 [expr {$xa - 0.18}] [expr {$y - 0.3}] [expr {$xb + 0.18}] [expr {$y + 0.3}]
 }
-set vdd_x [lindex $string_x 0]
-stack metal2 metal3 [expr {$vdd_x - 0.2}] [expr {$string_bottom - 0.2}] [expr {$vdd_x + 0.2}] [expr {$string_bottom + 0.2}]
-rect metal3 [expr {$vdd_x - 0.3}] [lindex $vdd_strap 0] [expr {$vdd_x + 0.3}] $string_bottom
-rect via2 [expr {$vdd_x - 0.2}] [expr {[lindex $vdd_strap 0] + 0.15}] [expr {$vdd_x + 0.2}] [expr {[lindex $vdd_strap 1] - 0.15}]
+
+# divider switch: drain (west column) up to the foot of rb1, source (east column) and ntap on vdd, which
+# rises on metal3 from the strap
+set switch_column [expr {$switch_y + 0.44}]
+rect via1 -4.1 [expr {$switch_y + 1.0}] -3.9 [expr {$switch_y + 1.2}]
+rect metal2 -4.2 [expr {$switch_y + 0.9}] -3.8 $string_bottom
+rect metal1 -3.62 [expr {$switch_column + 0.16}] [lindex $ntap 0] [expr {$switch_column + 0.66}]
+rect nwell -4.46 [expr {$switch_y + 0.06}] -0.96 [expr {$switch_y + 1.68}]
+rect nsd {*}$ntap
+rect metal1 {*}$ntap
+rect nsc [expr {[lindex $ntap 0] + 0.12}] [expr {[lindex $ntap 1] + 0.12}] [expr {[lindex $ntap 2] - 0.12}] [expr {[lindex $ntap 3] - 0.12}]
+stack metal1 metal3 [expr {$vdd_riser - 0.1}] 4.95 [expr {$vdd_riser + 0.1}] 5.15
+rect metal3 [expr {$vdd_riser - 0.3}] [lindex $vdd_strap 0] [expr {$vdd_riser + 0.3}] 5.25
+rect via2 [expr {$vdd_riser - 0.2}] [expr {[lindex $vdd_strap 0] + 0.15}] [expr {$vdd_riser + 0.2}] [expr {[lindex $vdd_strap 1] - 0.15}]
+
+# sleep: the switch gate down to a metal2 line, east to the axis, down on metal4 to the clamps' line
+rect metal1 -4.0 [expr {[lindex $sleep_line 0] + 0.05}] -3.49 [expr {$switch_y + 0.23}]
+rect via1 -3.845 [expr {[lindex $sleep_line 0] + 0.2}] -3.645 [expr {[lindex $sleep_line 1] - 0.2}]
+rect metal2 -4.0 [lindex $sleep_line 0] 0.3 [lindex $sleep_line 1]
+stack metal2 metal4 -0.2 [expr {[lindex $sleep_line 0] + 0.1}] 0.2 [expr {[lindex $sleep_line 1] - 0.1}]
+stack metal2 metal4 -0.2 [expr {[lindex $clamp_line 0] + 0.1}] 0.2 [expr {[lindex $clamp_line 1] - 0.1}]
+rect metal4 -0.25 [lindex $clamp_line 0] 0.25 [lindex $sleep_line 1]
+rect metal2 -4.06 [lindex $clamp_line 0] 4.06 [lindex $clamp_line 1]
+
+# clamps: drains (outer columns) onto the hold risers, sources up to the strip, gates down to sleep
+foreach sign {-1 1} {
+    set drain [expr {$sign * $hold_riser}]
+    set source [expr {$sign * 3.55}]
+    set gate [expr {$sign * 3.805}]
+    rect via1 [expr {$drain - 0.1}] [expr {$clamp_y + 0.7}] [expr {$drain + 0.1}] [expr {$clamp_y + 0.9}]
+    rect metal2 [expr {$drain - 0.2}] [expr {$clamp_y + 0.6}] [expr {$drain + 0.2}] [expr {$clamp_y + 1.0}]
+    rect via2 [expr {$drain - 0.1}] [expr {$clamp_y + 0.7}] [expr {$drain + 0.1}] [expr {$clamp_y + 0.9}]
+    rect metal1 [expr {$source - 0.13}] [expr {$clamp_y + 0.44}] [expr {$source + 0.13}] [lindex $strip 1]
+    rect metal1 [expr {$gate - 0.255}] [expr {[lindex $clamp_line 0] + 0.05}] [expr {$gate + 0.255}] [expr {$clamp_y + 0.23}]
+    rect via1 [expr {$gate - 0.1}] [expr {[lindex $clamp_line 0] + 0.15}] [expr {$gate + 0.1}] [expr {[lindex $clamp_line 1] - 0.15}]
+}
 
 # bias: metal4 from the track up the string to the bias MIM, across to both gate resistors
 stack metal2 metal4 [expr {$bias_x - 0.2}] [expr {[lindex $track 0] + 0.1}] [expr {$bias_x + 0.2}] [expr {[lindex $track 1] - 0.1}]
@@ -304,8 +349,9 @@ port_label outn metal6 [expr {-$plate_x - 1.0}] [expr {$coupling_y - 0.5}] [expr
 port_label det metal2 -1.0 [lindex $det_bus 0] 1.0 [lindex $det_bus 1] 3
 port_label detref metal2 -1.0 [lindex $detref_bus 0] 1.0 [lindex $detref_bus 1] 4
 port_label vdetb metal2 -1.0 [lindex $vdetb_bus 0] 1.0 [lindex $vdetb_bus 1] 5
-port_label vdd metal2 -1.0 [lindex $vdd_strap 0] 1.0 [lindex $vdd_strap 1] 6
-port_label gnd metal1 -$outer $ring_y1 [expr {-$outer + 1.0}] [expr {$ring_y1 + $ring_w}] 7
+port_label sleep metal4 -0.25 [lindex $clamp_line 0] 0.25 [lindex $clamp_line 1] 6
+port_label vdd metal2 -1.0 [lindex $vdd_strap 0] 1.0 [lindex $vdd_strap 1] 7
+port_label gnd metal1 -$outer $ring_y1 [expr {-$outer + 1.0}] [expr {$ring_y1 + $ring_w}] 8
 
 select top cell
 puts "wetcoil_detector box: [box values]"

@@ -251,6 +251,8 @@ Script layout/wetcoil_detector.tcl, configuration signoff/wetcoil_detector.toml,
 
 Placement. The followers and their replica stand in one row: a dummy, xfp, xrfp, xrfn, xfn and a second dummy. Each is one generator device of eight 2.5 µm fingers, L = 0.13 µm, gate contacted above the row, on a 5.38 µm pitch with 1 µm of diffusion gap. The sinks stand in a second row 4.9 µm below, as a dummy, xsink1, xrsink1, xrsink2, xsink2 and a second dummy, each of two 2 µm fingers, L = 1 µm, gate contacted below the row, on a 4.06 µm pitch. Every dummy has two fingers of its row's finger width and length, and every terminal on gnd.
 
+The power-down devices are single generator devices of one 1 µm finger, L = 0.13 µm, gate contacted below. The divider switch xbiasswitch stands under the foot of the string, west of the axis, in an n-well of its own with an ntap strip 0.8 µm wide beside it. The clamps xclamp (det, west) and xrclamp (detref, east) stand between the ptap strip and the hold MIMs, 3.8 µm either side of the axis, each the mirror image of the other.
+
 Matching. Both rows run a b b a, with a the det devices and b the detref devices, so det and detref have their centroids on the axis in each row. The coupling (5.8 µm) and shunt (3.6 µm) MIMs of side p stand west of the rows and those of side n east, each shape of side n the mirror image of side p. The bias string (five rppd of 0.5 µm by 39 µm) stands upright above the rows, centred on the axis, with the gate resistors xrgp and xrgn (0.5 µm by 19.5 µm) 6 µm either side of it. The bias MIM (20 µm) sits above the string on the axis and the two hold MIMs (8 µm) below the sink row, det west and detref east.
 
 Wiring:
@@ -259,14 +261,17 @@ Wiring:
 - Buses: det and detref are Metal2 lines between the rows, 0.6 µm wide and 0.3 µm apart, and vdetb is a Metal2 line below the sink row.
 - Gates: a metal1 stub rises from each follower's gate bar to one Metal2 track 2.4 µm above the row. The track is cut into gatep (west), bias (middle) and gaten (east).
 - Coupling path, each side: the output enters on the coupling MIM's TopMetal1 plate. Its Metal5 bottom plate runs east (west on side n) to a junction, where a via stack joins the gatep track on Metal2 and the shunt MIM's TopMetal1 plate. The shunt MIM's bottom plate runs out to the ring on Metal5 and down a via stack onto it.
-- Bias string: Metal2 links join the resistor ends in a meander from vdd (foot of the first resistor, a Metal3 riser from the vdd strap) to gnd (head of the fifth, onto the bias MIM's bottom plate). A Metal4 line on x = -3 µm runs from the bias track past the string to the bias MIM's top plate, and a Metal4 line across the tops of the gate resistors joins them to it.
+- Bias string: Metal2 links join the resistor ends in a meander from biastop (foot of the first resistor) to gnd (head of the fifth, onto the bias MIM's bottom plate). A Metal4 line on x = -3 µm runs from the bias track past the string to the bias MIM's top plate, and a Metal4 line across the tops of the gate resistors joins them to it.
 - Hold MIMs: a Metal3 riser from the det bus (detref bus) to a via stack onto the top plate, and each bottom plate down to the ring on Metal5.
+- Divider switch: the drain column rises on Metal2 to the foot of the first resistor (biastop). The source column joins the ntap in metal1, and a Metal3 riser on x = -1.6 µm brings vdd up from the strap to the ntap.
+- Clamps: each outer column is the drain, with a via stack up to the Metal3 riser of its hold MIM right above it. The inner column is the source and runs up to the ptap strip in metal1.
+- sleep: a metal1 stub drops from the switch's gate to a Metal2 line that runs east to the axis. A Metal4 line runs down the axis from there, past every bus, to a Metal2 line under the clamps that joins both of their gate stubs.
 
 The rppd EXTBlock is added as in wetcoil_input.
 
 The first run of the script failed DRC once (M2.b), because the det and detref buses were 0.2 µm apart. They are now 0.3 µm apart.
 
-Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, and a ptap strip crosses it just below the vdetb bus. The follower dummies' gate bars run out to the ring on metal1. rules/layout_rules.py measures the farthest N+ at 8.75 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing.
+Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, and a ptap strip crosses it just below the vdetb bus. The follower dummies' gate bars run out to the ring on metal1. The switch's n-well holds its own ntap on vdd. rules/layout_rules.py measures the farthest N+ at 8.76 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing (`python3 rules/layout_rules.py build/gds/wetcoil_detector.gds` with the power-down devices).
 
 | Port | Layer | Where |
 |---|---|---|
@@ -275,26 +280,31 @@ Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surro
 | det | Metal2 | the bus nearer the follower row, on the axis |
 | detref | Metal2 | the bus nearer the sink row, on the axis |
 | vdetb | Metal2 | the bus below the sink row, on the axis |
+| sleep | Metal4 | the foot of the line on the axis, over the clamps' gate line |
 | vdd | Metal2 | the strap over the follower row, on the axis |
 | gnd | metal1 | the ptap ring, also the substrate |
 
-Area and capacitance. `signoff run signoff/wetcoil_detector.toml` (SIGNOFF PASS in 14.5 s, on commit 7f107a2 plus the working tree) gave these figures:
-- Area: 4507.1 µm² (wetcoil_detector.area_um2). The box is 49.6 µm by 90.7 µm.
-- Wiring capacitance: 94.9 fF in all (wetcoil_detector.wiring_fF).
+Area and capacitance. `signoff run signoff/wetcoil_detector.toml` with the power-down devices (SIGNOFF PASS in 12.3 s, on commit 30dea2b plus the working tree) gave these figures:
+- Area: 4725.6 µm² (wetcoil_detector.area_um2), against 4507.1 µm² before the power-down devices. The box is 49.6 µm by 95.1 µm. The string and everything above it moved up 1.5 µm to make room for the switch, and the hold MIMs and the south side of the ring moved down 2.9 µm for the clamps.
+- Wiring capacitance: 99.6 fF in all (wetcoil_detector.wiring_fF), against 94.9 fF before.
 
-Wiring capacitance of the port and gate nets, from build/signoff/wetcoil_detector/netlists/wetcoil_detector.spice:
+Wiring capacitance of the port and gate nets, from build/signoff/wetcoil_detector/netlists/wetcoil_detector.spice of the same run:
 
 | Net | Total | To gnd | To the other nets |
 |---|---|---|---|
 | outp, outn | 1.31 fF each | 0.66 fF each | 0.65 fF to its own gate |
-| gatep, gaten | 6.30 fF, 6.28 fF | 4.57 fF each | 0.56 fF det, 0.42 fF and 0.40 fF vdd |
-| det | 17.4 fF | 4.09 fF | 9.14 fF vdd, 2.37 fF detref, 0.66 fF vdetb |
-| detref | 15.7 fF | 3.64 fF | 7.86 fF vdd, 2.37 fF det, 1.07 fF bias, 0.70 fF vdetb |
-| vdetb | 8.03 fF | 6.60 fF | |
+| gatep, gaten | 6.29 fF, 6.28 fF | 4.57 fF each | 0.56 fF det, 0.41 fF vdd |
+| det | 17.9 fF | 4.50 fF | 9.07 fF vdd, 2.39 fF detref, 0.59 fF vdetb, 0.19 fF sleep |
+| detref | 16.4 fF | 4.05 fF | 8.00 fF vdd, 2.39 fF det, 1.06 fF bias, 0.64 fF vdetb, 0.27 fF sleep |
+| vdetb | 7.84 fF | 6.35 fF | 0.64 fF detref, 0.59 fF det, 0.19 fF sleep |
+| sleep | 3.88 fF | 2.18 fF | 0.52 fF bias, 0.43 fF vdd, 0.27 fF detref, 0.19 fF det |
+| biastop | 0.60 fF | 0.29 fF | 0.17 fF vdd, 0.05 fF sleep |
 
-The cell adds 0.66 fF from each output to gnd, equal on both sides.
+The cell adds 0.66 fF from each output to gnd, equal on both sides, and the power-down devices changed neither output nor gate by more than 0.01 fF. sleep reaches the gates by 0.003 fF or less.
 
-Row. The configuration runs benches/detector.sp, the macro's own deck, with the detector from its extraction. The deck instantiates the supply decap by name, and an analog configuration supplies only its listed cells, so the configuration loads circuits/wetcoil_decap.sp through [spice] include. detector.settle_ns, the settling of det minus detref to 2% after 2:1 amplitude steps down and up, must be at most 10 ns. It gave 7.89 ns at typical, 8.26 ns at slow, 7.90 ns at slow_cold and 7.57 ns at fast on the extraction.
+Row. The configuration runs benches/detector.sp, the macro's own deck, with the detector from its extraction. The deck instantiates the supply decap by name, and an analog configuration supplies only its listed cells, so the configuration loads circuits/wetcoil_decap.sp through [spice] include. The deck ties sleep to gnd. detector.settle_ns, the settling of det minus detref to 2% after 2:1 amplitude steps down and up, must be at most 10 ns. The run above gave 8.00 ns at typical, 8.38 ns at slow, 8.02 ns at slow_cold and 7.67 ns at fast on the extraction (7.89, 8.26, 7.90 and 7.57 ns without the power-down devices).
+
+In the macro's configuration, `signoff sim signoff/wetcoil.toml symmetry --corner typical --samples 0` on the same tree gave 0.657 fF from outp and from outn to gnd in this cell (0% apart), and output_symmetry was met at 0.215% (wetcoil_steer).
 
 ## wetcoil_trim
 
