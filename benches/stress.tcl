@@ -40,7 +40,9 @@ source [file join $::wetcoil_root tcl stress.tcl]
     lappend cases past
 
     set lines [list [::ngspice::preamble $context "wetcoil device stress"]]
-    lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd]
+    # en and the reference as pwl sources, held high until the power-down runs alter them
+    lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd \
+        -en "pwl(0 $vdd 1 $vdd)" -iref "pwl(0 100u 1 100u)"]
     lappend lines [::bench::enveloped_source {0 0 1n 1}]
     lappend lines ".option method=trap"
     lappend lines {*}[::ngspice::control]
@@ -53,6 +55,20 @@ source [file join $::wetcoil_root tcl stress.tcl]
             lappend lines "wrdata stress_${case}_$code.txt [join $saved { }]"
             lappend lines "destroy all"
         }
+    }
+
+    # Power-down at the swing drive: en and the reference fall at 6 ns, as the tank rings at full swing,
+    # and rise at 46 ns with the tone still on, each with a 100 ps edge.
+    set down {6e-9 6.1e-9}
+    set up {46e-9 46.1e-9}
+    lappend lines "alter venvelope pwl = \[ 0 0 1n [format %.4g [dict get $drives swing]] \]"
+    lappend lines "alter ven pwl = \[ 0 $vdd [lindex $down 0] $vdd [lindex $down 1] 0 [lindex $up 0] 0 [lindex $up 1] $vdd \]"
+    lappend lines "alter irefsink pwl = \[ 0 100u [lindex $down 0] 100u [lindex $down 1] 0 [lindex $up 0] 0 [lindex $up 1] 100u \]"
+    foreach code {1 14} {
+        lappend lines {*}[::bench::code_lines gain $code $vdd]
+        lappend lines "tran 10p 120n 0 10p"
+        lappend lines "wrdata stress_power_down_$code.txt [join $saved { }]"
+        lappend lines "destroy all"
     }
     lappend lines ".endc"
     ::ngspice::run $context stress [join $lines \n]
@@ -80,6 +96,18 @@ source [file join $::wetcoil_root tcl stress.tcl]
             ::ngspice::figure drain_source_v $drain
         }
     }
+
+    set gate 0
+    set drain 0
+    foreach code {1 14} {
+        set table [::ngspice::read_table [file join [dict get $context dir] stress_power_down_$code.txt]]
+        lassign [::stress::worst $devices $table] code_gate gate_device code_drain drain_device
+        puts "power-down, code $code: gate [format %.3f $code_gate] V on $gate_device, drain to source [format %.3f $code_drain] V on $drain_device"
+        set gate [expr {max($gate, $code_gate)}]
+        set drain [expr {max($drain, $code_drain)}]
+    }
+    ::ngspice::figure power_down_gate_v $gate
+    ::ngspice::figure power_down_drain_source_v $drain
 
     # the rating, as the differential peak at the input pins
     set levels [lmap case $cases {dict get $drives $case}]

@@ -209,7 +209,7 @@ The macro was reviewed at commit 7f107a2 with wetcoil_core, wetcoil_steer and we
 Review of the power-down, driver and trim changes to the plan
 -------------------------------------------------------------
 
-The changed plan was reviewed by reading it with the netlists and by short runs of single devices and cells. The power-down findings (R25 and R27) are not built yet and stand in signoff/pending.
+The changed plan was reviewed by reading it with the netlists and by short runs of single devices and cells. The power-down findings of this review (R25 and R27) are listed with the power-down as built, below.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +285,46 @@ The macro was reviewed with six cells extracted by a clean-clone CI run, by read
      - about 1200 CPU-s of duplicate searches, and a wrong statement in a locked file
      - trim_pick_loss at typical reads trimmed, and startup and stability_coupled tune by AC. The searches left are trimmed at every corner, tank_trim at typical (lspread 0, and -6 and +6 each with its nominal reference), trim at fast -6% and slow +6%, and compression at slow.
      - the bench list of signoff/wetcoil.toml; the bench times below
+
+Power-down as built
+-------------------
+
+The power-down findings of the plan's review (R25 and R27) were built into the bias cell, the drivers, the detector and the input cell. The built power-down was then checked by single runs of its own benches (power_down, wake_up and the power-down case of stress) at the corners of its rows, with wetcoil_input, wetcoil_detector and the cells drawn before them extracted and wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, and by reading the netlists for every node that has no path in power-down. R36 to R38 are what those runs found. No reviewer outside the design has yet gone through the power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R25
+     - At wake-up the reference charges the pair's gates through their resistors against the coupling capacitors, about 50 ns of slew and then a time constant of 48 ns at slow_cold in the plan, so a wake-up of 200 ns cannot be met.
+     - the wake-up time of the plan could not be met
+     - The wake-up budget is 500 ns to within 0.5 dB at every corner. With the larger coupling capacitors of the drawn input cell (8.5 pF a side) the slew is about 110 ns, and the gain is within 0.5 dB of its AC value 294 ns after the wake at slow_cold and 206 ns at fast.
+     - row wake_up at slow_cold and fast
+   * - R27
+     - With the mirror cut and the SoC still driving 100 µA into iref, the current flows into the pulled-down gates, or the pin rises to the source's compliance onto the gate of the reference device, and a row that measures vdd alone reads under 1 µA while 100 µA flows.
+     - the power-down row could pass while the mode saves nothing
+     - An NMOS clamp holds iref at gnd in power-down. The off-current rows count vdd and iref together, with the reference off. The power_down bench also prints the case with the reference left on: 100.6 µA into the clamp at typical, the pin at 15 mV, and no change of the current from vdd. The datasheet says that the SoC must switch its reference with en, and what flows if it does not.
+     - rows off_current at typical and off_current_hot at fast and 85 C; the power_down bench's reference_on figures
+   * - R36
+     - With only vbn pulled down, the pair's gates fall through their 2.1 kΩ resistors against 8.5 pF, so the pair keeps its current for about 40 ns after en falls, while the clamped rails and lines fall within a few ns. At 1.0 V peak differential out and fast, -20 C, the tank still rang at full swing when x had fallen to gnd, and an out unit saw 1.52 V from drain to source.
+     - an LV device past 1.5 V on every power-down entry at full swing
+     - NMOS clamps of 8 µm straight on the pair's gates (wetcoil_input), about 100 Ω against the coupling capacitors, stop the pair within about 2 ns, so the tank rings down before the rails fall. The power-down case then reads at most 1.38 V, gate and drain, at fast at both temperatures.
+     - rows stress_power_down_gate and stress_power_down_drain at fast, -20 C and 85 C
+   * - R37
+     - An output stage of the drivers whose PMOS source (vcas) falls to gnd cannot pull its line below its threshold, so every on line would float near 0.4 V in power-down.
+     - floating gate lines in power-down
+     - An NMOS clamp of 1 µm on every line, on sleep. The lines read 0 V in power-down at every code.
+     - the power_down bench's operating point (it prints the held levels); off_current rows
+   * - R38
+     - The cascode node x has no clamp. With the pair and every cascode off it rests where their leakage balances.
+     - a node set by leakage alone
+     - None needed: x has a DC path to gnd through the off pair and to vdd through the off units, and rests at 0.11 V at typical and 0.12 V at fast and 85 C, within every device's limits. A clamp on x would load the cascode node, the most sensitive node of the gain.
+     - the power_down bench (x_mv)
 
 Bench times
 -----------

@@ -101,6 +101,23 @@ proc ::code_step::settled {points what} {
     return $last
 }
 
+# a reading at time check, interpolated between the two points around it
+proc ::code_step::reading_at {points check what} {
+    set previous {}
+    foreach point $points {
+        lassign $point t value
+        if {$t >= $check} {
+            if {$previous eq ""} {
+                error "no period before [format %.4g $check] s to interpolate from"
+            }
+            lassign $previous ta va
+            return [expr {$va + ($value - $va) * ($check - $ta) / ($t - $ta)}]
+        }
+        set previous $point
+    }
+    error "the record ends before [format %.4g $check] s, $what"
+}
+
 # Settle error and dip of a gain code step from per-period gains in dB, {mid gain} pairs, against
 # the AC gains of the codes before and after it. The settle error is the larger distance from the
 # AC gain of the new code, at the check and at the end of the record. The last step of a round trip
@@ -127,25 +144,8 @@ proc ::code_step::measure {gains step delay from_db to_db {start_db {}}} {
     set initial [settled $before "the gain before the step"]
     set final [settled $after "the gain at the end of the record"]
 
-    # gain at the check time, interpolated between the two periods around it
     set check [expr {$step + $delay}]
-    set previous {}
-    set reading {}
-    foreach point $after {
-        lassign $point t value
-        if {$t >= $check} {
-            if {$previous eq ""} {
-                error "no period before [format %.4g $check] s to interpolate from"
-            }
-            lassign $previous ta va
-            set reading [expr {$va + ($value - $va) * ($check - $ta) / ($t - $ta)}]
-            break
-        }
-        set previous $point
-    }
-    if {$reading eq ""} {
-        error "the record ends before [format %.4g $check] s, the settling check"
-    }
+    set reading [reading_at $after $check "the settling check"]
     set first_window [lindex $after end-[expr {2 * $window - 1}] 0]
     if {$first_window < $check} {
         error "the end windows begin at [format %.4g $first_window] s, before the settling check"

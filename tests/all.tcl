@@ -7,7 +7,7 @@ file mkdir [file dirname $record]
 file delete $record
 configure -testdir $testdir -singleproc 1 -verbose e -outfile $record
 
-foreach part {measure spiral ngspice trim stress code_step} {
+foreach part {measure spiral ngspice trim stress code_step wake} {
     source [file join $root tcl $part.tcl]
 }
 foreach file [lsort [glob -directory $testdir *.test]] {
