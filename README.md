@@ -129,7 +129,10 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 | iref | input | 100 µA into the pin | reference current |
 | gain[3:0] | input | CMOS at vdd | 15 is full gain, 0 mutes |
 | trim[3:0] | input | CMOS at vdd | each step adds bank capacitance |
+| en | input | CMOS at vdd | high to run, low for power-down |
 | det, detref | output | DC | det minus detref is the output amplitude reading |
+
+With en low the macro draws only leakage: every bias branch is cut, iref, the pair's gates, the gate lines, det and detref are held at gnd, and the outputs rest at vdd through the spirals. The SoC switches the reference current off with en. A reference left on flows into the clamp on iref, not from vdd. Raising en and the reference together restores the gain within 500 ns (doc/power-down.md).
 
 ## Tools
 
