@@ -384,3 +384,82 @@ On the cell alone the common-mode resonance lies above the band, so the row read
 Design notes:
 - The first extraction failed LVS with no rppd in the layout, because the GDS had no EXTBlock. The mask hint above mends it.
 - The first DRC found metal2, metal3 and metal4 below the least area (M2.d, M3.d, M4.d, 0.144 µm²) on the via stacks at the resistors' ends and on the trim and vdd vias. Every stack now carries 0.4 µm pads.
+
+## wetcoil_bias
+
+Script layout/wetcoil_bias.tcl, configuration signoff/wetcoil_bias.toml, bench benches/bias.sp.
+
+Placement. The transistors stand in two rows on either side of one wiring channel at the bottom of the cell. The lower row holds the devices whose sources are on gnd: a dummy, xref, xlow, a second dummy, then xdetsink, xdetref, xcasdiode and the vbn resistor xrvbn. Its gates are contacted on top, toward the channel, and its devices are aligned at the top. The upper row holds the cascodes xrefcas and xlowcas between two dummies, the pmos (xdetdiode, xdetmirror, xdetpull, xpsleep, xmidswitch, xcasswitch), the vcas resistor xrcastop and the nmos clamps (xcasclamp, xlowclamp, xirefclamp, xdetclamp) with the inverter's xnsleep. Its gates are contacted below, toward the channel, and its devices are aligned at the bottom. Every transistor is one generator device with the schematic's fingers. The two vbn MIMs (28.3 µm) stand one above the other over the rows. The vmid divider stands east of them as eight rppd segments of 0.5 µm by 28.75 µm on a 2 µm pitch, with the vmid MIM (10 µm) above it.
+
+Matching. xref and xlow stand side by side in one orientation between two dummies of their length (0.13 µm), each dummy as wide as its neighbour's fingers (4 µm and 2 µm). Their cascodes stand across the channel right above them in the same order and orientation, each centred on its own mirror device, between two dummies of 0.5 µm length (3 µm and 1.5 µm). xdetdiode and xdetmirror stand side by side at the west end of the pmos. Every dummy has all of its terminals on gnd.
+
+Divider. xrmidtop and xrmidbottom are each drawn as four of the eight segments, joined in a meander by Metal2 links that alternate between the heads and the feet. LVS merges series resistors, so each group of four is compared with its schematic resistor of 115 µm. The generator's own serpentine (its snake option) was tried first in a scratch layout, and Magic extracted it as two resistors of the wrong size, which LVS could not match, so straight segments are used. The meander starts at midtop on the westmost foot, passes vmid at the middle foot link and ends at gnd on the eastmost foot, so all three nets are reached at the foot.
+
+Wiring:
+- Channel: eighteen Metal2 tracks, 0.4 µm wide on a 0.8 µm pitch. The lower seven (vbn, iref, xref, vlow, pdet, vdetb and vcas from the bottom) serve the lower row, and the upper eleven (iref, xref, vlow, pdet, vdetb, vcas, castop, midtop, sleep, en and gnd) serve the upper row. Each track runs from its first connection to its last.
+- Transistors: each diffusion column that leaves on a channel net has a Via1 and Via2 on a Metal2 pad near its channel end, and a Metal3 riser to its track. A gate reaches its track by a metal1 stub from the centre of its contact bar. Source columns on gnd run in metal1 onto the ring (lower row) or the ptap strip (upper clamps), and the pmos sources and the two vdd columns of xlowcas run up to a metal1 vdd rail over the upper row.
+- Jumpers: the six nets that have a track in each half (iref, xref, vlow, pdet, vdetb and vcas) join their two tracks by a Metal4 line in a gap of the upper row among the clamps.
+- Resistors: each head of xrvbn and xrcastop has a Metal3 riser to its track, the one from the far head passing over the body.
+- vbn: a via stack from the lowest track to TopMetal1, east of xrvbn, and a TopMetal1 strap up onto the top plate of the lower MIM. A TopMetal1 bridge joins the two top plates, and a Metal5 bridge the two bottom plates, which reach the west ring on Metal5.
+- vmid and midtop: a stack from the middle foot link to TopMetal1, and a TopMetal1 strap over the segments onto the vmid MIM's top plate, whose bottom plate reaches the east ring on Metal5. The westmost foot drops on Metal4 to the midtop track.
+
+The rppd EXTBlock is added as in wetcoil_input, with one marker for each resistor size.
+
+Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, and a ptap strip crosses it above the upper row, under the MIMs and the divider. The pmos share one n-well with an ntap under the vdd rail. The west dummy of the cascodes has its columns and gate on the ring in metal1, and the east one reaches the gnd track. rules/layout_rules.py measures the farthest N+ at 6.33 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing (`python3 rules/layout_rules.py build/gds/wetcoil_bias.gds`).
+
+| Port | Layer | Where |
+|---|---|---|
+| iref | Metal2 | east end of the upper iref track, y = 13.55 µm |
+| en | Metal2 | east end of the en track, y = 20.75 µm |
+| sleep | Metal2 | east end of the sleep track, y = 19.95 µm |
+| vbn | Metal2 | east end of the lowest track, y = 7.55 µm |
+| vcas | Metal2 | east end of the upper vcas track, y = 17.55 µm |
+| vlow | Metal2 | east end of the upper vlow track, y = 15.15 µm |
+| vmid | Metal2 | the middle foot link of the divider, x = 40.5 µm |
+| vdetb | Metal2 | east end of the upper vdetb track, y = 16.75 µm |
+| vdd | metal1 | the rail over the pmos |
+| gnd | metal1 | the ptap ring, also the substrate |
+
+Coordinates are from the lower left corner of the ring, and the east ends lie at x = 48.4 µm.
+
+Area and capacitance. `signoff run signoff/wetcoil_bias.toml` (SIGNOFF PASS in 12.3 s, on commit 8f475c7 plus the working tree) gave these figures:
+- Area: 4708.6 µm² (wetcoil_bias.area_um2). The box is 50.1 µm by 94.1 µm, of which the plates of the three MIMs take 1866 µm².
+- Wiring capacitance: 151.4 fF in all (wetcoil_bias.wiring_fF).
+
+Wiring capacitance of the port nets, from build/signoff/wetcoil_bias/netlists/wetcoil_bias.spice of the same run:
+
+| Net | Total | To gnd | To the other nets |
+|---|---|---|---|
+| iref | 18.2 fF | 3.79 fF | 7.05 fF xref, 3.27 fF vbn, 1.72 fF vcas, 1.22 fF vlow |
+| en | 6.99 fF | 1.89 fF | 3.99 fF sleep |
+| sleep | 11.5 fF | 3.10 fF | 3.99 fF en, 1.81 fF midtop, 1.13 fF vdd |
+| vbn | 21.4 fF | 15.8 fF | 3.27 fF iref |
+| vcas | 23.1 fF | 10.5 fF | 6.58 fF vdetb, 1.72 fF iref, 0.85 fF castop |
+| vlow | 18.6 fF | 3.17 fF | 6.35 fF pdet, 6.06 fF xref, 1.22 fF iref |
+| vmid | 6.01 fF | 5.14 fF | 0.29 fF vbn |
+| vdetb | 18.5 fF | 3.52 fF | 6.58 fF vcas, 6.45 fF pdet |
+| vdd | 8.80 fF | 1.78 fF | 2.37 fF castop, 1.88 fF pdet, 1.13 fF sleep |
+
+Most of the coupling lies between neighbouring tracks, and every net that it joins is held by a capacitor or a diode (vcas and vlow by the drivers' rail MIMs, vbn by its own 2.4 pF). A kick on vcas or vlow at a code change reaches vdetb and pdet, which set the detector's sinks, so det and detref see it alike.
+
+Row. The configuration holds one row, bias_current: the cell's own current from vdd (bias.idd_ma) with en high and 100 µA into iref, at most 0.4 mA. That limit is the cell's share of the 1.2 mA that wetcoil architecture (Budgets) allows bias, drivers, rails, bank bias and detector current together, beside the 0.1 mA reference and the detector's four sinks. benches/bias.sp reads the current through a 0 V source in the cell's vdd pin after a 20 ns supply ramp, feeds iref from a pmos mirror on the supply and en through 100 Ω, and loads vcas and vlow with the gate-line drivers at code 15, vmid with the trim bank at trim 8 and vdetb with the detector, all three from their schematics. The run above gave the extracted column, and `signoff sim signoff/wetcoil_bias.toml bias --corner CORNER --schematic` on the same tree the schematic column:
+
+| Corner | Extracted | Schematic | vcas | vlow | vmid | vdetb |
+|---|---|---|---|---|---|---|
+| typical | 0.254 mA | 0.254 mA | 1.139 V | 0.491 V | 0.590 V | 0.495 V |
+| slow | 0.207 mA | 0.207 mA | 1.039 V | 0.354 V | 0.529 V | 0.525 V |
+| slow_cold | 0.230 mA | 0.230 mA | 1.020 V | 0.347 V | 0.530 V | 0.534 V |
+| fast | 0.317 mA | 0.317 mA | 1.234 V | 0.623 V | 0.652 V | 0.461 V |
+
+The node voltages are those of the extraction, and the schematic's agree with them within 1 mV.
+
+In the macro. With wetcoil_bias extracted as well, the supply bench of signoff/wetcoil.toml voids its run, because benches/supply.sp reads the saturation voltage of the replica by the device name xdut.xbias.xref, which the extraction renumbers. ngspice on copies of the run decks of `signoff sim signoff/wetcoil.toml supply --corner CORNER --samples 0`, with the probe moved to a copy of xref at the replica's gate and drain voltages (as the deck already does for m1), gave the extracted figures below. The schematic column comes from the same command with the schematic bias.
+
+| Corner | Supply current | Headroom of m1 | Headroom of the replica | Schematic bias |
+|---|---|---|---|---|
+| typical | 8.756 mA | 0.287 V | 0.231 V | 8.756 mA, 0.287 V, 0.231 V |
+| slow | 8.157 mA | 0.141 V | 0.112 V | 8.158 mA, 0.141 V, 0.112 V |
+| slow_cold | 8.185 mA | 0.163 V | 0.141 V | 8.185 mA, 0.163 V, 0.141 V |
+
+Design notes:
+- The first DRC found Metal2 below the least area (M2.d) on the foot of the last divider segment, which connects to gnd in metal1 only. The foot now carries a Metal2 pad.
