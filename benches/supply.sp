@@ -42,15 +42,18 @@ rtrim3 trim_drive3 trim3 100
 ven en_drive 0 pwl(0 0 20n {vdd})
 ren en_drive en 100
 
-* A copy of one m1 device at the pair's own gate and drain voltages gives its saturation voltage,
-* because the drawn pair's devices lose their names in extraction.
+* Copies of one m1 device and of the reference device at their own gate and drain voltages give their
+* saturation voltages, because drawn devices lose their names in extraction.
 ecopygate copygate 0 xdut.gatep 0 1
 ecopydrain copydrain 0 xdut.xp 0 1
 xcopy copydrain copygate 0 0 sg13_lv_nmos w=40u l=0.13u ng=10
+ecopyrefgate copyrefgate 0 iref 0 1
+ecopyrefdrain copyrefdrain 0 xdut.xbias.xref 0 1
+xcopyref copyrefdrain copyrefgate 0 0 sg13_lv_nmos w=4u l=0.13u
 
 .control
 set num_threads=1
-save i(vsupply) v(vdd) v(xdut.xp) v(xdut.xbias.xref) @n.xcopy.nsg13_lv_nmos[vdss] @n.xdut.xbias.xref.nsg13_lv_nmos[vdss]
+save i(vsupply) v(vdd) v(xdut.xp) v(xdut.xbias.xref) @n.xcopy.nsg13_lv_nmos[vdss] @n.xcopyref.nsg13_lv_nmos[vdss]
 tran 50p 400n 0 50p
 meas tran idd avg i(vsupply) from=350n to=400n
 meas tran vdd_end avg v(vdd) from=350n to=400n
@@ -62,7 +65,7 @@ echo "vdd_v = $&vdd_end"
 meas tran x_end avg v(xdut.xp) from=350n to=400n
 meas tran m1_vdsat avg @n.xcopy.nsg13_lv_nmos[vdss] from=350n to=400n
 meas tran replica_x avg v(xdut.xbias.xref) from=350n to=400n
-meas tran replica_vdsat avg @n.xdut.xbias.xref.nsg13_lv_nmos[vdss] from=350n to=400n
+meas tran replica_vdsat avg @n.xcopyref.nsg13_lv_nmos[vdss] from=350n to=400n
 let m1_margin = x_end - m1_vdsat
 let replica_margin = replica_x - replica_vdsat
 echo "x_v = $&x_end"
