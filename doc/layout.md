@@ -374,3 +374,102 @@ On the cell alone the common-mode resonance lies above the band, so the row read
 Design notes:
 - The first extraction failed LVS with no rppd in the layout, because the GDS had no EXTBlock. The mask hint above mends it.
 - The first DRC found metal2, metal3 and metal4 below the least area (M2.d, M3.d, M4.d, 0.144 µm²) on the via stacks at the resistors' ends and on the trim and vdd vias. Every stack now carries 0.4 µm pads.
+
+## wetcoil_steer_drive
+
+Script layout/wetcoil_steer_drive.tcl, configuration signoff/wetcoil_steer_drive.toml, bench benches/line_drive.sp.
+
+Placement. Every pmos of the cell stands in one row and every nmos in a row below it, with a channel of metal3 tracks between the two rows and the gate bars of both rows towards the channel. From the west the rows hold the four bit slices (bit 0 first), the eight output stages and the eight line clamps. A slice begins with a 2.9 µm lane for its delay resistor, then holds pinverse, pdirect, plate, plateinverse, ponnor a, ponnor b, pdumpnor a and pdumpnor b in the pmos row and their nmos counterparts in the same order below. Each device is one generator cell whose fingers are the schematic's ng, and neighbours stand 1.2 µm apart from column to column. The slices are 16 to 34 µm wide, 92 µm together. Each output stage has its pmos (4 µm fingers) directly over its nmos (5 µm fingers) on the same columns, with 3, 6, 12 and 24 fingers for bits 0 to 3, in the order on0, dump0, on1 and so on to dump3 over 54 µm. Each clamp is one finger of 1 µm.
+
+The fourteen rail MIMs (30 µm) stand in two blocks at the east end, vcas north of the pmos row and vlow south of the nmos row. Each block has four units in the row next to its rail and three beyond them, so the output stages lie under the eastern half of the nearer row. The 8 µm delay MIM of each slice stands over the slice in a band between the ntap strip and the vcas block.
+
+Matching. No devices must match. The on and dump paths of a bit are the same devices in the same order, and the slices differ only in device width.
+
+Wiring:
+- Tracks: from the nmos row up, sleep, gain3 to gain0, dumpstack, onstack, lateinverse, late, ramp, direct and inverse are 0.4 µm wide at a 0.8 µm pitch. Above them the eight lines, dump3 up to on0, are 0.8 µm wide at a 1.6 µm pitch, as the gate lines of wetcoil_steer. Every slice uses the seven rows from dumpstack to inverse within its own width. gain0 to gain3 and sleep run in from the west edge. The row of a line carries its drive net (ondriveK or dumpdriveK) from the slice to the gates of its output stage, and then the line itself from the stage's drains past its clamp to the east edge. The script stops if two nets on one row come within 0.3 µm.
+- Columns: a pmos column that is not on a rail drops a 0.2 µm metal2 stub from a via1 near its channel end to its row. An nmos column climbs by via1, via2 and via3 to a 0.2 µm metal4 stub that rises to its row. The pmos stubs and the nmos stubs therefore never meet, whatever rows they serve.
+- Gates: the generator's gate contacts sit too close to the columns for a via, so each gate bar runs on in metal1 to a via 0.6 µm west of the first column, and a stub of the same kind continues to the gate's row.
+- Sources: a column on a rail runs on in metal1 to it, vdd (the ntap strip) and gnd (the ptap strip) for the slices and clamps, vcas and vlow for the output stages.
+- Rails: vcas is 3 µm wide over the 54 µm of pmos stages. It is metal1 to metal5 with vias over its whole area and TopVia1 to a TopMetal1 sheet of the same width, which runs 12.5 µm north to the vcas block and 4 µm on over the top plates of its nearer row. vlow is its mirror image under the nmos stages. The charge of a carry moves between the stage sources and their MIMs through about 15 µm of TopMetal1.
+- Delay: the rppd (0.5 µm by 18.5 µm, bar 0, no guard ring) stands upright in its lane inside the channel. Its head (inverse) drops to the inverse row on metal2. Its foot (ramp) climbs on metal4 past the pmos row, which carries no metal4, to a TopVia1 stack beside the delay MIM and joins the MIM's top plate on TopMetal1. The generator's metal2 pads on the resistor's ends run on into the stub and the stack. The rppd gets its EXTBlock as in wetcoil_input.
+- MIMs: the top plates of a block are joined by 6 µm TopMetal1 straps. The bottom plates of a block are one metal5 sheet, taken to the ring by a via stack along the block's outer side. The delay MIMs' bottom plates join the vcas block's sheet through a metal5 strip.
+
+Ties. A ptap ring (0.8 µm) on gnd surrounds the cell, and a ptap strip under the nmos row runs across the cell into both sides of the ring. One nwell covers the whole pmos row, with an ntap strip on vdd north of the vcas rail. rules/layout_rules.py measures the farthest N+ at 9.1 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing.
+
+The line ports meet the gate lines of wetcoil_steer when that cell is placed east of this one with on0 at the same height. Heights below are taken from the nmos diffusion tops.
+
+| Port | Layer | Where |
+|---|---|---|
+| gain0 to gain3 | metal3 | west edge, 0.4 µm rows, gain0 at 4.2 to 4.6 µm down to gain3 at 1.8 to 2.2 µm |
+| on0 to on3, dump0 to dump3 | metal3 | east edge, 0.8 µm rows at a 1.6 µm pitch, on0 at 21.8 to 22.6 µm down to dump3 at 10.6 to 11.4 µm |
+| vcas | TopMetal1 | the sheet over the vcas rail, at the east end of the pmos stages |
+| vlow | TopMetal1 | the sheet under the vlow rail, at the east end of the nmos stages |
+| sleep | metal3 | west edge, the lowest row, 1.0 to 1.4 µm |
+| vdd | metal1 | the ntap strip, west end |
+| gnd | metal1 | the ptap ring, also the substrate |
+
+Area and capacitance. `signoff run -j 1 signoff/wetcoil_steer_drive.toml` (SIGNOFF PASS in 201 s, on commit 09c8023) passed DRC and LVS and met its row. It gave these figures:
+- Area: 31393.8 µm² (wetcoil_steer_drive.area_um2). The box is 167.3 µm by 187.5 µm, of which the two MIM blocks take 130.8 µm by 64.4 µm each.
+- Wiring capacitance: 853.1 fF in all (wetcoil_steer_drive.wiring_fF).
+
+Wiring capacitance of the lines and the delay nodes, from build/signoff/wetcoil_steer_drive/netlists/wetcoil_steer_drive.spice of the same run:
+
+| Net | Total | To vcas, to vlow | To gnd | To the other lines |
+|---|---|---|---|---|
+| on0 | 22.1 fF | 2.9 fF, 2.5 fF | 2.3 fF | 4.3 fF on1, 1.0 fF dump3 |
+| on1 | 26.3 fF | 3.7 fF, 4.5 fF | 2.0 fF | 4.3 fF on0, 3.9 fF on2 |
+| on2 | 35.4 fF | 7.2 fF, 9.1 fF | 2.5 fF | 3.9 fF on1, 3.5 fF on3 |
+| on3 | 54.4 fF | 14.4 fF, 18.2 fF | 3.6 fF | 3.5 fF on2, 3.5 fF dump0 |
+| dump0 | 23.5 fF | 2.0 fF, 2.5 fF | 2.2 fF | 3.8 fF dump1, 3.5 fF on3 |
+| dump1 | 25.5 fF | 3.6 fF, 4.6 fF | 2.3 fF | 3.8 fF dump0, 3.4 fF dump2 |
+| dump2 | 34.2 fF | 7.2 fF, 9.1 fF | 3.0 fF | 3.4 fF dump1, 2.6 fF dump3 |
+| dump3 | 50.9 fF | 14.4 fF, 18.2 fF | 5.8 fF | 2.6 fF dump2, 1.0 fF on0 |
+| ramp0 to ramp3 | 11.1 to 11.5 fF | | 4.2 to 5.0 fF | 1.6 to 2.9 fF to directK, 1.3 to 1.5 fF to lateK |
+
+Most of a line's capacitance to the rails sits in its output stages, where each drain column runs beside source columns on vcas or vlow. On the MSB line 18.2 fF across the 0.65 V between the rails at typical moves 12 fC at each edge, against the 0.2 pC of junction charge that the budget puts on the rails in each carry (wetcoil architecture, Operation). The rails carry 145.9 fF (vcas) and 153.2 fF (vlow) of wiring, 66.1 fF and 76.6 fF of it to gnd.
+
+Row. line_settling, the settling of the MSB on and dump lines after gain3 steps up and down (line_drive.settle_ns), must be at most 5 ns. The drivers must move a gate line in a few nanoseconds both ways (wetcoil architecture, Operation), and 5 ns is a tenth of the 50 ns in which a code change must settle, which leaves the rest to the rails' own recovery. benches/line_drive.sp loads the lines with the unit gates of a copy of the steering array's schematic, its outputs at vdd and its x nodes held by the pair's schematic with its gates on vbn. vcas, vlow and sleep come from the bias cell's schematic with en at vdd. gain3 rises at 20 ns and falls at 60 ns with 100 ps edges, the other pins low. A line has settled once it stays within 2% of the line swing (vcas less vlow before the step, 12.3 to 13.9 mV) of the rail that it is driven to, counted from the edge at the pin, which puts the deliberate RC delay into the settling of the falling line. The rising line settles in 0.18 to 0.41 ns at every corner. The bench also prints the impedance of each MSB line at 2.44 GHz with its unit gates at code 0, on3 through its nmos stage and dump3 through its pmos stage. The schematic columns come from `signoff sim signoff/wetcoil_steer_drive.toml line_drive --corner CORNER --schematic` on the same commit.
+
+| Corner | Settling, extracted | Settling, schematic | nmos stage, extracted | pmos stage, extracted |
+|---|---|---|---|---|
+| typical | 1.92 ns | 1.72 ns | 22.9 Ω | 22.6 Ω |
+| slow | 2.65 ns | 2.31 ns | 22.8 Ω | 30.5 Ω |
+| slow_cold | 2.84 ns | 2.49 ns | 25.0 Ω | 29.3 Ω |
+| fast | 1.44 ns | 1.30 ns | 21.3 Ω | 16.7 Ω |
+
+The extraction adds 0.14 to 0.35 ns, most of it in the delay, whose ramp node carries 11 fF of wiring beside its 0.1 pF MIM.
+
+In the macro. `signoff sim build/scratch/wetcoil.toml code_step --corner slow_cold --samples 0` on commit 09c8023, with this cell and wetcoil_decap extracted, met the three code-step rows: 0.031 dB of settle error (at most 0.5 dB), a dip of 0.136 dB (at most 1 dB) and 38.6 mV of x sag (at most 100 mV). vcas fell by 62.2 mV and vlow rose by 56.2 mV in the 7 to 8 carry. The scratch configuration was a copy of signoff/wetcoil.toml without the [[cell]] key of wetcoil_detector, so the detector ran from its schematic, because its layout did not yet have the port sleep.
+
+Design note. The first DRC run of the cell (`signoff run signoff/wetcoil_steer_drive.toml --only drc,lvs` on the first script, LVS passed) found metal2 below the least area (M2.d, 0.144 µm²) on the generator's 0.36 µm by 0.37 µm pads at both ends of each delay resistor, and a metal2 space of 0.12 µm (M2.b) between the pad at the foot and the via stack beside it. Each pad now runs on in metal2 into its stub or stack.
+
+## wetcoil_decap
+
+Script layout/wetcoil_decap.tcl, configuration signoff/wetcoil_decap.toml, bench benches/decap.sp.
+
+Placement. The 24 MIM units of 30 µm stand in four columns and six rows on a 33.2 µm pitch. The two southern rows are the direct bank (xc1 to xc8) and the four northern rows the damped bank (xc9 to xc24). The damping resistor (rppd, 20 µm wide and 0.5 µm long, bar 0, no guard ring) lies on the cell's axis 2 µm north of the array, with its current running north to south.
+
+Wiring:
+- Top plates (vdd): every unit is joined to its east and north neighbours by 6 µm TopMetal1 straps.
+- Bottom plates: the plates of each bank are one metal5 sheet, and the two sheets are 2 µm apart. The direct bank's sheet reaches the ring by a via stack along the whole south side. The damped bank's sheet runs north onto the resistor's south end, which a via stack from metal2 to metal5 takes up over its full 19.4 µm, and the north end joins the ring on metal1 over the same width.
+- The rppd gets its EXTBlock as in wetcoil_input, from a marker of its own size.
+
+Ties. A ptap ring (0.8 µm) on gnd surrounds the cell, 1.2 µm from the plates. The cell holds no N+.
+
+| Port | Layer | Where |
+|---|---|---|
+| vdd | TopMetal1 | the top plate of the western unit of the third row, at the west edge |
+| gnd | metal1 | the ptap ring, also the substrate |
+
+Area and capacitance. `signoff run -j 1 signoff/wetcoil_decap.toml` (SIGNOFF PASS in 17 s, on commit 02f1636) passed DRC and LVS and met its row. It gave these figures:
+- Area: 27568.1 µm² (wetcoil_decap.area_um2). The box is 134.8 µm by 204.4 µm.
+- Wiring capacitance: 313.0 fF in all (wetcoil_decap.wiring_fF), of which 147.3 fF lie from the damped node to gnd (its metal5 sheet over the substrate), 89.9 fF from the damped node to vdd and 73.8 fF from vdd to gnd, from build/signoff/wetcoil_decap/netlists/wetcoil_decap.spice. The 147 fF that bypass the resistor are 0.7% of the damped bank.
+
+Row. decap_damping, the peak impedance at vdd from 0.1 to 5 GHz with the package feed of 1 nH and 0.5 Ω (decap.peak_ohm), the cell alone, must be at most 15 Ω. The bank and the feed resonate near 1.2 GHz. The bench also runs the same feed on ideal elements, 8 and 16 units of 1.373 pF (the MIM generator's area and perimeter capacitance) with a stepped series resistance. There the split of the bank peaks at 11.8 Ω at best, with 8 Ω in series with the damped bank, and reaches 15.1 Ω with 4 Ω or 15 Ω. The bound thus allows the resistor about a factor of two either way, and a damper shorted (60.9 Ω) or open (182.2 Ω) fails. The schematic column comes from `signoff sim signoff/wetcoil_decap.toml decap --corner CORNER --schematic` on the same commit.
+
+| Corner | Peak, extracted | Peak, schematic | At, extracted |
+|---|---|---|---|
+| typical | 12.34 Ω | 12.24 Ω | 1.18 GHz |
+| slow | 12.14 Ω | 12.05 Ω | 1.18 GHz |
+| slow_cold | 12.26 Ω | 12.16 Ω | 1.19 GHz |
+| fast | 12.77 Ω | 12.68 Ω | 1.18 GHz |
