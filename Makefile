@@ -4,7 +4,7 @@ BENCHES ?=
 RUNS ?= build/runs
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all bench trim test check rules datasheet clean layout sweep
+.PHONY: all bench trim test check rules datasheet clean layout sweep xschem
 
 all: circuits/wetcoil_spiral.sp layout build/model/wetcoil.osdi
 
@@ -68,16 +68,33 @@ rules: $(LAYOUTS:%=build/gds/%.gds)
 
 test: all check
 	$(MAKE) --no-print-directory rules
+	$(MAKE) --no-print-directory xschem
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-# doc/datasheet.md, its plots, doc/benches.md and the README's results from one sign-off run
+# The symbol's testbench netlisted by xschem in batch mode, then one AC point at typical on the
+# schematics. ngspice loads the kit's device models through the kit's own .spiceinit.
+xschem:
+	rm -rf build/xschem
+	mkdir -p build/xschem
+	cd xschem && xschem -n -s -q -x -r --rcfile xschemrc -o ../build/xschem -N wetcoil_tb.spice wetcoil_tb.sch \
+	    > ../build/xschem/netlist.log 2>&1 || { cat ../build/xschem/netlist.log; exit 1; }
+	@! grep -q 'IS MISSING' build/xschem/wetcoil_tb.spice || { echo "make xschem: a symbol is missing from the netlist" >&2; exit 1; }
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/xschem/
+	cd build/xschem && PDK=ihp-sg13g2 ngspice -b wetcoil_tb.spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@! grep -i 'error' build/xschem/run.log || { echo "make xschem: ngspice reports an error" >&2; exit 1; }
+	@grep -E '^gain_db = [-+0-9.eE]+$$' build/xschem/run.log || { echo "make xschem: the testbench printed no gain_db" >&2; exit 1; }
+
+# doc/datasheet.md, its plots, doc/benches.md and the README's results from one sign-off run;
+# GDS names the layouts that run simulated and COMMIT its commit, when either is not this tree's
 RUN ?= build/signoff/wetcoil
+GDS ?= build/gds
+COMMIT ?=
 datasheet:
 	@test -d "$(RUN)" || { echo "make datasheet: no run folder $(RUN); it comes from 'signoff run signoff/wetcoil.toml', which takes tens of minutes on 8 cores (doc/benches.md records the last CI run), or name another with RUN=" >&2; exit 2; }
-	PYTHON_EXE=$(PYTHON_EXE) tclsh tcl/datasheet.tcl $(RUN)
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tcl/datasheet.tcl -gds $(GDS) $(if $(COMMIT),-commit $(COMMIT)) $(RUN)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-wetcoil supply current and headroom after power-up, code 15, no input
+wetcoil supply current and headroom after power-up, code 15, no input, then the current of every gain code
 .include ../circuits/wetcoil.sp
 
 * supply through the package
@@ -51,6 +51,7 @@ xcopy copydrain copygate 0 0 sg13_lv_nmos w=40u l=0.13u ng=10
 .control
 set num_threads=1
 save i(vsupply) v(vdd) v(xdut.xp) v(xdut.xbias.xref) @n.xcopy.nsg13_lv_nmos[vdss] @n.xdut.xbias.xref.nsg13_lv_nmos[vdss]
++ v(supply) v(iref) v(det) v(detref)
 tran 50p 400n 0 50p
 meas tran idd avg i(vsupply) from=350n to=400n
 meas tran vdd_end avg v(vdd) from=350n to=400n
@@ -68,5 +69,38 @@ let replica_margin = replica_x - replica_vdsat
 echo "x_v = $&x_end"
 echo "m1_headroom_v = $&m1_margin"
 echo "replica_headroom_v = $&replica_margin"
+
+* pin levels with no input
+meas tran iref_end avg v(iref) from=350n to=400n
+meas tran det_end avg v(det) from=350n to=400n
+meas tran detref_end avg v(detref) from=350n to=400n
+echo "iref_v = $&iref_end"
+echo "det_v = $&det_end"
+echo "detref_v = $&detref_end"
+
+* A second power-up holds code 0 for 800 ns, then steps the gain code up by one every 100 ns, and
+* the current is averaged over the last 20 ns of each code. The current still rises by 0.7% after
+* 400 ns and has settled by 750 ns. This run reads no RF, so it needs no 50 ps step.
+let level = v(supply)[length(v(supply)) - 1]
+alter @vgain0[pwl] = [ 0 0 800n 0 801n $&level 900n $&level 901n 0 1000n 0 1001n $&level 1100n $&level 1101n 0 1200n 0 1201n $&level 1300n $&level 1301n 0 1400n 0 1401n $&level 1500n $&level 1501n 0 1600n 0 1601n $&level 1700n $&level 1701n 0 1800n 0 1801n $&level 1900n $&level 1901n 0 2000n 0 2001n $&level 2100n $&level 2101n 0 2200n 0 2201n $&level ]
+alter @vgain1[pwl] = [ 0 0 900n 0 901n $&level 1100n $&level 1101n 0 1300n 0 1301n $&level 1500n $&level 1501n 0 1700n 0 1701n $&level 1900n $&level 1901n 0 2100n 0 2101n $&level ]
+alter @vgain2[pwl] = [ 0 0 1100n 0 1101n $&level 1500n $&level 1501n 0 1900n 0 1901n $&level ]
+alter @vgain3[pwl] = [ 0 0 1500n 0 1501n $&level ]
+tran 0.2n 2300n 0 1n
+let code = 0
+let largest = 0
+while code < 16
+  let stop = 800n + 100n * code
+  let start = stop - 20n
+  meas tran idd_code avg i(vsupply) from=$&start to=$&stop
+  let current = -1000 * idd_code
+  set number = "$&code"
+  echo "idd_code{$number}_ma = $&current"
+  if current > largest
+    let largest = current
+  end
+  let code = code + 1
+end
+echo "idd_max_ma = $&largest"
 .endc
 .end

@@ -5,16 +5,18 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval ::datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable drawn {wetcoil_input wetcoil_core wetcoil_steer wetcoil_trim_switch wetcoil_trim wetcoil_detector}
+    variable references {50 75 100 120}
     variable defaults [dict create \
         run build/signoff/wetcoil \
         config signoff/wetcoil.toml \
         analog {signoff/wetcoil_input.toml signoff/wetcoil_core.toml signoff/wetcoil_steer.toml
             signoff/wetcoil_trim_switch.toml signoff/wetcoil_trim.toml signoff/wetcoil_detector.toml} \
-        pending signoff/pending \
         makefile Makefile \
         review doc/design_review.rst \
         readme README.md \
         gds build/gds \
+        areas {} \
+        commit {} \
         doc doc \
         scratch build/datasheet]
 
@@ -31,6 +33,9 @@ namespace eval ::datasheet {
         tank_model "The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model"
         code_step "The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period against the AC gain of each code, the excursions of vcas and vlow, and the sag and overshoot of x"
         symmetry "The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists"
+        input_match "The trim code of largest ac gain, then the differential input impedance and S11 against 100 ohm at 2.44 GHz, code 15"
+        iref_sweep "The trim code of largest ac gain at 100 uA, then at 50, 75, 100 and 120 uA of reference current the ac gain at 2.44 GHz, the idle supply current and the input 1 dB compression, code 15"
+        wake_up "The gain at 2.44 GHz 500 ns after en and the reference current rise, against its settled value"
     }
 }
 
@@ -84,172 +89,33 @@ proc ::datasheet::value_text {value unit} {
     return [string trim "[number_text $value] $unit"]
 }
 
-# TOML subset of the sign-off configurations
-
-proc ::datasheet::strip_comment {line} {
-    set quoted 0
-    for {set i 0} {$i < [string length $line]} {incr i} {
-        set char [string index $line $i]
-        if {$quoted && $char eq "\\"} {
-            incr i
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char eq "#"} {
-            return [string range $line 0 [expr {$i - 1}]]
-        }
+proc ::datasheet::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
     }
-    return $line
+    return python3
 }
 
-proc ::datasheet::depth {text} {
-    set depth 0
-    set quoted 0
-    for {set i 0} {$i < [string length $text]} {incr i} {
-        set char [string index $text $i]
-        if {$quoted && $char eq "\\"} {
-            incr i
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char in {\[ \{}} {
-            incr depth
-        } elseif {!$quoted && $char in {\] \}}} {
-            incr depth -1
-        }
-    }
-    return $depth
-}
-
-proc ::datasheet::skip_space {text indexVar} {
-    upvar $indexVar index
-    while {$index < [string length $text] && [string is space [string index $text $index]]} {
-        incr index
-    }
-}
-
-proc ::datasheet::toml_value {text indexVar where} {
-    upvar $indexVar index
-    skip_space $text index
-    set char [string index $text $index]
-    if {$char eq "\""} {
-        set value ""
-        incr index
-        while {$index < [string length $text]} {
-            set char [string index $text $index]
-            incr index
-            if {$char eq "\""} {
-                return $value
-            }
-            if {$char eq "\\"} {
-                set char [string index $text $index]
-                incr index
-                set char [string map {n \n t \t} $char]
-            }
-            append value $char
-        }
-        error "$where: a string is not closed"
-    }
-    if {$char eq "\["} {
-        set items {}
-        incr index
-        while 1 {
-            skip_space $text index
-            if {[string index $text $index] eq "\]"} {
-                incr index
-                return $items
-            }
-            lappend items [toml_value $text index $where]
-            skip_space $text index
-            set char [string index $text $index]
-            if {$char eq ","} {
-                incr index
-            } elseif {$char ne "\]"} {
-                error "$where: cannot read the array at '[string range $text $index end]'"
-            }
-        }
-    }
-    if {$char eq "\{"} {
-        set items [dict create]
-        incr index
-        while 1 {
-            skip_space $text index
-            if {[string index $text $index] eq "\}"} {
-                incr index
-                return $items
-            }
-            if {![regexp {^([\w-]+)\s*=} [string range $text $index end] match key]} {
-                error "$where: cannot read the inline table at '[string range $text $index end]'"
-            }
-            incr index [string length $match]
-            dict set items $key [toml_value $text index $where]
-            skip_space $text index
-            set char [string index $text $index]
-            if {$char eq ","} {
-                incr index
-            } elseif {$char ne "\}"} {
-                error "$where: cannot read the inline table at '[string range $text $index end]'"
-            }
-        }
-    }
-    if {![regexp {^[^\s,\]\}]+} [string range $text $index end] token]} {
-        error "$where: no value"
-    }
-    incr index [string length $token]
-    if {$token ni {true false} && ![string is double -strict $token]} {
-        error "$where: cannot read the value '$token'"
-    }
-    return $token
-}
-
-# tables of one file: "" holds the top-level keys, [name] a dict, [[name]] a list of dicts
+# The benches, the rows' benches and conditions, and the corners are set only in the sign-off
+# configuration, and no run folder records them, so the configuration itself is read, through
+# Python's tomllib.
 proc ::datasheet::toml {path} {
-    set text [read_text $path configuration]
-    set document [dict create {} [dict create]]
-    set place {table {}}
-    set statement ""
-    set number 0
-    set start 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $statement] eq ""} {
-            set start $number
-        }
-        append statement " " [strip_comment $line]
-        if {[depth $statement] > 0} continue
-        set statement [string trim $statement]
-        if {$statement eq ""} continue
-        set where "$path line $start"
-        if {[regexp {^\[\[\s*([\w.]+)\s*\]\]$} $statement -> name]} {
-            dict lappend document $name [dict create]
-            set place [list array $name]
-        } elseif {[regexp {^\[\s*([\w.]+)\s*\]$} $statement -> name]} {
-            dict set document $name [dict create]
-            set place [list table $name]
-        } elseif {[regexp {^([\w-]+)\s*=(.*)$} $statement -> key rest]} {
-            set index 0
-            set value [toml_value $rest index $where]
-            skip_space $rest index
-            if {$index < [string length $rest]} {
-                error "$where: more after the value of $key"
-            }
-            lassign $place kind name
-            if {$kind eq "table"} {
-                dict set document $name $key $value
-            } else {
-                set entries [dict get $document $name]
-                set entry [lindex $entries end]
-                dict set entry $key $value
-                lset entries end $entry
-                dict set document $name $entries
-            }
-        } else {
-            error "$where: cannot read '$statement'"
-        }
-        set statement ""
+    if {![file isfile $path]} {
+        error "no configuration: $path"
     }
-    if {[string trim $statement] ne ""} {
-        error "$path line $start: a bracket is not closed"
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[catch {exec [python] -c $script $path 2>@1} text]} {
+        if {![regexp -line {TOMLDecodeError: .*at line (\d+)} $text -> number]} {
+            error "cannot read the configuration $path: [string trim $text]"
+        }
+        set line [string trim [lindex [split [read_text $path configuration] \n] $number-1]]
+        regsub {\s*#[^"]*$} $line {} line
+        if {[regexp {^[\w-]+\s*=\s*(.*)$} $line -> value]} {
+            error "$path line $number: cannot read the value '$value'"
+        }
+        error "$path line $number: cannot read '$line'"
     }
-    return $document
+    return [::json::json2dict $text]
 }
 
 # benches, rows and corners of a configuration, included files first
@@ -259,13 +125,12 @@ proc ::datasheet::configuration {path {seen {}}} {
         error "$path includes itself"
     }
     set document [toml [file join $root $path]]
-    set top [dict get $document {}]
     set result [dict create name [file rootname [file tail $path]] benches {} rows {} corners {}]
-    if {[dict exists $top name]} {
-        dict set result name [dict get $top name]
+    if {[dict exists $document name]} {
+        dict set result name [dict get $document name]
     }
-    if {[dict exists $top include]} {
-        foreach include [dict get $top include] {
+    if {[dict exists $document include]} {
+        foreach include [dict get $document include] {
             set part [configuration $include [concat $seen [list $path]]]
             foreach key {benches rows corners} {
                 dict set result $key [concat [dict get $result $key] [dict get $part $key]]
@@ -314,6 +179,20 @@ proc ::datasheet::read_report {path} {
     if {![dict exists $report inputs]} {
         dict set report inputs {}
     }
+
+    # the pending list's reason of each row that signoff excused
+    set reasons [dict create]
+    if {[dict exists $report checks spec items]} {
+        foreach item [dict get $report checks spec items] {
+            if {![dict exists $item name]} {
+                error "$path has an item of the spec check without a name"
+            }
+            if {[dict exists $item pending]} {
+                dict set reasons [dict get $item name] [dict get $item pending]
+            }
+        }
+    }
+    dict set report reasons $reasons
     return $report
 }
 
@@ -339,7 +218,7 @@ proc ::datasheet::read_values {path} {
     return $values
 }
 
-# signoff's status of each row, by the row's words
+# signoff's status of each row, by the row's words; the table's cells split as CSV on "|"
 proc ::datasheet::read_table {path} {
     set lines [split [string trimright [read_text $path "specification table"] \n] \n]
     if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -350,7 +229,7 @@ proc ::datasheet::read_table {path} {
     set number 2
     foreach line [lrange $lines 2 end] {
         incr number
-        set cells [split [string map {\\| \x01} $line] |]
+        set cells [::csv::split [string map {\\| \x01} $line] | \x02]
         if {[llength $cells] != 10 || [string trim [lindex $cells 0]] ne "" || [string trim [lindex $cells end]] ne ""} {
             error "line $number of $path is not a row of eight cells: '$line'"
         }
@@ -366,37 +245,6 @@ proc ::datasheet::read_table {path} {
         dict set table $about $word
     }
     return $table
-}
-
-# rows of NAME:spec:ROW entries, and the parts that are not built
-proc ::datasheet::read_pending {path name} {
-    set rows [dict create]
-    set parts [dict create]
-    set number 0
-    foreach line [split [read_text $path "pending list"] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            error "line $number of $path has no reason: '$line'"
-        }
-        set fields [split $key :]
-        if {[llength $fields] == 1} {
-            dict set parts $key $reason
-        } elseif {[llength $fields] == 3 && [lindex $fields 1] eq "spec" && [string match [lindex $fields 0] $name]} {
-            dict set rows [lindex $fields 2] $reason
-        }
-    }
-    return [dict create rows $rows parts $parts]
-}
-
-proc ::datasheet::pending_reason {pending row} {
-    dict for {pattern reason} [dict get $pending rows] {
-        if {[string match $pattern $row]} {
-            return $reason
-        }
-    }
-    return ""
 }
 
 proc ::datasheet::source_label {bench {figure {}}} {
@@ -500,7 +348,8 @@ proc ::datasheet::limit_text {row} {
     return "stated"
 }
 
-# every row of the configuration with its figures, signoff's status and the pending list
+# Every row of the configuration with its figures, signoff's status and its pending reason. A row
+# that the run's table does not hold at all is newer than the run and is not yet measured there.
 proc ::datasheet::parameters {settings} {
     set run [path $settings run]
     if {![file isdirectory $run]} {
@@ -513,7 +362,7 @@ proc ::datasheet::parameters {settings} {
     }
     set table [read_table [file join $run spec table.md]]
     set values [read_values [file join $run spec values.csv]]
-    set pending [read_pending [path $settings pending] [dict get $config name]]
+    set reasons [dict get $report reasons]
 
     set figures [dict create]
     set units [dict create]
@@ -544,16 +393,16 @@ proc ::datasheet::parameters {settings} {
         set name [dict get $row name]
         set about [entry $row about $name]
         set bench [dict get $row bench]
-        set reason [pending_reason $pending $name]
+        set reason [expr {[dict exists $reasons $name] ? [dict get $reasons $name] : ""}]
         set found {}
         if {[dict exists $figures $name]} {
             set found [dict get $figures $name]
         }
-        if {[llength $found] == 0 && $reason eq ""} {
-            error "row $name ($about) has no figure in [dict get $settings run] and no entry in [dict get $settings pending]"
-        }
         if {[llength $found] && ![dict exists $table $about]} {
             error "row $name has figures in spec/values.csv but no line in spec/table.md"
+        }
+        if {[llength $found] == 0 && $reason eq "" && [dict exists $table $about]} {
+            error "row $name ($about) has no figure in [dict get $settings run] and no pending reason in its report.json"
         }
         if {[llength $found] && [dict get $units $name] ne [entry $row unit]} {
             error "row $name is in [dict get $units $name] in spec/values.csv and in '[entry $row unit]' in the configuration"
@@ -568,16 +417,16 @@ proc ::datasheet::parameters {settings} {
                 }
             }
         }
-        set status [expr {[dict exists $table $about] ? [dict get $table $about] : "not measured"}]
+        set status [expr {[dict exists $table $about] ? [dict get $table $about] : "not yet measured"}]
         dict set row status $status
         dict set row pending $reason
         dict set row source $source
         dict set row values $found
-        dict set row typical [typical_text $row $found]
+        dict set row typical [expr {$status eq "not yet measured" ? $status : [typical_text $row $found]}]
         dict set row worst [expr {[llength $found] ? [worst $row $found] : {}}]
         lappend rows $row
     }
-    return [dict create report $report config $config rows $rows pending $pending values $values]
+    return [dict create report $report config $config rows $rows values $values]
 }
 
 proc ::datasheet::status_text {row} {
@@ -595,6 +444,9 @@ proc ::datasheet::status_text {row} {
 }
 
 proc ::datasheet::worst_text {row} {
+    if {[dict get $row status] eq "not yet measured"} {
+        return [list "not yet measured" ""]
+    }
     if {[llength [dict get $row worst]] == 0} {
         return [list "not measured" ""]
     }
@@ -663,6 +515,67 @@ proc ::datasheet::runs {run bench pattern values} {
         lappend found $folder [expr {[dict exists $wheres $name] ? [dict get $wheres $name] : [string map {_ " "} $name]}]
     }
     return $found
+}
+
+# the log of one bench run: command.log of a command, run.log of a deck
+proc ::datasheet::bench_log {folder} {
+    foreach name {command.log run.log} {
+        if {[file isfile [file join $folder $name]]} {
+            return [file join $folder $name]
+        }
+    }
+    error "no command.log or run.log in $folder"
+}
+
+# Some figures of one bench at each of its runs, as {where figures ...}. A run that prints none of the
+# names comes from a bench older than the figures, so it is left out and the datasheet calls them not
+# yet measured. A run that prints only some of them fails.
+proc ::datasheet::bench_figures {run bench names values} {
+    set found {}
+    foreach {folder where} [runs $run $bench * $values] {
+        set log [bench_log $folder]
+        set figures [log_figures $log]
+        set present [lmap name $names {dict exists $figures $name}]
+        if {1 ni $present} continue
+        if {0 in $present} {
+            set missing [lsearch -all -inline -not -exact [lmap name $names {
+                expr {[dict exists $figures $name] ? "" : $name}
+            }] ""]
+            error "$log prints no [join $missing {, }]"
+        }
+        check_extracted $run $bench $where
+        set picked [dict create]
+        foreach name $names {
+            dict set picked $name [figure $figures $name $log]
+        }
+        lappend found $where $picked
+    }
+    return $found
+}
+
+# the picked trim reading less the larger of its two neighbours, the step the tester must resolve
+proc ::datasheet::resolution {readings pick} {
+    ::measure::numbers $readings "trim readings"
+    if {![string is integer -strict $pick] || $pick < 1 || $pick > [llength $readings] - 2} {
+        error "the pick '$pick' has no reading on both sides among [llength $readings] readings"
+    }
+    set neighbour [expr {max([lindex $readings $pick-1], [lindex $readings $pick+1])}]
+    return [expr {[lindex $readings $pick] - $neighbour}]
+}
+
+# area of each drawn cell from the run of its analog configuration
+proc ::datasheet::areas {folder} {
+    set areas {}
+    foreach cell $::datasheet::drawn {
+        set report [read_report [file join $folder $cell report.json]]
+        if {![dict exists $report figures $cell.area_um2]} {
+            error "[file join $folder $cell report.json] has no figure $cell.area_um2"
+        }
+        set area [dict get $report figures $cell.area_um2]
+        ::measure::number $area "area of $cell"
+        lappend areas $cell $area
+    }
+    return $areas
 }
 
 proc ::datasheet::records {settings parameters} {
@@ -754,6 +667,38 @@ proc ::datasheet::records {settings parameters} {
     }
     dict set records trim_range $range
 
+    # figures of the integrator's tables, where this run has them
+    set codes [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat idd_code $code _ma}]
+    dict set records codes [bench_figures $run supply $codes $values]
+    dict set records pins [bench_figures $run supply {iref_v det_v detref_v} $values]
+    dict set records power_down [bench_figures $run power_down {off_ua iref_pin_ua} $values]
+    dict set records wake_up [bench_figures $run wake_up {wake_error_db} $values]
+    dict set records input_match [bench_figures $run input_match {zin_real_ohm zin_imag_ohm s11_db} $values]
+    set currents {}
+    foreach microamps $::datasheet::references {
+        lappend currents gain_${microamps}u_db idd_${microamps}u_ma p1db_input_${microamps}u_vpk
+    }
+    dict set records references [bench_figures $run iref_sweep $currents $values]
+
+    # the tester's resolution at the peak of the search, each corner
+    set steps {}
+    foreach {folder where} [runs $run trimmed * $values] {
+        set log [file join $folder command.log]
+        set figures [log_figures $log]
+        set readings [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {figure $figures trim_reading${code}_mv $log}]
+        set pick [figure $figures trim_code $log]
+        lappend steps $where [list $pick [lindex $readings $pick] [resolution $readings $pick]]
+    }
+    dict set records resolution $steps
+
+    set folder [dict get $settings areas]
+    if {$folder eq ""} {
+        set folder [file dirname $run]
+    } else {
+        set folder [path $settings areas]
+    }
+    dict set records areas [areas $folder]
+
     # drawn cells
     set cells {}
     foreach cell $::datasheet::drawn {
@@ -761,12 +706,12 @@ proc ::datasheet::records {settings parameters} {
         if {![file isfile $gds]} {
             error "no layout [file join [dict get $settings gds] $cell.gds] (make layout)"
         }
-        set key [file join [dict get $settings gds] $cell.gds]
+        set key build/gds/$cell.gds
         set inputs [dict get $parameters report inputs]
         if {[dict exists $inputs $key]} {
             set hash [lindex [exec sha256sum $gds] 0]
             if {$hash ne [dict get $inputs $key]} {
-                error "$key is not the layout that $name simulated (its hash differs from report.json); rebuild it at the run's commit"
+                error "$gds is not the layout that $name simulated (its hash differs from that of $key in report.json); rebuild it at the run's commit"
             }
         }
         lappend cells $cell $gds
@@ -852,7 +797,7 @@ proc ::datasheet::plots {settings records} {
     }
     set data [data_file $settings gain_frequency $blocks]
     dict set plots gain_frequency [gnuplot $settings gain_frequency \
-        "set xlabel 'frequency (GHz)'\nset ylabel 'gain (dB)'\nset key bottom center horizontal\ndata = '$data'\nplot [join $parts {, }]"]
+        "set xlabel 'frequency (GHz)'\nset ylabel 'gain (dB)'\nset key bottom center horizontal\nset arrow from 2.44, graph 0 to 2.44, graph 1 nohead dashtype 2\nset label '2.44 GHz' at 2.44, graph 0.95 offset 0.5, 0\ndata = '$data'\nplot [join $parts {, }]"]
 
     set gains [dict get $records gain_code]
     set full [lindex $gains end 1]
@@ -908,7 +853,7 @@ proc ::datasheet::picture {settings cell gds} {
         error "PDK_ROOT is not set, so the kit's layer properties cannot be found"
     }
     set properties [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set python [python]
     set png [file join [path $settings doc] plots $cell.png]
     file mkdir [file dirname $png]
     file delete $png
@@ -962,6 +907,16 @@ proc ::datasheet::corners_table {config} {
     return [markdown_table {Corner Process Supply Temperature {Resistors, capacitors and HBT}} $rows]
 }
 
+# {where figures ...} in the order of the configuration's corners
+proc ::datasheet::ordered {corners found} {
+    set keyed {}
+    foreach {where figures} $found {
+        set rank [lsearch -exact $corners [lindex $where 0]]
+        lappend keyed [list [expr {$rank < 0 ? [llength $corners] : $rank}] $where $figures]
+    }
+    return [concat {*}[lmap item [lsort -integer -index 0 [lsort -index 1 $keyed]] {lrange $item 1 2}]]
+}
+
 proc ::datasheet::datasheet_text {settings state} {
     set parameters [dict get $state parameters]
     set records [dict get $state records]
@@ -975,7 +930,7 @@ proc ::datasheet::datasheet_text {settings state} {
     set lines {}
     lappend lines "<!-- generated by make datasheet (tcl/datasheet.tcl) from $run; edit the generator, not this file -->"
     lappend lines "# wetcoil datasheet" "" $introduction ""
-    lappend lines "This datasheet was generated at commit $commit from the run folder $run, which ended SIGNOFF [dict get $parameters report verdict]."
+    lappend lines "This datasheet comes from the run folder $run of commit $commit, which ended SIGNOFF [dict get $parameters report verdict]."
     if {[dict get $state dirty]} {
         lappend lines "The working tree held uncommitted changes to tracked files when it was generated."
     }
@@ -1015,15 +970,128 @@ proc ::datasheet::datasheet_text {settings state} {
         lappend lines [markdown_table {Row {Worst figure} Reason} $unmet] ""
     }
 
-    lappend lines "## Ratings" ""
+    set extracted "transistors with the six cells extracted"
+    set corners [lmap corner [dict get $config corners] {dict get $corner name}]
+
+    lappend lines "## Supply current" ""
+    set found [ordered $corners [dict get $records codes]]
+    if {[llength $found]} {
+        lappend lines "Current from vdd with no input at trim code 8, after a power-up at gain code 0 and a step of the\
+            code every 100 ns, averaged over the last 20 ns of each code (supply bench, $extracted, $made)." ""
+        set rows {}
+        foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+            set row [list [expr {$code == 0 ? "0 (mute)" : $code}]]
+            foreach {where figures} $found {
+                lappend row [number_text [dict get $figures idd_code${code}_ma]]
+            }
+            lappend rows $row
+        }
+        lappend lines [markdown_table [concat {{Gain code}} [lmap {where figures} $found {string cat $where " (mA)"}]] $rows] ""
+    } else {
+        lappend lines "The supply current of each gain code is not yet measured: the supply bench of this run prints no idd_codeN_ma." ""
+    }
+
+    lappend lines "### Against the reference current" ""
+    set found [ordered $corners [dict get $records references]]
+    if {[llength $found]} {
+        lappend lines "Gain code 15, the tank at the trim code of largest AC gain at 100 µA, the reference from a PMOS mirror\
+            on the supply. Gain is AC at 2.44 GHz, supply current from a 100 ns transient, and compression from a\
+            transient whose input steps from 20 to 600 mV (iref_sweep bench, $extracted, $made)." ""
+        set rows {}
+        foreach {where figures} $found {
+            foreach microamps $::datasheet::references {
+                lappend rows [list $where $microamps [number_text [dict get $figures gain_${microamps}u_db]] \
+                    [number_text [dict get $figures idd_${microamps}u_ma]] \
+                    [number_text [dict get $figures p1db_input_${microamps}u_vpk]]]
+            }
+        }
+        lappend lines [markdown_table {Corner {Reference (µA)} {Gain (dB)} {Supply current (mA)} \
+            {Input 1 dB compression (V peak differential)}} $rows] ""
+    } else {
+        lappend lines "Gain, supply current and compression against the reference current are not yet measured: this run has no iref_sweep bench." ""
+    }
+
+    lappend lines "## Power-down" ""
+    lappend lines "With en low every bias branch is cut and the iref pin is held at gnd by a clamp inside the macro.\
+        The off current is taken with the reference off, so the SoC must switch its reference current off with en.\
+        If it does not, the 100 µA flows through the clamp to gnd. It is then drawn from the SoC's reference source,\
+        not from vdd." ""
+    set found [ordered $corners [dict get $records power_down]]
+    if {[llength $found]} {
+        set rows [lmap {where figures} $found {
+            list $where [number_text [dict get $figures off_ua]] [number_text [dict get $figures iref_pin_ua]]
+        }]
+        lappend lines [markdown_table {Corner {Current from vdd and iref, en low, reference off (µA)} {Current into the iref pin (µA)}} $rows] ""
+        lappend lines "From the power_down bench, $extracted, $made." ""
+    } else {
+        lappend lines "The off current is not yet measured: this run has no power_down bench." ""
+    }
+    set found [ordered $corners [dict get $records wake_up]]
+    if {[llength $found]} {
+        set rows [lmap {where figures} $found {list $where [number_text [dict get $figures wake_error_db]]}]
+        lappend lines [markdown_table {Corner {Gain 500 ns after en and the reference rise, against its settled value (dB)}} $rows] ""
+        lappend lines "From the wake_up bench, $extracted, $made." ""
+    } else {
+        lappend lines "The wake-up is not yet measured: this run has no wake_up bench." ""
+    }
+
+    lappend lines "## Input" ""
+    set found [dict get $records input_match]
+    if {[llength $found]} {
+        set rows {}
+        foreach {where figures} $found {
+            set reactance [dict get $figures zin_imag_ohm]
+            lappend rows [list $where "[number_text [dict get $figures zin_real_ohm]] [expr {$reactance < 0 ? "-" : "+"}] j[number_text [expr {abs($reactance)}]] Ω" \
+                "[number_text [dict get $figures s11_db]] dB"]
+        }
+        lappend lines [markdown_table {Corner {Differential input impedance} {S11 against 100 Ω differential}} $rows] ""
+        lappend lines "At 2.44 GHz, gain code 15, the tank at the trim code of largest AC gain (input_match bench, $extracted, $made)." ""
+    } else {
+        lappend lines "The input impedance is not yet measured: this run has no input_match bench." ""
+    }
+
+    lappend lines "## Tester interface" ""
+    set found [ordered $corners [dict get $records pins]]
+    if {[llength $found]} {
+        set rows [lmap {where figures} $found {
+            list $where [number_text [dict get $figures iref_v]] [number_text [dict get $figures det_v]] \
+                [number_text [dict get $figures detref_v]] \
+                [number_text [expr {1000 * ([dict get $figures det_v] - [dict get $figures detref_v])}]]
+        }]
+        lappend lines [markdown_table {Corner {iref pin (V)} {det (V)} {detref (V)} {det minus detref (mV)}} $rows] ""
+        lappend lines "DC levels with no input at gain code 15 and trim code 8, det and detref each loaded with 2 pF and\
+            100 kΩ (supply bench, $extracted, $made)." ""
+    } else {
+        lappend lines "The DC levels of iref, det and detref are not yet measured: the supply bench of this run prints no iref_v, det_v and detref_v." ""
+    }
+    set rows [lmap {where step} [ordered $corners [dict get $records resolution]] {
+        lassign $step pick reading difference
+        list $where [number_text $pick] [number_text $reading] [number_text $difference]
+    }]
+    lappend lines [markdown_table {Corner {Picked trim code} {Its reading (mV)} {Less the larger neighbour (mV)}} $rows] ""
+    lappend lines "The tester must resolve the difference between the picked reading of det minus detref and the\
+        larger of its two neighbours, or it may keep a neighbouring code. Readings of the trim search at nominal\
+        inductance (trimmed bench, $extracted, $made)." ""
+
+    lappend lines "## Absolute maximum ratings" ""
     lassign [dict get $records held] held held_where missed
     set ratings {}
-    lappend ratings [list "Absolute maximum input, the largest at which every stress row holds" \
-        "[number_text $held] V peak differential" $held_where "stress bench, held_input_vpk"]
-    if {$missed ne ""} {
-        lappend ratings [list "Next input level of the stress bench, where a stress row is missed" \
-            "[number_text $missed] V peak differential" $held_where "stress bench, missed_input_vpk"]
-    }
+    lappend ratings [list "Supply, vdd to gnd" "1.5 V, no signal" \
+        "Every LV device between vdd and gnd can see the whole supply from drain to source, and the kit allows 1.5 V\
+        drain to source and 1.65 V from gate to any terminal (SG13G2 Process Specification, section 2.1). With a\
+        signal the outputs swing above vdd, and the stress rows hold only up to the specification's 1.32 V."]
+    lappend ratings [list "Input amplitude at inp and inn" "[number_text $held] V peak differential" \
+        "Every stress row holds up to this level at $held_where (stress bench, held_input_vpk, $extracted)[expr {$missed eq "" ? "" : ", and the next level of the bench, [number_text $missed] V, misses one"}]."]
+    lappend ratings [list "gain\[3:0\], trim\[3:0\], en" "gnd to vdd" \
+        "CMOS inputs to the gates of LV devices, so no gate sees more than the supply."]
+    lappend lines [markdown_table {Rating Value Reason} $ratings] ""
+    lappend lines "The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out\
+        at code 14 to 3 dB past its compression, and the input rating is the highest level below the first that misses\
+        a stress row. The two stress rows past compression are out of reach, as the unmet rows above record, so an\
+        upstream stage at full power must not drive the input beyond this level." ""
+
+    lappend lines "## Trim range" ""
+    set ratings {}
     set range [dict get $records trim_range]
     if {[llength $range]} {
         lassign [trim_span $range] low high
@@ -1035,13 +1103,6 @@ proc ::datasheet::datasheet_text {settings state} {
             "no trimmed bench in this run prints trim_low_pct and trim_high_pct"]
     }
     lappend lines [markdown_table {Rating Value Where Source} $ratings] ""
-    lappend lines "The input is the differential peak at the input pins, the least over the stress bench's corners.\
-        The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out at code 14\
-        to 3 dB past its compression, and the rating is the highest level below the first that misses a stress row.\
-        It is an absolute maximum because above it an out steering unit exceeds the kit's 1.65 V from gate to any terminal\
-        or 1.5 V from drain to source (SG13G2 Process Specification, section 2.1). The two stress rows past compression\
-        are out of reach after the attempts that signoff/pending lists, so an upstream stage at full power must not drive\
-        the input beyond this level." ""
 
     set geometry [dict get $records geometry]
     lassign [dict get $records spiral] inductance quality
@@ -1070,6 +1131,12 @@ proc ::datasheet::datasheet_text {settings state} {
     }
 
     lappend lines "## Drawn cells" ""
+    set areas [dict get $records areas]
+    set rows [lmap {cell area} $areas {list $cell [format %.0f $area]}]
+    lappend rows [list sum [format %.0f [::tcl::mathop::+ {*}[dict values $areas]]]]
+    lappend lines [markdown_table {Cell {Area (µm²)}} $rows] ""
+    lappend lines "Areas are the CELL.area_um2 figures of the runs of the six analog configurations beside $run.\
+        The sum leaves out the undrawn cells, the spirals and the wiring between cells." ""
     foreach cell $::datasheet::drawn {
         lassign [dict get $plots $cell] png width height
         set caption "$cell, [number_text $width] by [number_text $height] µm"
@@ -1095,7 +1162,7 @@ proc ::datasheet::results_table {parameters} {
         if {$word eq "measured"} {
             set word stated
         }
-        set status [expr {$word eq "not measured" ? $word : "$word $words"}]
+        set status [expr {$word in {"not measured" "not yet measured"} ? $word : "$word $words"}]
         if {[entry $row stretch] eq "true"} {
             append status " (stretch row)"
         }
@@ -1288,6 +1355,10 @@ proc ::datasheet::main {arguments} {
     set parameters [parameters $settings]
     set records [records $settings $parameters]
     lassign [commit] commit dirty
+    if {[dict get $settings commit] ne ""} {
+        set commit [dict get $settings commit]
+        set dirty 0
+    }
     set state [dict create parameters $parameters records $records commit $commit dirty $dirty]
     set readme [readme_text $settings $state]
     set benches [benches_text $settings]

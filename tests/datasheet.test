@@ -8,7 +8,7 @@ namespace eval ::datasheet::test {
         variable cases
         variable folder
         return [dict merge $::datasheet::defaults [dict create run $run config $cases/wetcoil.toml \
-            pending $cases/pending review $cases/review.rst readme [file join $folder README.md] \
+            areas $cases/cells review $cases/review.rst readme [file join $folder README.md] \
             doc [file join $folder doc] scratch [file join $folder scratch]] $args]
     }
 
@@ -140,12 +140,11 @@ test datasheet-fail-3 {a garbled line of values.csv fails} -body {
     list $first $message $second $other
 } -match glob -result {1 {line 3 of */values.csv is not five fields: 'gain,slow,15.5dB,schematic'} 1 {the value on line 3 of */values.csv is not a number: 'x15.5'}}
 
-test datasheet-fail-4 {a row with no figure and no pending entry fails} -body {
+test datasheet-fail-4 {a row of the run's table with no figure and no pending reason fails} -body {
     set run [::datasheet::test::copy no_figure]
     ::datasheet::test::drop [file join $run spec values.csv] {^gain,}
-    ::datasheet::test::drop [file join $run spec table.md] {^\| Voltage gain}
     ::datasheet::parameters [::datasheet::test::settings $run]
-} -returnCodes error -match glob -result {row gain (Voltage gain at 2.44 GHz, maximum code, picked trim code) has no figure in * and no entry in tests/cases/datasheet/pending}
+} -returnCodes error -match glob -result {row gain (Voltage gain at 2.44 GHz, maximum code, picked trim code) has no figure in * and no pending reason in its report.json}
 
 test datasheet-fail-5 {figures of a row that the configuration does not hold fail} -body {
     set run [::datasheet::test::copy stranger]
@@ -216,10 +215,17 @@ test datasheet-toml-1 {the configuration reader takes arrays over lines and inli
     ::datasheet::test::spill $path "name = \"x\" # comment\n\[\[spec\]\]\nname = \"a#b\"\ncell = \[\"one\",\n  \"two\"\]\nat = {lspread = \[-6, 0, 6\], vdd = 1.2}\n"
     set document [::datasheet::toml $path]
     set spec [lindex [dict get $document spec] 0]
-    set good [list [dict get $document {} name] [dict get $spec name] [dict get $spec cell] [dict get $spec at]]
+    set good [list [dict get $document name] [dict get $spec name] [dict get $spec cell] [dict get $spec at]]
     ::datasheet::test::spill $path "\[\[spec\]\]\nname = \"a\"\nmin 3\n"
-    list $good [catch {::datasheet::toml $path} message] $message
-} -match glob -result {{x a#b {one two} {lspread {-6 0 6} vdd 1.2}} 1 {*reader.toml line 3: cannot read 'min 3'}}
+    set first [catch {::datasheet::toml $path} message]
+    ::datasheet::test::spill $path "\[\[spec\]\]\nname = \"a\"\nmax = 3%\n"
+    set second [catch {::datasheet::toml $path} other]
+    list $good $first $message $second $other
+} -match glob -result {{x a#b {one two} {lspread {-6 0 6} vdd 1.2}} 1 {*reader.toml line 3: cannot read 'min 3'} 1 {*reader.toml line 3: cannot read the value '3%'}}
+
+test datasheet-toml-2 {a missing configuration fails} -body {
+    ::datasheet::toml [file join $::datasheet::test::folder nothing.toml]
+} -returnCodes error -match glob -result {no configuration: *nothing.toml}
 
 test datasheet-benches-1 {the bench index takes times from the design review and lists every configured bench} -body {
     set text [::datasheet::benches_text [::datasheet::test::settings tests/cases/datasheet/run]]
@@ -234,7 +240,7 @@ test datasheet-main-1 {a whole run writes the datasheet, its plots, the bench in
     set settings [::datasheet::test::settings tests/cases/datasheet/run]
     set doc [dict get $settings doc]
     file delete -force $doc
-    ::datasheet::main [concat {*}[lmap key {config pending review readme doc scratch} {list -$key [dict get $settings $key]}] \
+    ::datasheet::main [concat {*}[lmap key {config areas review readme doc scratch} {list -$key [dict get $settings $key]}] \
         tests/cases/datasheet/run]
     set readme [::datasheet::test::slurp [dict get $settings readme]]
     set sheet [::datasheet::test::slurp [file join $doc datasheet.md]]
@@ -252,7 +258,7 @@ test datasheet-main-2 {without the trimmed bench's trim range the datasheet says
     set log [file join $run spec trimmed typical command.log]
     ::datasheet::test::spill $log [regsub -all -line {^trim_(low|high)_pct = .*\n} [::datasheet::test::slurp $log] ""]
     set settings [::datasheet::test::settings $run]
-    set status [catch {::datasheet::main [concat {*}[lmap key {config pending review readme doc scratch} {
+    set status [catch {::datasheet::main [concat {*}[lmap key {config areas review readme doc scratch} {
         list -$key [dict get $settings $key]}] $run]} message]
     set sheet [::datasheet::test::slurp [file join [dict get $settings doc] datasheet.md]]
     list $status [string match "the trim range in inductance is missing*" $message] \
@@ -277,3 +283,82 @@ test datasheet-fail-9 {a line of values.csv with an unbalanced quote fails} -bod
     ::datasheet::test::spill $path "row,where,value,unit,netlist\ngain,slow,15.5,dB,\"schematic\n"
     list [catch {::datasheet::read_values $path} message] [string match "line 2 of *quote_values.csv is not five fields*" $message]
 } -result {1 1}
+
+test datasheet-new-1 {a row that the run's table does not hold is not yet measured, and a row the table holds without a figure still fails} -body {
+    set path [file join $::datasheet::test::folder newer wetcoil.toml]
+    file mkdir [file dirname $path]
+    ::datasheet::test::spill $path "[::datasheet::test::slurp [file join $::root tests cases datasheet wetcoil.toml]]\n\[\[spec\]\]\nname = \"later\"\nfigure = \"supply.idd_max_ma\"\nmax = 12\nunit = \"mA\"\nabout = \"A row newer than the run\"\n"
+    set settings [::datasheet::test::settings tests/cases/datasheet/run config $path]
+    set row [::datasheet::test::row [::datasheet::parameters $settings] later]
+    list [dict get $row typical] [::datasheet::worst_text $row] [::datasheet::status_text $row]
+} -result {{not yet measured} {{not yet measured} {}} {not yet measured}}
+
+test datasheet-resolution-1 {the picked reading less its larger neighbour, with the neighbour on either side} -body {
+    list [::datasheet::resolution {1 2 5 4 3} 2] [::datasheet::resolution {3 4 5 2 1} 2] [::datasheet::resolution {1 5 3} 1]
+} -result {1 1 2}
+
+test datasheet-resolution-2 {a pick at either end or a garbled reading fails} -body {
+    list [catch {::datasheet::resolution {1 2 3} 0} first] [catch {::datasheet::resolution {1 2 3} 2} second] \
+        [catch {::datasheet::resolution {1 x 3} 1} third] $third
+} -match glob -result {1 1 1 {trim readings * not a number*}}
+
+test datasheet-resolution-3 {each corner's pick and step come from the trimmed bench's own search, not the model's} -body {
+    set settings [::datasheet::test::settings tests/cases/datasheet/run]
+    ::datasheet::ordered {typical slow fast} [dict get [::datasheet::records $settings [::datasheet::parameters $settings]] resolution]
+} -result {typical {7 26.0 0.5} slow {5 19.25 0.25} fast {9 29.0 0.125}}
+
+test datasheet-figures-1 {figures of a bench are quoted where the run has them, and a bench the run lacks gives none} -body {
+    set settings [::datasheet::test::settings tests/cases/datasheet/run]
+    set records [::datasheet::records $settings [::datasheet::parameters $settings]]
+    set codes [::datasheet::ordered {typical slow} [dict get $records codes]]
+    list [lindex $codes 0] [dict get [lindex $codes 1] idd_code0_ma] [dict get [lindex $codes 1] idd_code15_ma] \
+        [dict get [lindex $codes 3] idd_code15_ma] [dict get $records wake_up] [dict get $records references] \
+        [dict get $records power_down] [dict get [lindex [dict get $records input_match] 1] zin_imag_ohm]
+} -result {typical 8.5 8.65 8.15 {} {} {typical {off_ua 0.42 iref_pin_ua 0.003}} -323.6}
+
+test datasheet-figures-2 {a run that prints only some of a bench's new figures fails} -body {
+    set settings [::datasheet::test::settings tests/cases/datasheet/run]
+    set run [::datasheet::test::copy partial]
+    ::datasheet::test::drop [file join $run spec supply slow run.log] {^idd_code7_ma}
+    dict set settings run $run
+    ::datasheet::records $settings [::datasheet::parameters $settings]
+} -returnCodes error -match glob -result {*supply/slow/run.log prints no idd_code7_ma}
+
+test datasheet-areas-1 {the area of each drawn cell comes from its own run, and a missing run or figure fails} -body {
+    set cells [file join $::root tests cases datasheet cells]
+    set good [::datasheet::areas $cells]
+    set folder [file join $::datasheet::test::folder cells]
+    file delete -force $folder
+    file copy $cells $folder
+    set report [file join $folder wetcoil_trim report.json]
+    ::datasheet::test::spill $report [string map {area_um2 width_um} [::datasheet::test::slurp $report]]
+    set first [catch {::datasheet::areas $folder} message]
+    file delete $report
+    set second [catch {::datasheet::areas $folder} other]
+    list $good $first $message $second $other
+} -match glob -result {{wetcoil_input 1000 wetcoil_core 1100 wetcoil_steer 1200 wetcoil_trim_switch 1300 wetcoil_trim 1400 wetcoil_detector 1500} 1 {*wetcoil_trim/report.json has no figure wetcoil_trim.area_um2} 1 {no report of the run: *wetcoil_trim/report.json}}
+
+test datasheet-fail-10 {a garbled report.json and a garbled line of the run's table fail} -body {
+    set run [::datasheet::test::copy garbled_report]
+    ::datasheet::test::spill [file join $run report.json] "\{\"name\": \"wetcoil\", \"verdict\": "
+    set first [catch {::datasheet::parameters [::datasheet::test::settings $run]} message]
+    set run [::datasheet::test::copy garbled_table]
+    set path [file join $run spec table.md]
+    ::datasheet::test::spill $path [string map {"| met on the schematic |\n| Worst" "| met on the schematic\n| Worst"} [::datasheet::test::slurp $path]]
+    set second [catch {::datasheet::parameters [::datasheet::test::settings $run]} other]
+    list $first [string match "*report.json is not JSON*" $message] $second [string match "line 3 of *table.md is not a row of eight cells*" $other]
+} -result {1 1 1 1}
+
+test datasheet-main-3 {the datasheet quotes the new figures where the run has them and says which are not yet measured} -body {
+    ::datasheet::test::fresh_readme
+    set settings [::datasheet::test::settings tests/cases/datasheet/run]
+    set doc [dict get $settings doc]
+    ::datasheet::main [concat {*}[lmap key {config areas review readme doc scratch} {list -$key [dict get $settings $key]}] \
+        tests/cases/datasheet/run]
+    set sheet [::datasheet::test::slurp [file join $doc datasheet.md]]
+    set plot [::datasheet::test::slurp [file join [dict get $settings scratch] gain_frequency.gp]]
+    list [string match "*| 0 (mute) | 8.5 | 8 |*" $sheet] [string match "*| typical | 0.42 | 0.003 |*" $sheet] \
+        [string match "*The wake-up is not yet measured*" $sheet] [string match "*against the reference current are not yet measured*" $sheet] \
+        [string match "*| typical | 64.2 - j324 Ω | -0.942 dB |*" $sheet] [string match "*| typical | 0.611 | 0.469 | 0.468 | 1 |*" $sheet] \
+        [string match "*| sum | 7500 |*" $sheet] [string match "*set arrow from 2.44, graph 0 to 2.44, graph 1*" $plot]
+} -result {1 1 1 1 1 1 1 1}

@@ -78,15 +78,18 @@ The table below comes from the run folder build/signoff/wetcoil at commit 4fb070
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the six cells extracted |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the six cells extracted |
 | Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 %, typical lspread=6 | tank_model | met on the model |
+| Largest supply current of gain codes 0 to 15, no input | at most 12 mA | not yet measured | not yet measured | supply | not yet measured |
+| Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | not yet measured | not yet measured | input_match | not yet measured |
+| Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | not yet measured | not yet measured | iref_sweep | not yet measured |
 <!-- end of results -->
 
 The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md lists every bench with the rows it feeds, its corners and its run time in CI. The crossings of the supply, temperature, process and passives that the corners leave out were run once outside CI (doc/crossings.md).
 
 ## Set-up
 
-`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit 4fb070f it took 22 minutes 33 seconds on eight cores.
+`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), the Debian package xschem where no xschem is on the path, and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. `$PYTHON_EXE` must be Python 3.11 or later, because the datasheet generator reads the sign-off configuration with its tomllib. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit 4fb070f it took 22 minutes 33 seconds on eight cores.
 
-The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took about 21 minutes of that CI run (873 s for the rows and 363 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules` and `signoff run` on each of the seven configurations in signoff/.
+The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took about 21 minutes of that CI run (873 s for the rows and 363 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules`, `make xschem` and `signoff run` on each of the seven configurations in signoff/.
 
 | Command | What it does |
 |---|---|
@@ -95,7 +98,8 @@ The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of
 | `make check` | runs the Tcl tests, which end with a line 'N passed, N failed'. They take under a minute, and the few that run `signoff sim` use small divider decks or a stand-in, so no trim search runs |
 | `make layout` | builds the GDS of the drawn cells with Magic in build/gds/ |
 | `make rules` | measures rule LU.b and the wide-metal spacing rules on the drawn cells with the project's own KLayout script (needs `$PYTHON_EXE` with the klayout module), and fails on a violation or a GDS it cannot read |
-| `make test` | runs the Tcl tests, then `make rules`, then `signoff run` on each configuration in signoff/ |
+| `make xschem` | netlists xschem/wetcoil_tb.sch with xschem in batch mode (no X display) into build/xschem, runs it in ngspice at typical on the schematics, and fails if either fails or the run prints no gain_db |
+| `make test` | runs the Tcl tests, then `make rules`, then `make xschem`, then `signoff run` on each configuration in signoff/ |
 
 ## Use
 
@@ -131,6 +135,18 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 | trim[3:0] | input | CMOS at vdd | each step adds bank capacitance |
 | det, detref | output | DC | det minus detref is the output amplitude reading |
 
+## Datasheet
+
+`make datasheet RUN=build/signoff/wetcoil` writes doc/datasheet.md, its plots and cell pictures, doc/benches.md and the Results table above from one run folder of `signoff run signoff/wetcoil.toml`. The rows, their status and their pending reasons come from the run's spec/table.md, spec/values.csv and report.json, and the other figures from the logs of its benches. The areas of the drawn cells come from the runs of the six analog configurations beside the run folder (build/signoff/wetcoil_CELL). Every figure names its bench, its corner and whether it comes from the model or from transistors with the six cells extracted. `GDS=` names the layouts that the run simulated and `COMMIT=` its commit, for a run made elsewhere than in this tree.
+
+A figure that the run's benches do not print yet (a bench added after the run, such as power_down, wake_up, input_match or iref_sweep) is written as not yet measured, and so is a row that the run's table does not hold. A row that the run holds without a figure and without a pending reason, a garbled record, a missing analog run or a layout whose hash differs from the run's stops the generator with a message.
+
+## xschem symbol
+
+xschem/wetcoil.sym is a symbol of the macro for xschem with the kit's libraries. Its pins follow the subcircuit's ports (vdd, gnd, inp, inn, outp, outn, iref, gain0 to gain3, trim0 to trim3, en, det, detref), so the bits of gain[3:0] and trim[3:0] are separate pins, and its netlist line instantiates the subcircuit wetcoil with lspread=0. To place the macro in a schematic, add the folder xschem/ to XSCHEM_LIBRARY_PATH after sourcing the kit's xschemrc (as xschem/xschemrc does), place wetcoil.sym, and include circuits/wetcoil.sp and the nine leaf cells under circuits/ in a code block beside the kit's model libraries. The leaf cells are schematics, so such a simulation has no extracted parasitics.
+
+xschem/wetcoil_tb.sch is a small testbench: a 100 Ω differential source at 2.44 GHz, the class-E load of 0.3 pF in parallel with 2 kΩ, the supply through 1 nH and 0.5 Ω, 100 µA of reference from a PMOS mirror, the codes (gain 15, trim 7) and en from a source through 100 Ω, and 2 pF with 100 kΩ on det and detref. It loads the typical models of the kit through $MODELS_NGSPICE and prints the AC gain at 2.44 GHz. ngspice needs the kit's .spiceinit in its working folder for the PSP models, as `make xschem` arranges. Both files are written by `tclsh xschem/draw.tcl`, which is edited instead of them.
+
 ## Tools
 
 | Tool | Use |
@@ -144,6 +160,7 @@ The gain code (gain[3:0], 15 is full gain, 0 mutes) and the trim code (trim[3:0]
 | Magic 8.3 with the kit's magicrc | runs the layout scripts, which place the kit's device generators |
 | Python with the klayout module (`$PYTHON_EXE`) | the project's own measurement of rule LU.b and the wide-metal spacing rules, and the cell pictures of the datasheet |
 | gnuplot | the plots of the datasheet (package gnuplot-nox) |
+| xschem | the macro's symbol and its testbench (xschem/), netlisted in batch mode by `make xschem` |
 
 ## Layout of the repository
 

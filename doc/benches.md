@@ -20,11 +20,13 @@ Times are wall-clock seconds of each run in the CI run of commit 4fb070f (`.ci/r
 | code_step | signoff/wetcoil.toml | The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period against the AC gain of each code, the excursions of vcas and vlow, and the sag and overshoot of x (`tclsh benches/code_step.tcl`) | code_step_settle, code_step_dip, code_step_x_sag | slow_cold, fast | 286 and 357, fast and slow_cold |
 | tank_model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model (`tclsh benches/tank_trim.tcl model`) | tank_resonance_model, tank_gain_model, tank_resonance_model_high | every corner at lspread -6, 0, 6; typical at lspread 6 | 59 to 84, each corner at lspread -6, 0 and +6 |
 | symmetry | signoff/wetcoil.toml | The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists (`tclsh benches/symmetry.tcl wetcoil_steer wetcoil_trim wetcoil_detector`) | output_symmetry | typical only, because it reads the extracted capacitance of the drawn cells on the tank, which no corner changes | 0 to 11, each corner |
-| supply | signoff/wetcoil.toml | wetcoil supply current and headroom after power-up, code 15, no input (benches/supply.sp) | supply_current, headroom_m1, headroom_replica | slow, slow_cold; typical | 51 to 65, typical, slow and slow_cold |
+| supply | signoff/wetcoil.toml | wetcoil supply current and headroom after power-up, code 15, no input, then the current of every gain code (benches/supply.sp) | supply_current, headroom_m1, headroom_replica, supply_current_codes | every corner; slow, slow_cold; typical | 51 to 65, typical, slow and slow_cold |
 | detector | signoff/wetcoil.toml | wetcoil detector, 2:1 amplitude steps at 2.44 GHz (benches/detector.sp), then `tclsh benches/detector_settle.tcl` | detector_settling | every corner | 0 to 11, each corner |
 | spiral | signoff/wetcoil.toml | wetcoil spiral inductance and quality factor at 2.44 GHz (benches/spiral.sp) | spiral_inductance, spiral_q | typical only, because the spiral model follows from its geometry, and its temperature is set by the spiral tool | 0 to 11, each corner |
 | steer | signoff/wetcoil.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_step, steer_monotonic | every corner | 0 to 11, each corner |
 | cm_impedance | signoff/wetcoil.toml | wetcoil common-mode impedance at the outputs, 4 to 6 GHz, trim codes 0 and 15 (benches/cm_impedance.sp) | cm_impedance | every corner | 0 to 11, each corner |
+| input_match | signoff/wetcoil.toml | The trim code of largest ac gain, then the differential input impedance and S11 against 100 ohm at 2.44 GHz, code 15 (`tclsh benches/input_match.tcl`) | input_resistance | typical | not in the design review |
+| iref_sweep | signoff/wetcoil.toml | The trim code of largest ac gain at 100 uA, then at 50, 75, 100 and 120 uA of reference current the ac gain at 2.44 GHz, the idle supply current and the input 1 dB compression, code 15 (`tclsh benches/iref_sweep.tcl`) | supply_current_iref_high | typical, slow | not in the design review |
 | input_coupling | signoff/wetcoil_input.toml | wetcoil_input gate amplitude over pin amplitude at 2.44 GHz (benches/input_coupling.sp) | input_coupling | every corner | not in the design review |
 | core_gm | signoff/wetcoil_core.toml | wetcoil_core transconductance a side at its operating point, gain code 15 (benches/core_gm.sp) | core_gm | every corner | not in the design review |
 | steer | signoff/wetcoil_steer.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_array_monotonic | every corner | not in the design review |

@@ -21,8 +21,7 @@ wetcoil is a 2.44 GHz differential transmit driver for the telemetry radio of a 
 
 A pseudo-differential common-source pair turns the input into current, and each side's current is split among fifteen equal cascode units that pass it either to the tank or to vdd. The same fifteen units a side are on at every code, so the impedance at the pair's drains, the supply current and the operating point do not change with the gain code. This constant-impedance current steering is the technique that sets the design apart.
 
-This datasheet was generated at commit 4fb070f from the run folder build/signoff/wetcoil, which ended SIGNOFF OPEN.
-The working tree held uncommitted changes to tracked files when it was generated.
+This datasheet comes from the run folder build/signoff/wetcoil of commit 4fb070f, which ended SIGNOFF OPEN.
 
 ## Pins
 
@@ -101,6 +100,9 @@ Figures come from the run named above. The worst figure is the one nearest a lim
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V | fast temp=85 | six cells extracted | met |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V | fast temp=-20 | six cells extracted | met |
 | Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 % | typical lspread=6 | model | met |
+| Largest supply current of gain codes 0 to 15, no input | at most 12 mA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
 
 ### Unmet rows
 
@@ -108,19 +110,58 @@ These rows are listed in signoff/pending. The figure is the worst of this run, a
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| steer_step | 0.274 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI runs of a51b55c and 4fb070f); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
-| stress_gate | 1.79 V | 1.79 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted and the drivers of about 30 ohm as schematic, CI run of 4fb070f; 1.82 V with the former drivers in the CI run of a51b55c); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.25 V peak differential at the input pins at fast and -20 C in the CI run of 4fb070f, the datasheet's rating |
-| stress_drain | 1.63 V | 1.63 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of 4fb070f; 1.67 V in the CI run of a51b55c); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.25 V peak differential at the input pins |
+| steer_step | 0.274 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI run of a51b55c); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
+| stress_gate | 1.79 V | 1.82 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of a51b55c; gear at 20 ps had read 1.77 V); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.20 V peak differential at the input pins at fast and -20 C, the datasheet's rating |
+| stress_drain | 1.63 V | 1.67 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of a51b55c; gear at 20 ps had read 1.62 V); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.20 V peak differential at the input pins |
 
-## Ratings
+## Supply current
+
+The supply current of each gain code is not yet measured: the supply bench of this run prints no idd_codeN_ma.
+
+### Against the reference current
+
+Gain, supply current and compression against the reference current are not yet measured: this run has no iref_sweep bench.
+
+## Power-down
+
+With en low every bias branch is cut and the iref pin is held at gnd by a clamp inside the macro. The off current is taken with the reference off, so the SoC must switch its reference current off with en. If it does not, the 100 µA flows through the clamp to gnd. It is then drawn from the SoC's reference source, not from vdd.
+
+The off current is not yet measured: this run has no power_down bench.
+
+The wake-up is not yet measured: this run has no wake_up bench.
+
+## Input
+
+The input impedance is not yet measured: this run has no input_match bench.
+
+## Tester interface
+
+The DC levels of iref, det and detref are not yet measured: the supply bench of this run prints no iref_v, det_v and detref_v.
+
+| Corner | Picked trim code | Its reading (mV) | Less the larger neighbour (mV) |
+|---|---|---|---|
+| typical | 7 | 25.1 | 0.0107 |
+| slow | 5 | 18.7 | 0.0814 |
+| slow_cold | 5 | 35.7 | 0.222 |
+| fast | 9 | 29.2 | 0.0937 |
+
+The tester must resolve the difference between the picked reading of det minus detref and the larger of its two neighbours, or it may keep a neighbouring code. Readings of the trim search at nominal inductance (trimmed bench, transistors with the six cells extracted, run build/signoff/wetcoil, commit 4fb070f).
+
+## Absolute maximum ratings
+
+| Rating | Value | Reason |
+|---|---|---|
+| Supply, vdd to gnd | 1.5 V, no signal | Every LV device between vdd and gnd can see the whole supply from drain to source, and the kit allows 1.5 V drain to source and 1.65 V from gate to any terminal (SG13G2 Process Specification, section 2.1). With a signal the outputs swing above vdd, and the stress rows hold only up to the specification's 1.32 V. |
+| Input amplitude at inp and inn | 0.251 V peak differential | Every stress row holds up to this level at fast temp=-20 (stress bench, held_input_vpk, transistors with the six cells extracted), and the next level of the bench, 0.315 V, misses one. |
+| gain[3:0], trim[3:0], en | gnd to vdd | CMOS inputs to the gates of LV devices, so no gate sees more than the supply. |
+
+The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out at code 14 to 3 dB past its compression, and the input rating is the highest level below the first that misses a stress row. The two stress rows past compression are out of reach, as the unmet rows above record, so an upstream stage at full power must not drive the input beyond this level.
+
+## Trim range
 
 | Rating | Value | Where | Source |
 |---|---|---|---|
-| Absolute maximum input, the largest at which every stress row holds | 0.251 V peak differential | fast temp=-20 | stress bench, held_input_vpk |
-| Next input level of the stress bench, where a stress row is missed | 0.315 V peak differential | fast temp=-20 | stress bench, missed_input_vpk |
 | Inductance covered by trim codes 1 to 14, every corner | -9.36 to +8.38 % of the tool's value | fast, slow, slow_cold, typical | trimmed bench's model, trim_low_pct and trim_high_pct |
-
-The input is the differential peak at the input pins, the least over the stress bench's corners. The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out at code 14 to 3 dB past its compression, and the rating is the highest level below the first that misses a stress row. It is an absolute maximum because above it an out steering unit exceeds the kit's 1.65 V from gate to any terminal or 1.5 V from drain to source (SG13G2 Process Specification, section 2.1). The two stress rows past compression are out of reach after the attempts that signoff/pending lists, so an upstream stage at full power must not drive the input beyond this level.
 
 ### Tank spiral
 
@@ -155,6 +196,18 @@ The sixteen trim readings at the typical corner with the inductance 6 % low, nom
 Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
 
 ## Drawn cells
+
+| Cell | Area (µm²) |
+|---|---|
+| wetcoil_input | 15011 |
+| wetcoil_core | 905 |
+| wetcoil_steer | 6895 |
+| wetcoil_trim_switch | 793 |
+| wetcoil_trim | 5260 |
+| wetcoil_detector | 4507 |
+| sum | 33370 |
+
+Areas are the CELL.area_um2 figures of the runs of the six analog configurations beside build/signoff/wetcoil. The sum leaves out the undrawn cells, the spirals and the wiring between cells.
 
 ![wetcoil_input](plots/wetcoil_input.png)
 
