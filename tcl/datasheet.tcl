@@ -672,6 +672,8 @@ proc ::datasheet::records {settings parameters} {
     dict set records codes [bench_figures $run supply $codes $values]
     dict set records pins [bench_figures $run supply {iref_v det_v detref_v} $values]
     dict set records power_down [bench_figures $run power_down {off_ua iref_pin_ua} $values]
+    dict set records reference_on [bench_figures $run power_down \
+        {reference_on_pin_ua reference_on_pin_mv reference_on_supply_ua} $values]
     dict set records wake_up [bench_figures $run wake_up {wake_error_db} $values]
     dict set records input_match [bench_figures $run input_match {zin_real_ohm zin_imag_ohm s11_db} $values]
     set currents {}
@@ -1025,6 +1027,15 @@ proc ::datasheet::datasheet_text {settings state} {
         lappend lines "From the power_down bench, $extracted, $made." ""
     } else {
         lappend lines "The off current is not yet measured: this run has no power_down bench." ""
+    }
+    set found [ordered $corners [dict get $records reference_on]]
+    if {[llength $found]} {
+        set rows [lmap {where figures} $found {
+            list $where [format %.4g [dict get $figures reference_on_pin_ua]] \
+                [number_text [dict get $figures reference_on_pin_mv]] [number_text [dict get $figures reference_on_supply_ua]]
+        }]
+        lappend lines [markdown_table {Corner {Current into the iref pin (µA)} {iref pin (mV)} {Current from vdd (µA)}} $rows] ""
+        lappend lines "The same power-down with the reference left on at 100 µA (power_down bench, $extracted, $made)." ""
     }
     set found [ordered $corners [dict get $records wake_up]]
     if {[llength $found]} {

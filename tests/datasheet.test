@@ -314,7 +314,7 @@ test datasheet-figures-1 {figures of a bench are quoted where the run has them, 
     list [lindex $codes 0] [dict get [lindex $codes 1] idd_code0_ma] [dict get [lindex $codes 1] idd_code15_ma] \
         [dict get [lindex $codes 3] idd_code15_ma] [dict get $records wake_up] [dict get $records references] \
         [dict get $records power_down] [dict get [lindex [dict get $records input_match] 1] zin_imag_ohm]
-} -result {typical 8.5 8.65 8.15 {} {} {typical {off_ua 0.42 iref_pin_ua 0.003}} -323.6}
+} -result {typical 8.5 8.65 8.15 {fast {wake_error_db 0.12}} {} {typical {off_ua 0.42 iref_pin_ua 0.003}} -323.6}
 
 test datasheet-figures-2 {a run that prints only some of a bench's new figures fails} -body {
     set settings [::datasheet::test::settings tests/cases/datasheet/run]
@@ -358,7 +358,8 @@ test datasheet-main-3 {the datasheet quotes the new figures where the run has th
     set sheet [::datasheet::test::slurp [file join $doc datasheet.md]]
     set plot [::datasheet::test::slurp [file join [dict get $settings scratch] gain_frequency.gp]]
     list [string match "*| 0 (mute) | 8.5 | 8 |*" $sheet] [string match "*| typical | 0.42 | 0.003 |*" $sheet] \
-        [string match "*The wake-up is not yet measured*" $sheet] [string match "*against the reference current are not yet measured*" $sheet] \
+        [string match "*| fast | 0.12 |*" $sheet] [string match "*against the reference current are not yet measured*" $sheet] \
         [string match "*| typical | 64.2 - j324 Ω | -0.942 dB |*" $sheet] [string match "*| typical | 0.611 | 0.469 | 0.468 | 1 |*" $sheet] \
-        [string match "*| sum | 7500 |*" $sheet] [string match "*set arrow from 2.44, graph 0 to 2.44, graph 1*" $plot]
-} -result {1 1 1 1 1 1 1 1}
+        [string match "*| sum | 7500 |*" $sheet] [string match "*set arrow from 2.44, graph 0 to 2.44, graph 1*" $plot] \
+        [string match "*| typical | 100.6 | 14.6 | 0.027 |*" $sheet]
+} -result {1 1 1 1 1 1 1 1 1}
