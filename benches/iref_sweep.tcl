@@ -15,7 +15,7 @@ source [file join [file dirname [info script]] common.tcl]
     }
 
     set vdd [dict get $context vdd]
-    set amplitudes {0.02 0.1 0.16 0.2 0.24 0.3 0.4 0.5 0.6}
+    set amplitudes {0.02 0.12 0.18 0.24 0.32 0.42 0.55}
     foreach microamps {50 75 100 120} {
         set ::reference ${microamps}u
 

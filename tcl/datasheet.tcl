@@ -984,7 +984,7 @@ proc ::datasheet::datasheet_text {settings state} {
         foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
             set row [list [expr {$code == 0 ? "0 (mute)" : $code}]]
             foreach {where figures} $found {
-                lappend row [number_text [dict get $figures idd_code${code}_ma]]
+                lappend row [format %.4g [dict get $figures idd_code${code}_ma]]
             }
             lappend rows $row
         }
@@ -998,7 +998,7 @@ proc ::datasheet::datasheet_text {settings state} {
     if {[llength $found]} {
         lappend lines "Gain code 15, the tank at the trim code of largest AC gain at 100 µA, the reference from a PMOS mirror\
             on the supply. Gain is AC at 2.44 GHz, supply current from a 100 ns transient, and compression from a\
-            transient whose input steps from 20 to 600 mV (iref_sweep bench, $extracted, $made)." ""
+            transient whose input steps from 20 to 550 mV (iref_sweep bench, $extracted, $made)." ""
         set rows {}
         foreach {where figures} $found {
             foreach microamps $::datasheet::references {
@@ -1023,7 +1023,7 @@ proc ::datasheet::datasheet_text {settings state} {
         set rows [lmap {where figures} $found {
             list $where [number_text [dict get $figures off_ua]] [number_text [dict get $figures iref_pin_ua]]
         }]
-        lappend lines [markdown_table {Corner {Current from vdd and iref, en low, reference off (µA)} {Current into the iref pin (µA)}} $rows] ""
+        lappend lines [markdown_table {Where {Current from vdd and iref, en low, reference off (µA)} {Current into the iref pin (µA)}} $rows] ""
         lappend lines "From the power_down bench, $extracted, $made." ""
     } else {
         lappend lines "The off current is not yet measured: this run has no power_down bench." ""
@@ -1034,7 +1034,7 @@ proc ::datasheet::datasheet_text {settings state} {
             list $where [format %.4g [dict get $figures reference_on_pin_ua]] \
                 [number_text [dict get $figures reference_on_pin_mv]] [number_text [dict get $figures reference_on_supply_ua]]
         }]
-        lappend lines [markdown_table {Corner {Current into the iref pin (µA)} {iref pin (mV)} {Current from vdd (µA)}} $rows] ""
+        lappend lines [markdown_table {Where {Current into the iref pin (µA)} {iref pin (mV)} {Current from vdd (µA)}} $rows] ""
         lappend lines "The same power-down with the reference left on at 100 µA (power_down bench, $extracted, $made)." ""
     }
     set found [ordered $corners [dict get $records wake_up]]

@@ -78,6 +78,11 @@ The table below comes from the run folder build/signoff/wetcoil at commit 4fb070
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the six cells extracted |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the six cells extracted |
 | Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 %, typical lspread=6 | tank_model | met on the model |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 1 uA | not yet measured | not yet measured | power_down | not yet measured |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 10 uA | not yet measured | not yet measured | power_down | not yet measured |
+| Gain at 2.44 GHz 500 ns after en and the reference rise together, against the AC gain of code 15 at the same trim code | at most 0.5 dB | not yet measured | not yet measured | wake_up | not yet measured |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.65 V | not yet measured | not yet measured | stress | not yet measured |
+| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.5 V | not yet measured | not yet measured | stress | not yet measured |
 | Largest supply current of gain codes 0 to 15, no input | at most 12 mA | not yet measured | not yet measured | supply | not yet measured |
 | Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | not yet measured | not yet measured | input_match | not yet measured |
 | Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | not yet measured | not yet measured | iref_sweep | not yet measured |

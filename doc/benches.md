@@ -16,7 +16,7 @@ Times are wall-clock seconds of each run in the CI run of commit 4fb070f (`.ci/r
 | trim | signoff/wetcoil.toml | The trim search alone, all sixteen detector readings and the interpolated peak, then the ac gain of every trim code and the gain that the pick gives up (`tclsh wetcoil.tcl trim`) | trim_peak_fast, trim_peak_slow, trim_pick_loss_fast, trim_pick_loss_slow | fast at lspread -6; slow at lspread 6 | 186 and 167, fast at -6%, slow at +6% |
 | stability_coupled | signoff/wetcoil.toml | The trim code of largest ac gain, then four-port s-parameters of both modes at every gain code on a top level with 10 fF from each output to its own input gate (`tclsh benches/stability_coupled.tcl`) | stability_coupled, stability_coupled_cm | slow_cold; slow_cold, fast | 19 and 27, fast and slow_cold |
 | startup | signoff/wetcoil.toml | The trim code of largest ac gain, then supply ramps of 20 ns and 2 us and a reference 500 ns late, transient gain and settled supply current (`tclsh benches/startup.tcl`) | startup_gain, startup_current | slow_cold, fast | 220 and 245, fast and slow_cold |
-| stress | signoff/wetcoil.toml | Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold (`tclsh benches/stress.tcl`) | stress_gate, stress_drain, stress_gate_swing, stress_drain_swing | fast at temp -20, 85 | 168 and 197, fast at -20 C and 85 C |
+| stress | signoff/wetcoil.toml | Codes 1 and 14 at trim code 7, driven at five levels from 1.0 V peak differential out to 3 dB past compression, the largest voltages across every LV device and the largest input at which they hold (`tclsh benches/stress.tcl`) | stress_gate, stress_drain, stress_gate_swing, stress_drain_swing, stress_power_down_gate, stress_power_down_drain | fast at temp -20, 85 | 168 and 197, fast at -20 C and 85 C |
 | code_step | signoff/wetcoil.toml | The trim code of largest ac gain, then gain-code steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 under a 20 mV burst at 2.44 GHz, the gain period by period against the AC gain of each code, the excursions of vcas and vlow, and the sag and overshoot of x (`tclsh benches/code_step.tcl`) | code_step_settle, code_step_dip, code_step_x_sag | slow_cold, fast | 286 and 357, fast and slow_cold |
 | tank_model | signoff/wetcoil.toml | The blocks at each corner, the Verilog-A model fitted to them, and the tank_trim bench on the model (`tclsh benches/tank_trim.tcl model`) | tank_resonance_model, tank_gain_model, tank_resonance_model_high | every corner at lspread -6, 0, 6; typical at lspread 6 | 59 to 84, each corner at lspread -6, 0 and +6 |
 | symmetry | signoff/wetcoil.toml | The extracted capacitance of outp and outn to gnd in each drawn cell on the tank, read from the netlists (`tclsh benches/symmetry.tcl wetcoil_steer wetcoil_trim wetcoil_detector`) | output_symmetry | typical only, because it reads the extracted capacitance of the drawn cells on the tank, which no corner changes | 0 to 11, each corner |
@@ -25,6 +25,8 @@ Times are wall-clock seconds of each run in the CI run of commit 4fb070f (`.ci/r
 | spiral | signoff/wetcoil.toml | wetcoil spiral inductance and quality factor at 2.44 GHz (benches/spiral.sp) | spiral_inductance, spiral_q | typical only, because the spiral model follows from its geometry, and its temperature is set by the spiral tool | 0 to 11, each corner |
 | steer | signoff/wetcoil.toml | steering array step error at 2.44 GHz, every gain code (benches/steer.sp) | steer_step, steer_monotonic | every corner | 0 to 11, each corner |
 | cm_impedance | signoff/wetcoil.toml | wetcoil common-mode impedance at the outputs, 4 to 6 GHz, trim codes 0 and 15 (benches/cm_impedance.sp) | cm_impedance | every corner | 0 to 11, each corner |
+| power_down | signoff/wetcoil.toml | wetcoil current in power-down, en low and the reference off (benches/power_down.sp) | off_current, off_current_hot | fast at temp 85; gaincode 0, 1; trimcode 0, 1; typical at gaincode 0, 1; trimcode 0, 1 | not in the design review |
+| wake_up | signoff/wetcoil.toml | The gain at 2.44 GHz 500 ns after en and the reference current rise, against its settled value (`tclsh benches/wake_up.tcl`) | wake_up | slow_cold, fast | not in the design review |
 | input_match | signoff/wetcoil.toml | The trim code of largest ac gain, then the differential input impedance and S11 against 100 ohm at 2.44 GHz, code 15 (`tclsh benches/input_match.tcl`) | input_resistance | typical | not in the design review |
 | iref_sweep | signoff/wetcoil.toml | The trim code of largest ac gain at 100 uA, then at 50, 75, 100 and 120 uA of reference current the ac gain at 2.44 GHz, the idle supply current and the input 1 dB compression, code 15 (`tclsh benches/iref_sweep.tcl`) | supply_current_iref_high | typical, slow | not in the design review |
 | input_coupling | signoff/wetcoil_input.toml | wetcoil_input gate amplitude over pin amplitude at 2.44 GHz (benches/input_coupling.sp) | input_coupling | every corner | not in the design review |

@@ -100,6 +100,11 @@ Figures come from the run named above. The worst figure is the one nearest a lim
 | Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V | fast temp=85 | six cells extracted | met |
 | Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V | fast temp=-20 | six cells extracted | met |
 | Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 % | typical lspread=6 | model | met |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 1 uA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 10 uA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Gain at 2.44 GHz 500 ns after en and the reference rise together, against the AC gain of code 15 at the same trim code | at most 0.5 dB | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.65 V | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.5 V | not yet measured | not yet measured |  | six cells extracted | not yet measured |
 | Largest supply current of gain codes 0 to 15, no input | at most 12 mA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
 | Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | not yet measured | not yet measured |  | six cells extracted | not yet measured |
 | Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
@@ -211,24 +216,24 @@ Areas are the CELL.area_um2 figures of the runs of the six analog configurations
 
 ![wetcoil_input](plots/wetcoil_input.png)
 
-wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_input.gds at commit 4fb070f.
+wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_input.gds at commit 4fb070f.
 
 ![wetcoil_core](plots/wetcoil_core.png)
 
-wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_core.gds at commit 4fb070f.
+wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_core.gds at commit 4fb070f.
 
 ![wetcoil_steer](plots/wetcoil_steer.png)
 
-wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer.gds at commit 4fb070f.
+wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_steer.gds at commit 4fb070f.
 
 ![wetcoil_trim_switch](plots/wetcoil_trim_switch.png)
 
-wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim_switch.gds at commit 4fb070f.
+wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_trim_switch.gds at commit 4fb070f.
 
 ![wetcoil_trim](plots/wetcoil_trim.png)
 
-wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim.gds at commit 4fb070f.
+wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_trim.gds at commit 4fb070f.
 
 ![wetcoil_detector](plots/wetcoil_detector.png)
 
-wetcoil_detector, 49.7 by 90.8 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_detector.gds at commit 4fb070f.
+wetcoil_detector, 49.7 by 90.8 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_detector.gds at commit 4fb070f.
