@@ -488,7 +488,9 @@ proc ::datasheet::read_record {path columns} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        if {![::csv::iscomplete $line] || [catch {::csv::split $line} fields]} {
+            error "line $number of $path is not a line of CSV: '$line'"
+        }
         if {[llength $fields] != [llength $columns]} {
             error "line $number of $path has [llength $fields] fields, not [llength $columns]"
         }

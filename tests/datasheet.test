@@ -363,3 +363,15 @@ test datasheet-main-3 {the datasheet quotes the new figures where the run has th
         [string match "*| sum | 7500 |*" $sheet] [string match "*set arrow from 2.44, graph 0 to 2.44, graph 1*" $plot] \
         [string match "*| typical | 100.6 | 14.6 | 0.027 |*" $sheet]
 } -result {1 1 1 1 1 1 1 1 1}
+
+test datasheet-fail-11 {a bench record with an unbalanced quote or a field that is no number fails} -body {
+    set path [file join $::datasheet::test::folder record.csv]
+    file mkdir [file dirname $path]
+    ::datasheet::test::spill $path "frequency_hz,code,gain_db\n2.44e9,15,\"17.1\n"
+    set first [catch {::datasheet::read_record $path {frequency_hz code gain_db}} message]
+    ::datasheet::test::spill $path "frequency_hz,code,gain_db\n2.44e9,15,17.1\n2.45e9,15,1x\n"
+    set second [catch {::datasheet::read_record $path {frequency_hz code gain_db}} other]
+    ::datasheet::test::spill $path "frequency_hz,code,gain_db\n2.44e9,15,17.1\n"
+    list $first [string match "line 2 of *record.csv is not a line of CSV*" $message] $second $other \
+        [::datasheet::read_record $path {frequency_hz code gain_db}]
+} -match glob -result {1 1 1 {gain_db on line 3 of *record.csv is not a number: '1x'} {{2.44e9 15 17.1}}}
