@@ -17,8 +17,7 @@ build/model/wetcoil.osdi: model/wetcoil.va
 	openvaf $< -o $@
 
 # drawn cells, each a magic script run in its own folder that writes CELL.gds there
-LAYOUTS = wetcoil_core wetcoil_steer wetcoil_trim_switch wetcoil_input wetcoil_detector wetcoil_trim wetcoil_bias \
-    wetcoil_steer_drive wetcoil_decap
+LAYOUTS = wetcoil_core wetcoil_steer wetcoil_trim_switch wetcoil_input wetcoil_detector wetcoil_trim wetcoil_bias wetcoil_steer_drive wetcoil_decap
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)

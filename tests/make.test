@@ -112,7 +112,7 @@ test make-bench-3 {make trim runs on the macro's configuration, which gives ever
         set cell
     }]
     list [regexp {tclsh tcl/trim_run.tcl signoff/wetcoil.toml } $makefile] [llength $layouts] $missing
-} -result {1 6 {}}
+} -result {1 9 {}}
 
 test make-datasheet-1 {make datasheet without a run folder names the sign-off run that it needs} -body {
     lassign [::make::test::make datasheet RUN=build/tests/make/no-such-run] status output
