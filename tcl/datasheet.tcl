@@ -4,13 +4,15 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable drawn {wetcoil_input wetcoil_core wetcoil_steer wetcoil_trim_switch wetcoil_trim wetcoil_detector}
+    variable drawn {wetcoil_input wetcoil_core wetcoil_steer wetcoil_trim_switch wetcoil_trim wetcoil_detector
+        wetcoil_bias wetcoil_steer_drive wetcoil_decap}
     variable references {50 75 100 120}
     variable defaults [dict create \
         run build/signoff/wetcoil \
         config signoff/wetcoil.toml \
         analog {signoff/wetcoil_input.toml signoff/wetcoil_core.toml signoff/wetcoil_steer.toml
-            signoff/wetcoil_trim_switch.toml signoff/wetcoil_trim.toml signoff/wetcoil_detector.toml} \
+            signoff/wetcoil_trim_switch.toml signoff/wetcoil_trim.toml signoff/wetcoil_detector.toml
+            signoff/wetcoil_bias.toml signoff/wetcoil_steer_drive.toml signoff/wetcoil_decap.toml} \
         makefile Makefile \
         review doc/design_review.rst \
         readme README.md \
@@ -249,12 +251,12 @@ proc ::datasheet::read_table {path} {
 
 proc ::datasheet::source_label {bench {figure {}}} {
     if {$bench eq "trimmed" && [string match "model_*" $figure]} {
-        return "model against six cells extracted"
+        return "model against nine cells extracted"
     }
     switch -- $bench {
         model - tank_model { return model }
         spiral { return "spiral model" }
-        default { return "six cells extracted" }
+        default { return "nine cells extracted" }
     }
 }
 
@@ -408,7 +410,7 @@ proc ::datasheet::parameters {settings} {
             error "row $name is in [dict get $units $name] in spec/values.csv and in '[entry $row unit]' in the configuration"
         }
         set source [source_label $bench [lindex [split [dict get $row figure] .] 1]]
-        if {[string match "*six cells extracted" $source]} {
+        if {[string match "*nine cells extracted" $source]} {
             foreach pair $found {
                 set where [lindex $pair 0]
                 if {![dict exists $checked $bench $where]} {
@@ -952,7 +954,7 @@ proc ::datasheet::datasheet_text {settings state} {
 
     lappend lines "## Parameters" ""
     lappend lines "Figures come from the run named above. The worst figure is the one nearest a limit, over every\
-        corner, condition and sample that the row is simulated at. In the source column, \"six cells extracted\"\
+        corner, condition and sample that the row is simulated at. In the source column, \"nine cells extracted\"\
         means that wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are\
         simulated from their extraction wherever\
         the bench contains them, and every other cell as its schematic with estimated wire loads. \"model\" is the\
@@ -974,7 +976,7 @@ proc ::datasheet::datasheet_text {settings state} {
         lappend lines [markdown_table {Row {Worst figure} Reason} $unmet] ""
     }
 
-    set extracted "transistors with the six cells extracted"
+    set extracted "transistors with the nine cells extracted"
     set corners [lmap corner [dict get $config corners] {dict get $corner name}]
 
     lappend lines "## Supply current" ""
@@ -1140,7 +1142,7 @@ proc ::datasheet::datasheet_text {settings state} {
         compression "Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv)"]
     foreach {name caption} $captions {
         lappend lines "!\[$name\]([relative $settings [dict get $plots $name]])" ""
-        lappend lines "$caption. From the $made, transistors with the six cells extracted." ""
+        lappend lines "$caption. From the $made, transistors with the nine cells extracted." ""
     }
 
     lappend lines "## Drawn cells" ""
@@ -1148,7 +1150,7 @@ proc ::datasheet::datasheet_text {settings state} {
     set rows [lmap {cell area} $areas {list $cell [format %.0f $area]}]
     lappend rows [list sum [format %.0f [::tcl::mathop::+ {*}[dict values $areas]]]]
     lappend lines [markdown_table {Cell {Area (µm²)}} $rows] ""
-    lappend lines "Areas are the CELL.area_um2 figures of the runs of the six analog configurations beside $run.\
+    lappend lines "Areas are the CELL.area_um2 figures of the runs of the nine analog configurations beside $run.\
         The sum leaves out the undrawn cells, the spirals and the wiring between cells." ""
     foreach cell $::datasheet::drawn {
         lassign [dict get $plots $cell] png width height
@@ -1168,9 +1170,9 @@ proc ::datasheet::results_table {parameters} {
             append worst ", $where"
         }
         set source [dict get $row source]
-        set words [dict get [dict create "six cells extracted" "with the six cells extracted" \
+        set words [dict get [dict create "nine cells extracted" "with the nine cells extracted" \
             model "on the model" "spiral model" "on the spiral model" \
-            "model against six cells extracted" "on the model against the six cells extracted"] $source]
+            "model against nine cells extracted" "on the model against the nine cells extracted"] $source]
         set word [dict get $row status]
         if {$word eq "measured"} {
             set word stated
@@ -1327,7 +1329,7 @@ proc ::datasheet::benches_text {settings} {
     set lines {}
     lappend lines "<!-- generated by make datasheet (tcl/datasheet.tcl) from the sign-off configurations and the design review; edit those, not this file -->"
     lappend lines "# Benches" ""
-    set text "Every \[\[bench\]\] of the macro's configuration and of the six analog configurations is listed\
+    set text "Every \[\[bench\]\] of the macro's configuration and of the nine analog configurations is listed\
         with the rows it feeds and the corners those rows take."
     lappend lines $text ""
     lappend lines "Run times are wall-clock seconds in CI, taken from the Bench times table of the design review,\

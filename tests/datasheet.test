@@ -104,7 +104,7 @@ test datasheet-source-1 {the source label follows the bench, not signoff's netli
     lmap name {gain spiral_inductance model_agreement} {
         dict get [::datasheet::test::row $parameters $name] source
     }
-} -result {{six cells extracted} {spiral model} {model against six cells extracted}}
+} -result {{nine cells extracted} {spiral model} {model against nine cells extracted}}
 
 test datasheet-pending-1 {pending rows are unmet, with the run's figure and the pending reason} -body {
     set parameters [::datasheet::parameters [::datasheet::test::settings tests/cases/datasheet/run]]
@@ -247,10 +247,10 @@ test datasheet-main-1 {a whole run writes the datasheet, its plots, the bench in
     list [llength [glob -directory [file join $doc plots] *.png]] [file exists [file join $doc benches.md]] \
         [string match "*Prose before the table stays.*Prose after the table stays.*" $readme] \
         [string match "*old table*" $readme] \
-        [string match "*| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | trimmed | met with the six cells extracted |*" $readme] \
+        [string match "*| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.1 dB | 15.5 dB, slow | trimmed | met with the nine cells extracted |*" $readme] \
         [string match "*| Inductance covered by trim codes 1 to 14, every corner | -6.9 to +7.1 % of the tool's value |*" $sheet] \
         [expr {[string first {![gain_frequency](plots/gain_frequency.png)} $sheet] >= 0}]
-} -result {10 1 1 0 1 1 1}
+} -result {13 1 1 0 1 1 1}
 
 test datasheet-main-2 {without the trimmed bench's trim range the datasheet says so and the run fails} -body {
     ::datasheet::test::fresh_readme
@@ -336,7 +336,7 @@ test datasheet-areas-1 {the area of each drawn cell comes from its own run, and 
     file delete $report
     set second [catch {::datasheet::areas $folder} other]
     list $good $first $message $second $other
-} -match glob -result {{wetcoil_input 1000 wetcoil_core 1100 wetcoil_steer 1200 wetcoil_trim_switch 1300 wetcoil_trim 1400 wetcoil_detector 1500} 1 {*wetcoil_trim/report.json has no figure wetcoil_trim.area_um2} 1 {no report of the run: *wetcoil_trim/report.json}}
+} -match glob -result {{wetcoil_input 1000 wetcoil_core 1100 wetcoil_steer 1200 wetcoil_trim_switch 1300 wetcoil_trim 1400 wetcoil_detector 1500 wetcoil_bias 1600 wetcoil_steer_drive 1700 wetcoil_decap 1800} 1 {*wetcoil_trim/report.json has no figure wetcoil_trim.area_um2} 1 {no report of the run: *wetcoil_trim/report.json}}
 
 test datasheet-fail-10 {a garbled report.json and a garbled line of the run's table fail} -body {
     set run [::datasheet::test::copy garbled_report]
@@ -360,7 +360,7 @@ test datasheet-main-3 {the datasheet quotes the new figures where the run has th
     list [string match "*| 0 (mute) | 8.5 | 8 |*" $sheet] [string match "*| typical | 0.42 | 0.003 |*" $sheet] \
         [string match "*| fast | 0.12 |*" $sheet] [string match "*against the reference current are not yet measured*" $sheet] \
         [string match "*| typical | 64.2 - j324 Ω | -0.942 dB |*" $sheet] [string match "*| typical | 0.611 | 0.469 | 0.468 | 1 |*" $sheet] \
-        [string match "*| sum | 7500 |*" $sheet] [string match "*set arrow from 2.44, graph 0 to 2.44, graph 1*" $plot] \
+        [string match "*| sum | 12600 |*" $sheet] [string match "*set arrow from 2.44, graph 0 to 2.44, graph 1*" $plot] \
         [string match "*| typical | 100.6 | 14.6 | 0.027 |*" $sheet]
 } -result {1 1 1 1 1 1 1 1 1}
 

@@ -2,4 +2,4 @@
 * wetcoil_core, extracted by Magic
 * wetcoil_steer, extracted by Magic
 * wetcoil_trim_switch, extracted by Magic
-* wetcoil_bias
+* wetcoil_bias, extracted by Magic
