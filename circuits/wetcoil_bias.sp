@@ -40,7 +40,6 @@ xdetsink pdet vbn gnd gnd sg13_lv_nmos w=2u l=0.13u $ 1/80 of m1, about 40 uA
 xdetdiode pdet pdet vdd vdd sg13_lv_pmos w=4u l=1u
 xdetmirror vdetb pdet vdd vdd sg13_lv_pmos w=4u l=1u
 xdetref vdetb vdetb gnd gnd sg13_lv_nmos w=4u l=1u ng=2 $ the detector sinks are the same device, 40 uA each
-xdetpull pdet en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdetclamp vdetb sleep gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * vmid

@@ -168,7 +168,6 @@ set upper_row {
     UDUMMY2   sg13_lv_nmos 7.755 1.5 0.5  1 {- -}          -
     DETDIODE  sg13_lv_pmos 10.0  4   1    1 {vdd pdet}     pdet
     DETMIRROR sg13_lv_pmos 12.7  4   1    1 {vdd vdetb}    pdet
-    DETPULL   sg13_lv_pmos 15.4  1   0.13 1 {vdd pdet}     en
     PSLEEP    sg13_lv_pmos 17.23 2   0.13 1 {vdd sleep}    en
     MIDSWITCH sg13_lv_pmos 19.06 1   0.13 1 {vdd midtop}   sleep
     CASSWITCH sg13_lv_pmos 20.89 4   0.13 4 {vdd castop vdd castop vdd} sleep

@@ -389,7 +389,7 @@ Design notes:
 
 Script layout/wetcoil_bias.tcl, configuration signoff/wetcoil_bias.toml, bench benches/bias.sp.
 
-Placement. The transistors stand in two rows on either side of one wiring channel at the bottom of the cell. The lower row holds the devices whose sources are on gnd: a dummy, xref, xlow, a second dummy, then xdetsink, xdetref, xcasdiode and the vbn resistor xrvbn. Its gates are contacted on top, toward the channel, and its devices are aligned at the top. The upper row holds the cascodes xrefcas and xlowcas between two dummies, the pmos (xdetdiode, xdetmirror, xdetpull, xpsleep, xmidswitch, xcasswitch), the vcas resistor xrcastop and the nmos clamps (xcasclamp, xlowclamp, xirefclamp, xdetclamp) with the inverter's xnsleep. Its gates are contacted below, toward the channel, and its devices are aligned at the bottom. Every transistor is one generator device with the schematic's fingers. The two vbn MIMs (28.3 µm) stand one above the other over the rows. The vmid divider stands east of them as eight rppd segments of 0.5 µm by 28.75 µm on a 2 µm pitch, with the vmid MIM (10 µm) above it.
+Placement. The transistors stand in two rows on either side of one wiring channel at the bottom of the cell. The lower row holds the devices whose sources are on gnd: a dummy, xref, xlow, a second dummy, then xdetsink, xdetref, xcasdiode and the vbn resistor xrvbn. Its gates are contacted on top, toward the channel, and its devices are aligned at the top. The upper row holds the cascodes xrefcas and xlowcas between two dummies, the pmos (xdetdiode, xdetmirror, xpsleep, xmidswitch, xcasswitch), the vcas resistor xrcastop and the nmos clamps (xcasclamp, xlowclamp, xirefclamp, xdetclamp) with the inverter's xnsleep. Its gates are contacted below, toward the channel, and its devices are aligned at the bottom. Every transistor is one generator device with the schematic's fingers. The two vbn MIMs (28.3 µm) stand one above the other over the rows. The vmid divider stands east of them as eight rppd segments of 0.5 µm by 28.75 µm on a 2 µm pitch, with the vmid MIM (10 µm) above it.
 
 Matching. xref and xlow stand side by side in one orientation between two dummies of their length (0.13 µm), each dummy as wide as its neighbour's fingers (4 µm and 2 µm). Their cascodes stand across the channel right above them in the same order and orientation, each centred on its own mirror device, between two dummies of 0.5 µm length (3 µm and 1.5 µm). xdetdiode and xdetmirror stand side by side at the west end of the pmos. Every dummy has all of its terminals on gnd.
 

@@ -11,7 +11,7 @@ The macro powers down with en low. The bias cell inverts en into sleep, which ev
 | vlow replica | no current (its sink takes vbn), vlow held at gnd | NMOS clamp 2 µm |
 | gate lines on0 to on3, dump0 to dump3 | held at gnd | NMOS clamp 1 µm on each line in wetcoil_steer_drive |
 | vmid divider (120 kΩ) | cut at vdd, vmid at gnd through the lower resistor | PMOS switch 1 µm |
-| detector sink bias | no current, pdet pulled to vdd, vdetb held at gnd | PMOS 1 µm, NMOS clamp 1 µm |
+| detector sink bias | no current, pdet a threshold below vdd through its own diode, vdetb held at gnd | NMOS clamp 1 µm |
 | detector divider (five rppd) | cut at vdd, the follower gates at gnd through it | PMOS switch 1 µm in wetcoil_detector |
 | det and detref | held at gnd | NMOS clamps 1 µm in wetcoil_detector |
 | outp and outn | at vdd through the spirals | none |
