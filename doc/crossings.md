@@ -77,3 +77,32 @@ with the paths made absolute, SIGNOFF_VDD=1.32 at ff_passives_slow, and SIGNOFF_
 Every bench ran to its end at every crossing and no row is missed. The trim search picked codes 13 and 5 at ff_hot_low, 13 and 5 at ss_passives_fast, and 8 and 2 at ff_passives_slow, each the code of largest AC gain. The code_step bench tuned the tank to trim code 9, 9 and 5. The worst dip is the 7 to 8 carry at every crossing, and the bank's common-mode impedance comes within 4.4 Ω of its limit at ss_passives_fast, at trim code 0. The operating point of input_coupling at ss_passives_fast needed gmin stepping (ngspice warned of a singular matrix at an inner node of the vmid divider) and then converged.
 
 Each macro run took 4 to 5 minutes on one ngspice thread (code_step 283 s, 240 s and 257 s at the three crossings in the order of the table, each trim search 251 to 272 s), and each cell bench 1 to 14 s. The trim search at nominal inductance was not run at the crossings this time.
+
+## Runs with nine cells drawn
+
+After wetcoil_bias, wetcoil_steer_drive and wetcoil_decap were drawn and the power-down was added to the bias cell, the drivers, the detector and the input cell, the shortest bench of each changed cell was run once at each crossing, on the circuits and layouts of commit 2a6bd62. Every cell of the macro is now simulated from its extraction. The cell benches (bias, line_drive, detector, input_coupling) run with en high, each on its own analog configuration. The power-down of all four cells is held by the macro's power_down bench, an operating point with en low and the reference off at gain and trim code 15, which is the shortest bench with en low.
+
+### Commands
+
+Each configuration was copied to build/ under a name of its own (cross_bias from signoff/wetcoil_bias.toml, cross_line_drive, cross_detector, cross_input_coupling and cross_power_down likewise), so that every run kept its own folder. ff_hot_low ran through the sign-off command, for example:
+
+```
+signoff sim build/cross_bias.toml bias --corner fast --at vdd=1.08 --at temp=85 --samples 0
+signoff sim build/cross_power_down.toml power_down --corner fast --at vdd=1.08 --at temp=85 --at gaincode=1 --at trimcode=1 --samples 0
+```
+
+The passive crossings started from the run folders of the same commands at the slow and fast corners. Each run.sp was copied with its cells.spice, the res_ and cap_ library sections were swapped (wcs to bcs in the slow run for ss_passives_fast, bcs to wcs in the fast run for ff_passives_slow), and the deck ran as `ngspice -b run.sp` with SPICE_USERINIT_DIR set to the run folder's spice/ folder. The detector's settling was read from each record with `tclsh benches/detector_settle.tcl` and SIGNOFF_DIR set to the deck's folder.
+
+### Results
+
+| Bench | Figure | Limit | ff_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|
+| bias (en high) | bias cell's own current from vdd | at most 0.4 mA (project row) | 0.235 mA | 0.209 mA | 0.312 mA |
+| line_drive (en high) | settling of the MSB lines to 2% | at most 5 ns (project row) | 1.66 ns | 2.25 ns | 1.78 ns |
+| detector (en high) | settling of the five-period average | at most 10 ns | 8.26 ns | 8.43 ns | 7.59 ns |
+| input_coupling (en high) | gate over pin amplitude at 2.44 GHz | at least 0.95 | 0.957 | 0.959 | 0.964 |
+| power_down (en low) | current from vdd and iref, reference off | at most 1 µA at typical, 10 µA at fast and 85 C | 0.865 µA | 0.026 µA | 0.098 µA |
+| power_down (en low) | highest gate line, and x | held at gnd | 0.009 mV, x 115 mV | 0.001 mV, x 148 mV | 0.004 mV, x 91 mV |
+| power_down (en low) | iref pin with the reference left on | | 17.9 mV | 19.5 mV | 12.4 mV |
+
+Every bench ran to its end at every crossing and no row is missed. The off current is largest at ff_hot_low, where the low supply still leaves the fast devices' leakage at 85 C, and stays under the 1 µA of the typical row there as well. The slow corner's bias and sink currents are the least, so the bias cell's own current stays within 0.21 and 0.32 mA. The runs took 1 to 50 s each.
