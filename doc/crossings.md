@@ -105,4 +105,4 @@ The passive crossings started from the run folders of the same commands at the s
 | power_down (en low) | highest gate line, and x | held at gnd | 0.009 mV, x 115 mV | 0.001 mV, x 148 mV | 0.004 mV, x 91 mV |
 | power_down (en low) | iref pin with the reference left on | | 17.9 mV | 19.5 mV | 12.4 mV |
 
-Every bench ran to its end at every crossing and no row is missed. The off current is largest at ff_hot_low, where the low supply still leaves the fast devices' leakage at 85 C, and stays under the 1 µA of the typical row there as well. The slow corner's bias and sink currents are the least, so the bias cell's own current stays within 0.21 and 0.32 mA. The runs took 1 to 50 s each.
+Every bench ran to its end at every crossing and no row is missed. The off current is largest at ff_hot_low, where the low supply still leaves the fast devices' leakage at 85 C, and stays under the 1 µA of the typical row there as well. The runs took 1 to 50 s each.
