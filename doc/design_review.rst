@@ -289,7 +289,7 @@ The macro was reviewed with six cells extracted by a clean-clone CI run, by read
 Power-down as built
 -------------------
 
-The power-down findings of the plan's review (R25 and R27) were built into the bias cell, the drivers, the detector and the input cell. The built power-down was then checked by single runs of its own benches (power_down, wake_up and the power-down case of stress) at the corners of its rows, with wetcoil_input, wetcoil_detector and the cells drawn before them extracted and wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, and by reading the netlists for every node that has no path in power-down. R36 to R38 are what those runs found. No reviewer outside the design has yet gone through the power-down.
+The power-down findings of the plan's review (R25 and R27) were built into the bias cell, the drivers, the detector and the input cell. The built power-down was then checked by single runs of its own benches (power_down, wake_up and the power-down case of stress) at the corners of its rows, with wetcoil_input, wetcoil_detector and the cells drawn before them extracted and wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, and by reading the netlists for every node that has no path in power-down. R36 to R39 are what those runs found.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +325,11 @@ The power-down findings of the plan's review (R25 and R27) were built into the b
      - a node set by leakage alone
      - None needed: x has a DC path to gnd through the off pair and to vdd through the off units, and rests at 0.11 V at typical and 0.12 V at fast and 85 C, within every device's limits. A clamp on x would load the cascode node, the most sensitive node of the gain.
      - the power_down bench (x_mv)
+   * - R39
+     - A PMOS pull-up on pdet, the detector mirror's diode node, with its gate on en, held pdet at vdd in power-down. At wake-up the rising en coupled pdet above vdd, where the diode is off and the sink waits for vbn, and the node then rose further with vbn. In the power-down case of stress, trap at 5 ps with the bias cell extracted, pdet reached 1.46 V at 1.32 V of supply and the sink xdetsink saw 1.46 V from drain to source.
+     - an LV device within 40 mV of 1.5 V at every wake-up
+     - The pull-up is removed. In power-down pdet rests a threshold below vdd through its own diode, which also clamps it at wake-up. The power-down case then reads 1.37 V gate and 1.36 V drain at fast and -20 C with every cell extracted.
+     - rows stress_power_down_gate and stress_power_down_drain
 
 Bench times
 -----------
