@@ -176,10 +176,11 @@ xschem/wetcoil_tb.sch is a small testbench: a 100 Ω differential source at 2.44
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf cell, the top level wetcoil.sp, and wetcoil_spiral.sp, which the spiral tool generates |
 | model/ | the Verilog-A model of the macro (doc/model.md) |
-| layout/ | one Magic Tcl script a drawn cell (wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector) |
+| layout/ | one Magic Tcl script a drawn cell (wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim, wetcoil_detector, wetcoil_bias, wetcoil_steer_drive, wetcoil_decap) |
 | rules/ | the project's own KLayout script for rule LU.b and the wide-metal spacing rules |
 | benches/ | ngspice decks and Tcl command benches, one a row of the specification or of the design review |
 | tcl/ | the spiral tool, the trim search, the bench runner of make bench, the measurements, and the datasheet generator with its KLayout script for the cell pictures |
 | tests/ | the Tcl tests, tests/cases (planted rule violations for the rule script's tests, and a small run folder for the datasheet generator's tests), tests/misses (a failing test that stays in, none now) and tests/faults (planted faults, applied by signoff to a copy) |
+| xschem/ | the macro's symbol and a small testbench for xschem, and the script that writes both |
 | signoff/ | the macro's sign-off configuration, one analog configuration a drawn cell, the locked limits and corners, and the pending list |
 | doc/ | the design review table, the design notes of each block, the layout and rule script notes, the crossings runs, and the datasheet and bench index that make datasheet writes |
