@@ -1,6 +1,14 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::wetcoil_root tcl stress.tcl]
 
+# alter lines that drop en and the reference at 6 ns and raise them again at wake, with 100 ps edges
+proc power_down_lines {vdd wake} {
+    set rise [expr {$wake + 0.1e-9}]
+    set en [list 0 $vdd 6n $vdd 6.1n 0 $wake 0 $rise $vdd]
+    set reference [list 0 100u 6n 100u 6.1n 0 $wake 0 $rise 100u]
+    return [list "alter ven pwl = \[ [join $en { }] \]" "alter irefsink pwl = \[ [join $reference { }] \]"]
+}
+
 # codes 1 and 14 at trim code 7, driven to 1.0 V peak differential out at code 14, 3 dB past its
 # compression and at three levels between
 ::bench::main {
@@ -40,9 +48,7 @@ source [file join $::wetcoil_root tcl stress.tcl]
     lappend cases past
 
     set lines [list [::ngspice::preamble $context "wetcoil device stress"]]
-    # en and the reference as pwl sources, held high until the power-down runs alter them
-    lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd \
-        -en "pwl(0 $vdd 1 $vdd)" -iref "pwl(0 100u 1 100u)"]
+    lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd]
     lappend lines [::bench::enveloped_source {0 0 1n 1}]
     lappend lines ".option method=trap"
     lappend lines {*}[::ngspice::control]
@@ -55,20 +61,6 @@ source [file join $::wetcoil_root tcl stress.tcl]
             lappend lines "wrdata stress_${case}_$code.txt [join $saved { }]"
             lappend lines "destroy all"
         }
-    }
-
-    # Power-down at the swing drive: en and the reference fall at 6 ns, as the tank rings at full swing,
-    # and rise at 46 ns with the tone still on, each with a 100 ps edge.
-    set down {6e-9 6.1e-9}
-    set up {46e-9 46.1e-9}
-    lappend lines "alter venvelope pwl = \[ 0 0 1n [format %.4g [dict get $drives swing]] \]"
-    lappend lines "alter ven pwl = \[ 0 $vdd [lindex $down 0] $vdd [lindex $down 1] 0 [lindex $up 0] 0 [lindex $up 1] $vdd \]"
-    lappend lines "alter irefsink pwl = \[ 0 100u [lindex $down 0] 100u [lindex $down 1] 0 [lindex $up 0] 0 [lindex $up 1] 100u \]"
-    foreach code {1 14} {
-        lappend lines {*}[::bench::code_lines gain $code $vdd]
-        lappend lines "tran 10p 120n 0 10p"
-        lappend lines "wrdata stress_power_down_$code.txt [join $saved { }]"
-        lappend lines "destroy all"
     }
     lappend lines ".endc"
     ::ngspice::run $context stress [join $lines \n]
@@ -97,18 +89,6 @@ source [file join $::wetcoil_root tcl stress.tcl]
         }
     }
 
-    set gate 0
-    set drain 0
-    foreach code {1 14} {
-        set table [::ngspice::read_table [file join [dict get $context dir] stress_power_down_$code.txt]]
-        lassign [::stress::worst $devices $table] code_gate gate_device code_drain drain_device
-        puts "power-down, code $code: gate [format %.3f $code_gate] V on $gate_device, drain to source [format %.3f $code_drain] V on $drain_device"
-        set gate [expr {max($gate, $code_gate)}]
-        set drain [expr {max($drain, $code_drain)}]
-    }
-    ::ngspice::figure power_down_gate_v $gate
-    ::ngspice::figure power_down_drain_source_v $drain
-
     # the rating, as the differential peak at the input pins
     set levels [lmap case $cases {dict get $drives $case}]
     lassign [::stress::largest_held $levels $gates $drains 1.65 1.5] held next
@@ -117,4 +97,26 @@ source [file join $::wetcoil_root tcl stress.tcl]
     if {$next ne ""} {
         ::ngspice::figure missed_input_vpk [expr {$next / $source_per_pin}]
     }
+
+    # Power-down at the rating: en and the reference fall at 6 ns, as the tank rings at full swing, and
+    # rise at 156 ns, after the rails and lines have been clamped, with the tone still on. Only code 14
+    # runs, because at code 1 the same drive gives a fourteenth of the swing.
+    set lines [list [::ngspice::preamble $context "wetcoil device stress, power-down at the rating"]]
+    lappend lines [::ngspice::harness -gain 1 -trim $trim -source none -vdd $vdd \
+        -en "pwl(0 $vdd 1 $vdd)" -iref "pwl(0 100u 1 100u)"]
+    lappend lines [::bench::enveloped_source [list 0 0 1n [format %.4g $held]]]
+    lappend lines ".option method=trap"
+    lappend lines {*}[::ngspice::control]
+    lappend lines "save [join $saved { }]"
+    lappend lines {*}[power_down_lines $vdd 156e-9]
+    lappend lines {*}[::bench::code_lines gain 14 $vdd]
+    lappend lines "tran 10p 230n 0 10p"
+    lappend lines "wrdata stress_power_down_14.txt [join $saved { }]"
+    lappend lines ".endc"
+    ::ngspice::run $context stress_power_down [join $lines \n]
+    set table [::ngspice::read_table [file join [dict get $context dir] stress_power_down_14.txt]]
+    lassign [::stress::worst $devices $table] gate gate_device drain drain_device
+    puts "power-down at the rating, code 14: gate [format %.3f $gate] V on $gate_device, drain to source [format %.3f $drain] V on $drain_device"
+    ::ngspice::figure power_down_gate_v $gate
+    ::ngspice::figure power_down_drain_source_v $drain
 }

@@ -1,10 +1,18 @@
 .subckt wetcoil_bias iref en sleep vbn vcas vlow vmid vdetb vdd gnd
 
 * power-down
-* sleep is high with en low and cuts every branch below; iref, vbn, vcas, vlow and vdetb go to gnd
-xpsleep sleep en vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnsleep sleep en gnd gnd sg13_lv_nmos w=1u l=0.13u
-xirefclamp iref sleep gnd gnd sg13_lv_nmos w=4u l=0.13u $ holds the pin near gnd, about 25 mV if the reference is left on
+* stop follows en at once and clamps iref, so vbn falls and the pair's gates follow through their
+* resistors. sleep, which cuts the other branches and clamps the rails and lines, follows en through an
+* RC of 100 ns, because rails that fall while the pair still draws current take x to gnd under a tank
+* at full swing. At wake-up stop charges the RC at once, so sleep falls within a few ns.
+xpstop stop en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnstop stop en gnd gnd sg13_lv_nmos w=1u l=0.13u
+xirefclamp iref stop gnd gnd sg13_lv_nmos w=4u l=0.13u $ holds the pin near gnd, about 15 mV if the reference is left on
+xrlag en lag gnd rppd w=0.5u l=143.75u b=0 $ 75 kohm and 1.35 pF, sleep about 90 ns after en falls
+xclag lag gnd cap_cmim w=30u l=30u
+xpfast lag stop vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpsleep sleep lag vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnsleep sleep lag gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * pair bias
 * The reference takes vbn from the cascode drain, so its m1 replica runs at the voltage of x.

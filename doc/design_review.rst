@@ -289,7 +289,7 @@ The macro was reviewed with six cells extracted by a clean-clone CI run, by read
 Power-down as built
 -------------------
 
-The power-down findings of the plan's review (R25 and R27) were built into the bias cell, the drivers, the detector and the input cell. The built power-down was then checked by single runs of its own benches (power_down, wake_up and the power-down case of stress) at the corners of its rows, with wetcoil_input, wetcoil_detector and the cells drawn before them extracted and wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, and by reading the netlists for every node that has no path in power-down. R36 to R39 are what those runs found.
+The power-down findings of the plan's review (R25 and R27) were built into the bias cell, the drivers, the detector and the input cell. The built power-down was then checked by single runs of its own benches (power_down, wake_up and the power-down case of stress) at the corners of its rows, with wetcoil_input, wetcoil_detector and the cells drawn before them extracted and wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, and by reading the netlists for every node that has no path in power-down. R36 to R39 are what those runs found. The power-down was then reviewed by a reviewer who had no part in it, who read the specification, the plan, the netlists and the power-down notes, and ran copies of the benches with every cell extracted: off current from a transient 3 µs after entry (it matches the operating point), every node's level in power-down, the gain pins high and a tone at the input with en low, wake-up at code 1 and with the reference 200 ns late, and power-down entry at three drive levels. R40 is that review's one finding. Wake-up with the reference early, at typical, slow and fast and 85 C, en pulses shorter than the rails' fall, entry at other trim codes and mismatch were not checked.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ The power-down findings of the plan's review (R25 and R27) were built into the b
    * - R36
      - With only vbn pulled down, the pair's gates fall through their 2.1 kΩ resistors against 8.5 pF, so the pair keeps its current for about 40 ns after en falls, while the clamped rails and lines fall within a few ns. At 1.0 V peak differential out and fast, -20 C, the tank still rang at full swing when x had fallen to gnd, and an out unit saw 1.52 V from drain to source.
      - an LV device past 1.5 V on every power-down entry at full swing
-     - NMOS clamps of 8 µm straight on the pair's gates (wetcoil_input), about 100 Ω against the coupling capacitors, stop the pair within about 2 ns, so the tank rings down before the rails fall. The power-down case then reads at most 1.38 V, gate and drain, at fast at both temperatures.
+     - First, NMOS clamps of 8 µm straight on the pair's gates (wetcoil_input), about 100 Ω against the coupling capacitors, which stop the pair within about 2 ns. The power-down case then read at most 1.38 V, gate and drain, at fast at both temperatures, but R40 showed that so quick a stop overstresses at the input rating. The fix that stands is R40's.
      - rows stress_power_down_gate and stress_power_down_drain at fast, -20 C and 85 C
    * - R37
      - An output stage of the drivers whose PMOS source (vcas) falls to gnd cannot pull its line below its threshold, so every on line would float near 0.4 V in power-down.
@@ -330,6 +330,11 @@ The power-down findings of the plan's review (R25 and R27) were built into the b
      - an LV device within 40 mV of 1.5 V at every wake-up
      - The pull-up is removed. In power-down pdet rests a threshold below vdd through its own diode, which also clamps it at wake-up. The power-down case then reads 1.37 V gate and 1.36 V drain at fast and -20 C with every cell extracted.
      - rows stress_power_down_gate and stress_power_down_drain
+   * - R40
+     - With every clamp on one net, the gate clamps stopped the pair within about 1 ns, and the spirals' 4 mA a side, released into the tank, lifted the outputs' common mode from 1.387 V to 1.478 V within 0.5 ns while on0 dipped. At fast, -20 C, code 14, trim 7 and the input at the datasheet's rating (0.253 V peak differential at the pins, where steady operation holds at 1.626 V and 1.496 V), an off out unit saw 1.725 V from gate to drain and an out unit 1.505 V from drain to source 0.19 ns after en reached 0. No row saw it, because the power-down case ran at the 1.0 V-out drive only and the rating was taken from steady operation.
+     - the rated input overstressed an LV device at every power-down entry
+     - The power-down is sequenced in the bias cell. stop, en inverted at once, clamps iref, so the pair turns off through its gate resistors in about 20 ns and the spirals' current decays with it. sleep, which cuts the other branches and clamps the rails, lines, gates and detector pins, follows en through 75 kΩ and 1.35 pF, about 90 ns later, and falls within a few ns at wake-up through a PMOS from stop. The power-down case of the stress bench now runs with the input at the rating instead of at 1.0 V out, through entry, 150 ns of power-down and wake-up. At fast, -20 C it reads 1.626 V and 1.496 V, what steady operation at the same drive reads, so entry adds nothing (`signoff sim signoff/wetcoil.toml stress --corner fast --at temp=-20 --samples 0`, every cell extracted). The finding's runs were made by the reviewer on commit 2ba900b.
+     - rows stress_power_down_gate and stress_power_down_drain at fast, -20 C and 85 C
 
 Bench times
 -----------

@@ -75,7 +75,7 @@ proc stack {lower upper x y {half 0.1}} {
 
 # channel tracks, drawn at the end over the x of their connections
 set lower_tracks {vbn iref xref vlow pdet vdetb vcas}
-set upper_tracks {iref xref vlow pdet vdetb vcas castop midtop sleep en gnd}
+set upper_tracks {iref xref vlow pdet vdetb vcas castop midtop sleep en stop lag gnd}
 set reach {}
 
 proc track_y {half net} {
@@ -114,8 +114,8 @@ proc gate {half net x y} {
 
 # ring and channel
 set ring_w 0.8
-set ring_x 50.0
-set ring_y 94.0
+set ring_x 96.0
+set ring_y 95.6
 set lower_top 6.55
 dict set track_base lower [expr {$lower_top + 1.0}]
 dict set track_base upper [expr {[track_y lower vcas] + 1.2}]
@@ -168,14 +168,17 @@ set upper_row {
     UDUMMY2   sg13_lv_nmos 7.755 1.5 0.5  1 {- -}          -
     DETDIODE  sg13_lv_pmos 10.0  4   1    1 {vdd pdet}     pdet
     DETMIRROR sg13_lv_pmos 12.7  4   1    1 {vdd vdetb}    pdet
-    PSLEEP    sg13_lv_pmos 17.23 2   0.13 1 {vdd sleep}    en
+    PSLEEP    sg13_lv_pmos 17.23 2   0.13 1 {vdd sleep}    lag
     MIDSWITCH sg13_lv_pmos 19.06 1   0.13 1 {vdd midtop}   sleep
     CASSWITCH sg13_lv_pmos 20.89 4   0.13 4 {vdd castop vdd castop vdd} sleep
     CASCLAMP  sg13_lv_nmos 30.2  2   0.13 1 {gnd vcas}     sleep
     LOWCLAMP  sg13_lv_nmos 34.4  2   0.13 1 {gnd vlow}     sleep
-    IREFCLAMP sg13_lv_nmos 37.0  4   0.13 1 {gnd iref}     sleep
+    IREFCLAMP sg13_lv_nmos 37.0  4   0.13 1 {gnd iref}     stop
     DETCLAMP  sg13_lv_nmos 39.6  1   0.13 1 {gnd vdetb}    sleep
-    NSLEEP    sg13_lv_nmos 42.2  1   0.13 1 {gnd sleep}    en
+    NSLEEP    sg13_lv_nmos 42.2  1   0.13 1 {gnd sleep}    lag
+    NSTOP     sg13_lv_nmos 44.2  1   0.13 1 {gnd stop}     en
+    PSTOP     sg13_lv_pmos 46.5  2   0.13 1 {vdd stop}     en
+    PFAST     sg13_lv_pmos 48.33 2   0.13 1 {vdd lag}      stop
 }
 foreach {name type x w l nf nets gate_net} $upper_row {
     mos $type $name $x $upper_bottom $w $l $nf bottom
@@ -217,6 +220,17 @@ rect nwell {*}$well
 rect nsd 10.3 [lindex $rail 0] 23.55 [lindex $rail 1]
 rect nsc 10.42 [expr {[lindex $rail 0] + 0.12}] 23.43 [expr {[lindex $rail 1] - 0.12}]
 rect metal1 [expr {[column sg13_lv_nmos 5.25 0.5 0] - 0.13}] [lindex $rail 0] 23.55 [lindex $rail 1]
+
+# n-well of the stop inverter and the fast charge, its rail joined to the first one on metal5
+set well [list 46.5 [expr {$upper_bottom + 0.06}] 49.76 [expr {[lindex $rail 1] + 0.3}]]
+rect nwell {*}$well
+rect nsd 46.8 [lindex $rail 0] 49.46 [lindex $rail 1]
+rect nsc 46.92 [expr {[lindex $rail 0] + 0.12}] 49.34 [expr {[lindex $rail 1] - 0.12}]
+rect metal1 46.8 [lindex $rail 0] 49.46 [lindex $rail 1]
+set y [expr {([lindex $rail 0] + [lindex $rail 1]) / 2}]
+stack metal1 metal5 22.8 $y
+stack metal1 metal5 48.0 $y
+rect metal5 22.6 [expr {$y - 0.3}] 48.2 [expr {$y + 0.3}]
 
 # jumpers between the halves
 foreach {net x} {iref 29.3 xref 31.9 vlow 36.1 pdet 38.7 vdetb 41.3 vcas 43.9} {
@@ -262,21 +276,26 @@ set segment_x 33.5
 set segment_foot [expr {$mim_y + 0.8}]
 set segment_head [expr {$segment_foot + $segment_l + 0.48}]
 set segment_y [expr {($segment_foot + $segment_head) / 2}]
-for {set i 0} {$i < 8} {incr i} {
-    set x [expr {$segment_x + 2.0 * $i}]
-    resistor R[expr {$i < 4 ? "MIDTOP" : "MIDBOTTOM"}][expr {$i % 4 + 1}] $x $segment_y 0.5 $segment_l rppd_extblock_divider
-    if {$i < 7} {
-        set y [expr {$i % 2 ? $segment_foot : $segment_head}]
-        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 2.18}] [expr {$y + 0.3}]
-    }
-}
 
-# midtop down on metal4
-set x $segment_x
-stack metal2 metal4 $x $segment_foot
-rect metal4 [expr {$x - 0.2}] [track_y upper midtop] [expr {$x + 0.2}] $segment_foot
-stack metal2 metal4 $x [track_y upper midtop]
-note upper midtop $x
+# segments on a 2 um pitch from x, joined head, foot, head and so on, and the first foot dropped on
+# metal4 to the track of net
+proc meander {names x net} {
+    global segment_y segment_l segment_foot segment_head
+    set last [expr {[llength $names] - 1}]
+    foreach name $names i [lsearch -all $names *] {
+        set xi [expr {$x + 2.0 * $i}]
+        resistor $name $xi $segment_y 0.5 $segment_l rppd_extblock_divider
+        if {$i < $last} {
+            set y [expr {$i % 2 ? $segment_foot : $segment_head}]
+            rect metal2 [expr {$xi - 0.18}] [expr {$y - 0.3}] [expr {$xi + 2.18}] [expr {$y + 0.3}]
+        }
+    }
+    stack metal2 metal4 $x $segment_foot
+    rect metal4 [expr {$x - 0.2}] [track_y upper $net] [expr {$x + 0.2}] $segment_foot
+    stack metal2 metal4 $x [track_y upper $net]
+    note upper $net $x
+}
+meander {RMIDTOP1 RMIDTOP2 RMIDTOP3 RMIDTOP4 RMIDBOTTOM1 RMIDBOTTOM2 RMIDBOTTOM3 RMIDBOTTOM4} $segment_x midtop
 
 # gnd end onto the ptap strip
 set x [expr {$segment_x + 14.0}]
@@ -293,6 +312,27 @@ rect metal6 [expr {$vmid_x - 0.9}] [expr {$segment_foot - 0.82}] [expr {$vmid_x 
 set x [expr {$vmid_x + 5.6}]
 rect metal5 $x [expr {$cvmid_y + 4.6}] [expr {$ring_x - 0.2}] [expr {$cvmid_y + 6.6}]
 stack metal1 metal5 [expr {$ring_x - 0.4}] [expr {$cvmid_y + 5.6}]
+
+# lag resistor, five straight segments from en at the first foot to lag at the last head
+set lag_x 51.5
+meander {RLAG1 RLAG2 RLAG3 RLAG4 RLAG5} $lag_x en
+
+# lag MIM east of the resistor, top plate on the last head and down to the lag track
+set lag_mim_x 63.5
+set lag_mim_y $mim_y
+box values [format %.3fum $lag_mim_x] [format %.3fum $lag_mim_y] [format %.3fum $lag_mim_x] [format %.3fum $lag_mim_y]
+magic::gencell sg13g2::cap_cmim CLAG w 30 l 30 guard 0
+set x [expr {$lag_x + 8.0}]
+stack metal2 metal6 $x $segment_head 0.4
+rect metal6 [expr {$x - 0.9}] [expr {$segment_head - 0.82}] [expr {$lag_mim_x + 8.0}] [expr {$segment_head + 0.82}]
+set x [expr {$lag_mim_x - 1.5}]
+stack metal2 metal4 $x [track_y upper lag]
+rect metal4 [expr {$x - 0.2}] [track_y upper lag] [expr {$x + 0.2}] [expr {$lag_mim_y + 5.0}]
+stack metal4 metal6 $x [expr {$lag_mim_y + 5.0}] 0.4
+rect metal6 [expr {$x - 0.9}] [expr {$lag_mim_y + 4.18}] [expr {$lag_mim_x + 8.0}] [expr {$lag_mim_y + 5.82}]
+note upper lag $x
+rect metal5 [expr {$lag_mim_x + 31.0}] [expr {$lag_mim_y + 10.0}] [expr {$ring_x - 0.2}] [expr {$lag_mim_y + 12.0}]
+stack metal1 metal5 [expr {$ring_x - 0.4}] [expr {$lag_mim_y + 11.0}]
 
 # tracks, the ports' out to the east edge
 set port_end [expr {$ring_x - $ring_w - 0.8}]

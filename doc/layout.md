@@ -389,23 +389,25 @@ Design notes:
 
 Script layout/wetcoil_bias.tcl, configuration signoff/wetcoil_bias.toml, bench benches/bias.sp.
 
-Placement. The transistors stand in two rows on either side of one wiring channel at the bottom of the cell. The lower row holds the devices whose sources are on gnd: a dummy, xref, xlow, a second dummy, then xdetsink, xdetref, xcasdiode and the vbn resistor xrvbn. Its gates are contacted on top, toward the channel, and its devices are aligned at the top. The upper row holds the cascodes xrefcas and xlowcas between two dummies, the pmos (xdetdiode, xdetmirror, xpsleep, xmidswitch, xcasswitch), the vcas resistor xrcastop and the nmos clamps (xcasclamp, xlowclamp, xirefclamp, xdetclamp) with the inverter's xnsleep. Its gates are contacted below, toward the channel, and its devices are aligned at the bottom. Every transistor is one generator device with the schematic's fingers. The two vbn MIMs (28.3 µm) stand one above the other over the rows. The vmid divider stands east of them as eight rppd segments of 0.5 µm by 28.75 µm on a 2 µm pitch, with the vmid MIM (10 µm) above it.
+Placement. The transistors stand in two rows on either side of one wiring channel at the bottom of the cell. The lower row holds the devices whose sources are on gnd: a dummy, xref, xlow, a second dummy, then xdetsink, xdetref, xcasdiode and the vbn resistor xrvbn. Its gates are contacted on top, toward the channel, and its devices are aligned at the top. The upper row holds the cascodes xrefcas and xlowcas between two dummies, the pmos (xdetdiode, xdetmirror, xpsleep, xmidswitch, xcasswitch), the vcas resistor xrcastop and the nmos clamps (xcasclamp, xlowclamp, xirefclamp, xdetclamp) with xnsleep, and at its east end xnstop with xpstop and xpfast in an n-well of their own. Its gates are contacted below, toward the channel, and its devices are aligned at the bottom. Every transistor is one generator device with the schematic's fingers. The two vbn MIMs (28.3 µm) stand one above the other over the rows. The vmid divider stands east of them as eight rppd segments of 0.5 µm by 28.75 µm on a 2 µm pitch, with the vmid MIM (10 µm) above it. East of the divider the lag resistor xrlag stands as five more segments of the same size (143.75 µm in all), and the lag MIM xclag (30 µm) beside it.
 
 Matching. xref and xlow stand side by side in one orientation between two dummies of their length (0.13 µm), each dummy as wide as its neighbour's fingers (4 µm and 2 µm). Their cascodes stand across the channel right above them in the same order and orientation, each centred on its own mirror device, between two dummies of 0.5 µm length (3 µm and 1.5 µm). xdetdiode and xdetmirror stand side by side at the west end of the pmos. Every dummy has all of its terminals on gnd.
 
 Divider. xrmidtop and xrmidbottom are each drawn as four of the eight segments, joined in a meander by Metal2 links that alternate between the heads and the feet. LVS merges series resistors, so each group of four is compared with its schematic resistor of 115 µm. The generator's own serpentine (its snake option) was tried first in a scratch layout, and Magic extracted it as two resistors of the wrong size, which LVS could not match, so straight segments are used. The meander starts at midtop on the westmost foot, passes vmid at the middle foot link and ends at gnd on the eastmost foot, so all three nets are reached at the foot.
 
 Wiring:
-- Channel: eighteen Metal2 tracks, 0.4 µm wide on a 0.8 µm pitch. The lower seven (vbn, iref, xref, vlow, pdet, vdetb and vcas from the bottom) serve the lower row, and the upper eleven (iref, xref, vlow, pdet, vdetb, vcas, castop, midtop, sleep, en and gnd) serve the upper row. Each track runs from its first connection to its last.
+- Channel: eighteen Metal2 tracks, 0.4 µm wide on a 0.8 µm pitch. The lower seven (vbn, iref, xref, vlow, pdet, vdetb and vcas from the bottom) serve the lower row, and the upper thirteen (iref, xref, vlow, pdet, vdetb, vcas, castop, midtop, sleep, en, stop, lag and gnd) serve the upper row. Each track runs from its first connection to its last.
 - Transistors: each diffusion column that leaves on a channel net has a Via1 and Via2 on a Metal2 pad near its channel end, and a Metal3 riser to its track. A gate reaches its track by a metal1 stub from the centre of its contact bar. Source columns on gnd run in metal1 onto the ring (lower row) or the ptap strip (upper clamps), and the pmos sources and the two vdd columns of xlowcas run up to a metal1 vdd rail over the upper row.
 - Jumpers: the six nets that have a track in each half (iref, xref, vlow, pdet, vdetb and vcas) join their two tracks by a Metal4 line in a gap of the upper row among the clamps.
 - Resistors: each head of xrvbn and xrcastop has a Metal3 riser to its track, the one from the far head passing over the body.
 - vbn: a via stack from the lowest track to TopMetal1, east of xrvbn, and a TopMetal1 strap up onto the top plate of the lower MIM. A TopMetal1 bridge joins the two top plates, and a Metal5 bridge the two bottom plates, which reach the west ring on Metal5.
 - vmid and midtop: a stack from the middle foot link to TopMetal1, and a TopMetal1 strap over the segments onto the vmid MIM's top plate, whose bottom plate reaches the east ring on Metal5. The westmost foot drops on Metal4 to the midtop track.
+- en and lag: the first foot of the lag resistor drops on Metal4 to the en track. The last head rises to TopMetal1 and a strap runs onto the lag MIM's top plate, which a Metal4 line west of the MIM joins to the lag track. The MIM's bottom plate reaches the east ring on Metal5.
+- vdd of the second n-well: its metal1 rail is joined to the first rail by a Metal5 line over the clamps.
 
 The rppd EXTBlock is added as in wetcoil_input, with one marker for each resistor size.
 
-Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, and a ptap strip crosses it above the upper row, under the MIMs and the divider. The pmos share one n-well with an ntap under the vdd rail. The west dummy of the cascodes has its columns and gate on the ring in metal1, and the east one reaches the gnd track. rules/layout_rules.py measures the farthest N+ at 6.33 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing (`python3 rules/layout_rules.py build/gds/wetcoil_bias.gds`).
+Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surrounds the cell, and a ptap strip crosses it above the upper row, under the MIMs and the divider. The pmos share one n-well with an ntap under the vdd rail, apart from xpstop and xpfast, whose n-well east of the clamps has its own ntap. The west dummy of the cascodes has its columns and gate on the ring in metal1, and the east one reaches the gnd track. rules/layout_rules.py measures the farthest N+ at 6.33 µm from a tie (LU.b allows 20 µm) and finds no violation of the wide-metal spacing (`python3 rules/layout_rules.py build/gds/wetcoil_bias.gds`).
 
 | Port | Layer | Where |
 |---|---|---|
@@ -420,13 +422,13 @@ Ties. A ptap ring (p+ diffusion, contacts and metal1, 0.8 µm wide) on gnd surro
 | vdd | metal1 | the rail over the pmos |
 | gnd | metal1 | the ptap ring, also the substrate |
 
-Coordinates are from the lower left corner of the ring, and the east ends lie at x = 48.4 µm.
+Coordinates are from the lower left corner of the ring, and the east ends lie at x = 94.4 µm.
 
-Area and capacitance. `signoff run signoff/wetcoil_bias.toml` (SIGNOFF PASS in 12.3 s, on commit 8f475c7 plus the working tree) gave these figures:
+Area and capacitance. With the lag resistor, the lag MIM and the stop inverter, `signoff run signoff/wetcoil_bias.toml` (SIGNOFF PASS, on commit b2b3666 plus the working tree) gave 9189.1 µm² (wetcoil_bias.area_um2, a box of 96.1 µm by 95.7 µm) and 215.5 fF of wiring capacitance in all (wetcoil_bias.wiring_fF). The first drawing, before the power-down was sequenced, gave these figures in `signoff run signoff/wetcoil_bias.toml` (SIGNOFF PASS in 12.3 s, on commit 8f475c7 plus the working tree):
 - Area: 4708.6 µm² (wetcoil_bias.area_um2). The box is 50.1 µm by 94.1 µm, of which the plates of the three MIMs take 1866 µm².
 - Wiring capacitance: 151.4 fF in all (wetcoil_bias.wiring_fF).
 
-Wiring capacitance of the port nets, from build/signoff/wetcoil_bias/netlists/wetcoil_bias.spice of the same run:
+Wiring capacitance of the port nets of that first drawing, from build/signoff/wetcoil_bias/netlists/wetcoil_bias.spice of the same run:
 
 | Net | Total | To gnd | To the other nets |
 |---|---|---|---|

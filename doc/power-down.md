@@ -1,12 +1,12 @@
 # Power-down
 
-The macro powers down with en low. The bias cell inverts en into sleep, which every power-down device takes on its gate, so a single net of the macro carries the state.
+The macro powers down with en low, in two steps. The bias cell inverts en at once into stop, which clamps iref, so vbn falls and the pair's gates follow through their 2.1 kΩ resistors and the pair stops within about 20 ns. About 90 ns after en falls, sleep rises: en reaches the inverter that makes sleep through 75 kΩ and 1.35 pF, and sleep cuts every other branch and clamps the rails, the lines, the pair's gates and the detector's pins. At wake-up stop charges that RC through a PMOS at once, so sleep falls within a few ns of en.
 
 | Branch or node | In power-down | Device |
 |---|---|---|
-| iref pin | held at gnd | NMOS clamp 4 µm in wetcoil_bias, about 15 mV with the reference left on |
+| iref pin | held at gnd by stop | NMOS clamp 4 µm in wetcoil_bias, about 15 mV with the reference left on |
 | vbn and the mirror | no current, vbn at gnd through the 500 Ω from iref | none of its own |
-| pair gates gatep and gaten | held at gnd | NMOS clamps 8 µm in wetcoil_input, straight on the gates |
+| pair gates gatep and gaten | at gnd through the gate resistors, then held by sleep | NMOS clamps 8 µm in wetcoil_input, straight on the gates |
 | vcas branch (0.7 kΩ and the long diode) | cut at vdd, vcas held at gnd | PMOS switch 16 µm, NMOS clamp 2 µm |
 | vlow replica | no current (its sink takes vbn), vlow held at gnd | NMOS clamp 2 µm |
 | gate lines on0 to on3, dump0 to dump3 | held at gnd | NMOS clamp 1 µm on each line in wetcoil_steer_drive |
@@ -19,7 +19,7 @@ The macro powers down with en low. The bias cell inverts en into sleep, which ev
 
 The rails vcas and vlow are clamped at the bias cell and the gate lines at the drivers, because a PMOS output stage whose source falls to gnd cannot hold its line. The cascode node x is left to the off pair and the off cascodes. It rests where their leakage balances, about 0.11 V at typical, and has a DC path to both rails through them.
 
-The pair's gates are clamped directly. Through the 2.1 kΩ gate resistors they would keep the pair on for about 40 ns after en falls, while the rails collapse within a few ns. A tank still ringing at full swing then took an out unit to 1.52 V from drain to source at fast and -20 C, above the kit's 1.5 V. With the gates clamped, the pair stops within about 2 ns and the tank rings down before the rails fall.
+The order matters because the tank rings at full swing until the pair stops. Rails that fall while the pair still draws current take x to gnd under that swing: with every clamp on one net, an out unit saw 1.52 V from drain to source at fast and -20 C. Clamping the pair's gates at once instead stops the pair within about 1 ns, and the spirals' DC current, released into the tank, lifts the outputs' common mode by about 90 mV. At the input rating that took an off out unit to 1.73 V from gate to drain. The pair is therefore turned off through its own gate resistors, in about 20 ns, and the rails, lines and gate clamps follow only once it is off.
 
 ## Reference current
 
@@ -27,7 +27,7 @@ The off-current rows are taken with the reference off, as the SoC must switch it
 
 ## Wake-up
 
-Raising en and the reference together releases every clamp. The reference charges vbn and, through the gate resistors, both coupling capacitors of the pair, about 19 pF in all to near 0.55 V, so it slews for roughly 100 ns before the gate bias settles with the 18 ns time constant of the gate resistors. The rails and lines are back within about 20 ns. The gain is within 0.5 dB of its AC value about 300 ns after the wake at slow_cold.
+Raising en and the reference together releases every clamp within a few ns. The reference charges vbn and, through the gate resistors, both coupling capacitors of the pair, about 19 pF in all to near 0.55 V, so it slews for roughly 100 ns before the gate bias settles with the 18 ns time constant of the gate resistors. The rails and lines are back within about 20 ns. The gain is within 0.5 dB of its AC value about 300 ns after the wake at slow_cold.
 
 ## Verification
 
@@ -36,4 +36,4 @@ Raising en and the reference together releases every clamp. The reference charge
 | off_current | power_down (operating point, en low, reference off) | typical, gain and trim codes 0 and 15 | at most 1 µA |
 | off_current_hot | power_down | fast at 85 C, gain and trim codes 0 and 15 | at most 10 µA |
 | wake_up | wake_up (transient, trap at a fixed 10 ps) | slow_cold and fast | within 0.5 dB 500 ns after the wake |
-| stress_power_down_gate, stress_power_down_drain | stress (entry at 6 ns, 40 ns off, wake-up, 1.0 V peak differential out) | fast at -20 C and 85 C | 1.65 V and 1.5 V |
+| stress_power_down_gate, stress_power_down_drain | stress (code 14, the input at the datasheet's rating, entry at 6 ns, 150 ns off, wake-up) | fast at -20 C and 85 C | 1.65 V and 1.5 V |

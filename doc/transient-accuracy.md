@@ -14,7 +14,7 @@ A setting is taken when the bench's readings agree within 0.05 dB with the same 
 | code_step, two 182 ns runs of four steps | trap, fixed 10 ps | settled gains, settle errors and dips of the four steps | trap at 5 ps: settled gains within 0.014 dB, settle errors within 0.0001 dB, dips within 0.001 dB; every final gain within 0.019 dB of the AC gain of its code (slow_cold and fast, the bench's own AC reference) | about 8 minutes a corner with its AC points |
 | wake_up, one 522 ns run from power-down | trap, fixed 10 ps | slow_cold: gain 500 ns after the wake 18.638 dB, 0.018 dB under the AC gain of code 15, within 0.5 dB from 294.1 ns | trap at 5 ps: 18.641 dB, 0.016 dB under, from 293.7 ns | about 6 minutes (5 ps: about 12) |
 | stress, the 12 ns runs at each level | trap, fixed 10 ps | past compression 1.8473 V gate, 1.7020 V drain to source; at 1.0 V out 1.3323 V and 1.3182 V | trap at 5 ps: 1.8479 V, 1.7018 V; 1.3327 V, 1.3183 V | 147 s (5 ps: 233 s), the sweep included |
-| stress, the 120 ns power-down runs at 1.0 V out | trap, fixed 10 ps | fast, -20 C: 1.3729 V gate, 1.3627 V drain to source | trap at 5 ps: 1.3730 V, 1.3627 V | about 6 minutes for the whole bench (5 ps: about 8) |
+| stress, the power-down runs | trap, fixed 10 ps | fast, -20 C, the earlier 120 ns runs at 1.0 V out with every clamp on one net: 1.3729 V gate, 1.3627 V drain to source | trap at 5 ps: 1.3730 V, 1.3627 V | about 6 minutes for the whole bench (5 ps: about 8) |
 
 The settings that were replaced, against the same references:
 
@@ -53,4 +53,4 @@ The benches that quote no gain after trim tune the tank to the trim code of larg
 
 ## Runs
 
-The search rows above come from `tclsh tcl/search_steps.tcl transistors|model RUN VDD LSPREAD OUT`, which runs the trim search of tcl/trim.tcl at each setting on the corner header and netlist that `signoff sim` left in a run folder (trimmed at typical, gain_range at fast and slow, six cells extracted, the drivers, bias and decap as schematics), and from `tclsh tcl/search_steps.tcl compare LOG` on its output. The older rows below were made as follows. The figures above come from decks that `signoff sim signoff/wetcoil.toml BENCH --corner CORNER --samples 0` wrote on the schematic with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted (commit 7f107a2 and the working tree), rerun in ngspice with only the method and the step changed, and read with the project's own measurement code. The search ran at typical and nominal inductance, the function bench at typical with trim code 8, the compression sweep at slow with trim code 7, and the detector deck at typical. The model's search ran at typical and nominal inductance on the model fitted with six cells extracted. The code-step bench ran at slow_cold with six cells extracted. The stress bench ran at fast and -20 C with six cells extracted, as a copy of the bench with only the step of its 12 ns runs changed. The wake_up rows ran as `signoff sim signoff/wetcoil.toml wake_up --corner slow_cold --samples 0` on commit 397387c and its working tree (wetcoil_input, wetcoil_detector and the four cells drawn before them extracted, wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics), and again with a copy of the configuration whose command passes the step, `tclsh benches/wake_up.tcl 5p`. The power-down case of stress ran at fast and -20 C on commit 2a6bd62 with every cell extracted, and again as a copy of the bench with only the step of its 120 ns runs changed. Run times are wall-clock seconds on a loaded 8-core machine, one ngspice thread each.
+The search rows above come from `tclsh tcl/search_steps.tcl transistors|model RUN VDD LSPREAD OUT`, which runs the trim search of tcl/trim.tcl at each setting on the corner header and netlist that `signoff sim` left in a run folder (trimmed at typical, gain_range at fast and slow, six cells extracted, the drivers, bias and decap as schematics), and from `tclsh tcl/search_steps.tcl compare LOG` on its output. The older rows below were made as follows. The figures above come from decks that `signoff sim signoff/wetcoil.toml BENCH --corner CORNER --samples 0` wrote on the schematic with wetcoil_core, wetcoil_steer and wetcoil_trim_switch extracted (commit 7f107a2 and the working tree), rerun in ngspice with only the method and the step changed, and read with the project's own measurement code. The search ran at typical and nominal inductance, the function bench at typical with trim code 8, the compression sweep at slow with trim code 7, and the detector deck at typical. The model's search ran at typical and nominal inductance on the model fitted with six cells extracted. The code-step bench ran at slow_cold with six cells extracted. The stress bench ran at fast and -20 C with six cells extracted, as a copy of the bench with only the step of its 12 ns runs changed. The wake_up rows ran as `signoff sim signoff/wetcoil.toml wake_up --corner slow_cold --samples 0` on commit 397387c and its working tree (wetcoil_input, wetcoil_detector and the four cells drawn before them extracted, wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics), and again with a copy of the configuration whose command passes the step, `tclsh benches/wake_up.tcl 5p`. The power-down case of stress ran at fast and -20 C on commit 2a6bd62 with every cell extracted, and again as a copy of the bench with only the step of its 120 ns runs changed. The sequenced power-down and its 230 ns run at the input rating, which replaced that case, have not been run at half the step. Run times are wall-clock seconds on a loaded 8-core machine, one ngspice thread each.
