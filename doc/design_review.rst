@@ -339,7 +339,7 @@ The power-down findings of the plan's review (R25 and R27) were built into the b
 Bench times
 -----------
 
-Times are wall-clock seconds of each run in the CI run of commit 4fb070f (``.ci/run`` in a fresh clone with an empty HOME, ``signoff run signoff/wetcoil.toml`` with six cells extracted, eight cores, 1353 s for the whole of CI), read from the times of the files that each run wrote. The spec check took 873 s in all and the four planted faults 363 s. A transistor search, trap at a fixed 10 ps with a pre-warped source, takes about 110 to 170 s of a bench's time.
+Times are wall-clock seconds of each run in the CI run of commit 97cd4c2 (``.ci/run`` in a fresh clone with an empty HOME, ``signoff run signoff/wetcoil.toml`` with all nine cells extracted, eight cores, 3631 s for the whole of CI, which failed at its last step, make datasheet, on a row text that two rows share; that step was rerun on the same run folder after the generator was mended), read from the times of the files that each run wrote. The spec check took 2129 s in all and the five planted faults 1269 s. CI missed its 30-minute aim. Against the CI run of commit 4fb070f, every macro bench now simulates the drawn drivers, bias cell and decap with their extracted wiring, and the benches whose runs did not change took 1.6 to 2.2 times as long (trimmed 643 to 786 s against 326 to 380 s). The new benches add wake_up (about 13 minutes at each of two corners), the power-down run of stress (about 8 minutes at each temperature) and iref_sweep (4 to 8 minutes at two corners). No step or sample was given up to win the time back.
 
 .. list-table::
    :header-rows: 1
@@ -348,40 +348,53 @@ Times are wall-clock seconds of each run in the CI run of commit 4fb070f (``.ci/
      - Seconds
      - Corner
    * - trimmed
-     - 326 to 380
+     - 643 to 786
      - each corner
    * - gain_range
-     - 17 to 40
-     - 10 mismatch samples at typical (25 to 40) and 10 at fast (17 to 31)
+     - 37 to 51
+     - 10 mismatch samples at typical and 10 at fast
    * - compression
-     - 231
+     - 454
      - slow
    * - tank_trim
-     - 181 (one search), 308 and 329 (two searches)
-     - typical at lspread 0, +6 and -6
+     - 400 (one search), 758 and 768 (two searches)
+     - typical at lspread 0, -6 and +6
    * - tank_model
-     - 59 to 84
+     - 130 to 182
      - each corner at lspread -6, 0 and +6
    * - stability_coupled
-     - 19 and 27
+     - 55 and 66
      - fast and slow_cold
    * - trim
-     - 186 and 167
+     - 307 and 286
      - fast at -6%, slow at +6%
    * - startup
-     - 220 and 245
+     - 456 and 427
      - fast and slow_cold
    * - stress
-     - 168 and 197
+     - 678 and 741
      - fast at -20 C and 85 C
    * - code_step
-     - 286 and 357
+     - 567 and 636
      - fast and slow_cold
    * - supply
-     - 51 to 65
-     - typical, slow and slow_cold
+     - 167 to 182
+     - each corner
+   * - wake_up
+     - 765 and 761
+     - fast and slow_cold
+   * - iref_sweep
+     - 457 and 253
+     - typical and slow
+   * - input_match
+     - 20
+     - typical
+   * - power_down
+     - 3 to 5
+     - typical and fast at 85 C, each of the four code pairs
    * - detector, steer, cm_impedance, spiral, symmetry
-     - 0 to 11
+     - 0 to 22
      - each corner
 
-The planted faults took 23 s (steering, steer_monotonic at every corner with the array rebuilt), 66 s (bank, tank_resonance_model_high), 360 s (rails, code_step_x_sag at slow_cold and fast) and 340 s (weak pull-downs, code_step_settle at slow_cold and fast).
+The planted faults took 29 s (bias divider, off_current at typical), 97 s (steering, steer_monotonic at every corner with the array rebuilt), 162 s (bank, tank_resonance_model_high), 994 s (rails, code_step_x_sag at slow_cold and fast) and 939 s (weak pull-downs, code_step_settle at slow_cold and fast).
+

@@ -241,8 +241,9 @@ proc ::datasheet::read_table {path} {
         if {![regexp {^(not measured|measured|met|missed)\y} $status -> word]} {
             error "line $number of $path has a status it cannot read: '$status'"
         }
-        if {[dict exists $table $about]} {
-            error "line $number of $path repeats the row '$about'"
+        # two rows of one text (the same figure at two corner sets) must agree, or the text is ambiguous
+        if {[dict exists $table $about] && [dict get $table $about] ne $word} {
+            error "line $number of $path repeats the row '$about' with another status"
         }
         dict set table $about $word
     }

@@ -375,3 +375,17 @@ test datasheet-fail-11 {a bench record with an unbalanced quote or a field that 
     list $first [string match "line 2 of *record.csv is not a line of CSV*" $message] $second $other \
         [::datasheet::read_record $path {frequency_hz code gain_db}]
 } -match glob -result {1 1 1 {gain_db on line 3 of *record.csv is not a number: '1x'} {{2.44e9 15 17.1}}}
+
+test datasheet-table-1 {a row text that the table repeats reads once when its status agrees, and fails when it does not} -body {
+    set path [file join $::datasheet::test::folder repeated.md]
+    file mkdir [file dirname $path]
+    set head "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    set row "| Off current | 1 | 0.03 | uA | typical | 0.02 | 0.03 | met |\n"
+    set hot "| Off current | 10 | 1.1 | uA | fast | 1.0 | 1.1 | met |\n"
+    set bad "| Off current | 10 | 11 | uA | fast | 1.0 | 11 | missed |\n"
+    ::datasheet::test::spill $path "$head$row$hot"
+    set good [::datasheet::read_table $path]
+    ::datasheet::test::spill $path "$head$row$bad"
+    set status [catch {::datasheet::read_table $path} message]
+    list $good $status [string match "*repeats the row 'Off current' with another status" $message]
+} -result {{{Off current} met} 1 1}

@@ -22,79 +22,79 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit 4fb070f (`.ci/run` in a fresh clone with an empty HOME, 22 minutes 33 seconds on eight cores, of which the macro's rows took 873 s and its planted faults 363 s). wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are drawn, and every transistor row simulates their extraction (capacitance only), with wetcoil_bias, wetcoil_steer_drive and wetcoil_decap as schematics, estimated wire loads for the undrawn routing between cells and the generated spiral model. The sign-off command labels such a netlist "on the schematic" because some of its cells are schematics, and the table says "with the six cells extracted" instead. Every transient that reads an RF amplitude runs with trap integration at a step checked against smaller steps, and the trim search drives a pre-warped source at a fixed 10 ps (doc/transient-accuracy.md).
+`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit 97cd4c2 (`.ci/run` in a fresh clone with an empty HOME, 60 minutes 31 seconds on eight cores, of which the macro's rows took 2129 s and its planted faults 1269 s; the run failed at its last step, make datasheet, on a row text that two rows share, and that step was rerun on the same run folder once the generator was mended). All nine leaf cells are drawn, and every transistor row simulates their extraction (capacitance only), with estimated wire loads for the routing between cells, which are not yet placed in one floorplan, and the generated spiral model. Every transient that reads an RF amplitude runs with trap integration at a step checked against smaller steps, and the trim search drives a pre-warped source at a fixed 10 ps (doc/transient-accuracy.md).
 
-The rows of the specification after trim (gain, gain_stretch, gain_range, gain_step, gain_monotonic, stability, function, function_typical and model_agreement), with the project's stability_cm and trim_pick_loss_typical, come from one bench, trimmed, which runs the trim search once at each corner and every analysis at its pick. A failure of trimmed at a corner therefore fails all of those rows at that corner. The mismatch samples run the lighter gain_range bench, which tunes the tank to the trim code of largest AC gain. The rows of tank_model and the model's half of model_agreement come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The six analog configurations (signoff/wetcoil_input.toml, signoff/wetcoil_core.toml, signoff/wetcoil_steer.toml, signoff/wetcoil_trim_switch.toml, signoff/wetcoil_trim.toml and signoff/wetcoil_detector.toml) ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: three of its four planted faults were caught, and the fourth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed in signoff/pending with their reasons and attempts.
+The rows of the specification after trim (gain, gain_stretch, gain_range, gain_step, gain_monotonic, stability, function, function_typical and model_agreement), with the project's stability_cm and trim_pick_loss_typical, come from one bench, trimmed, which runs the trim search once at each corner and every analysis at its pick. A failure of trimmed at a corner therefore fails all of those rows at that corner. The mismatch samples run the lighter gain_range bench, which tunes the tank to the trim code of largest AC gain. The rows of tank_model and the model's half of model_agreement come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The nine analog configurations, one for each drawn cell, ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: four of its five planted faults were caught, and the fifth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed in signoff/pending with their reasons and attempts.
 
 <!-- results: written by make datasheet from the run named below -->
-The table below comes from the run folder build/signoff/wetcoil at commit 4fb070f, which ended SIGNOFF OPEN.
+The table below comes from the run folder build/signoff/wetcoil at commit 97cd4c2, which ended SIGNOFF OPEN.
 
 | Row | Limit | Typical | Worst, where | Bench | Status |
 |---|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB, slow | trimmed | met with the six cells extracted |
-| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB, slow | trimmed | met with the six cells extracted (stretch row) |
-| Gain range, code 15 to code 1 | at least 20 dB | 23.2 dB | 23.2 dB, slow | trimmed | met with the six cells extracted |
-| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.277 dB | 0.311 dB, slow | trimmed | met with the six cells extracted |
-| Least gain step from one code to the next | at least 0 dB | 0.659 dB | 0.638 dB, slow | trimmed | met with the six cells extracted |
-| Gain range under mismatch | at least 20 dB | 10 samples: 23.2 to 23.3 dB | 23.2 dB, typical sample 6 | gain_range | met with the six cells extracted |
-| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.2 to 0.313 dB | 0.313 dB, typical sample 6 | gain_range | met with the six cells extracted |
-| Least gain step under mismatch | at least 0 dB | 10 samples: 0.654 to 0.666 dB | 0.654 dB, typical sample 4 | gain_range | met with the six cells extracted |
-| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.23 V, slow | compression | met with the six cells extracted |
-| Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.23 V, slow | compression | met with the six cells extracted (stretch row) |
-| Resonance error after trim, transistors | at most 3 % | 0.016 % (lspread=-6), 0.388 % (lspread=0), 0.836 % (lspread=6) | 0.836 %, typical lspread=6 | tank_trim | met with the six cells extracted |
-| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.117 dB (lspread=-6), 0 dB (lspread=0), 0.0899 dB (lspread=6) | 0.117 dB, typical lspread=-6 | tank_trim | met with the six cells extracted |
-| Resonance error after trim, model | at most 3 % | 0.151 % (lspread=-6), 0.353 % (lspread=0), 0.406 % (lspread=6) | 0.716 %, slow lspread=-6 | tank_model | met on the model |
-| Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.144 dB (lspread=-6), 0 dB (lspread=0), 0.101 dB (lspread=6) | 0.255 dB, slow lspread=-6 | tank_model | met on the model |
-| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, fast | trimmed | met with the six cells extracted |
-| Supply current, maximum code | at most 12 mA | 8.77 mA | 8.77 mA, typical | supply | met with the six cells extracted |
-| Peak detector settling after an amplitude step | at most 10 ns | 7.96 ns | 8.33 ns, slow | detector | met with the six cells extracted |
-| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.3 dB | 17.3 dB, typical | trimmed | met with the six cells extracted |
-| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.3 dB | 15.1 dB, slow | trimmed | met with the six cells extracted |
-| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0693 dB | 0.0868 dB, fast | trimmed | met on the model against the six cells extracted |
+| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB, slow | trimmed | met with the nine cells extracted |
+| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB, slow | trimmed | met with the nine cells extracted (stretch row) |
+| Gain range, code 15 to code 1 | at least 20 dB | 23.2 dB | 23.2 dB, slow | trimmed | met with the nine cells extracted |
+| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.274 dB | 0.309 dB, slow | trimmed | met with the nine cells extracted |
+| Least gain step from one code to the next | at least 0 dB | 0.658 dB | 0.637 dB, slow | trimmed | met with the nine cells extracted |
+| Gain range under mismatch | at least 20 dB | 10 samples: 23.1 to 23.3 dB | 23.1 dB, typical sample 8 | gain_range | met with the nine cells extracted |
+| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.254 to 0.382 dB | 0.382 dB, typical sample 8 | gain_range | met with the nine cells extracted |
+| Least gain step under mismatch | at least 0 dB | 10 samples: 0.653 to 0.665 dB | 0.653 dB, typical sample 4 | gain_range | met with the nine cells extracted |
+| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.23 V, slow | compression | met with the nine cells extracted |
+| Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.23 V, slow | compression | met with the nine cells extracted (stretch row) |
+| Resonance error after trim, transistors | at most 3 % | 0.029 % (lspread=-6), 0.373 % (lspread=0), 0.821 % (lspread=6) | 0.821 %, typical lspread=6 | tank_trim | met with the nine cells extracted |
+| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.117 dB (lspread=-6), 0 dB (lspread=0), 0.0903 dB (lspread=6) | 0.117 dB, typical lspread=-6 | tank_trim | met with the nine cells extracted |
+| Resonance error after trim, model | at most 3 % | 0.164 % (lspread=-6), 0.367 % (lspread=0), 0.56 % (lspread=6) | 0.729 %, slow lspread=-6 | tank_model | met on the model |
+| Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.143 dB (lspread=-6), 0 dB (lspread=0), 0.102 dB (lspread=6) | 0.255 dB, slow lspread=-6 | tank_model | met on the model |
+| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03, fast | trimmed | met with the nine cells extracted |
+| Supply current, maximum code | at most 12 mA | 8.82 mA | 8.82 mA, typical | supply | met with the nine cells extracted |
+| Peak detector settling after an amplitude step | at most 10 ns | 8 ns | 8.38 ns, slow | detector | met with the nine cells extracted |
+| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.2 dB | 17.2 dB, typical | trimmed | met with the nine cells extracted |
+| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.2 dB | 15 dB, slow | trimmed | met with the nine cells extracted |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.069 dB | 0.0858 dB, fast | trimmed | met on the model against the nine cells extracted |
 | Inductance of the chosen spiral at 2.44 GHz | 3.5 to 6 nH | 3.53 nH | 3.53 nH, typical | spiral | met on the spiral model |
 | Quality factor of the chosen spiral at 2.44 GHz, stated | stated | 16.1 | 16.1, typical | spiral | stated on the spiral model (stretch row) |
-| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.207 dB | 0.274 dB, slow | steer | missed with the six cells extracted, pending |
-| Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.641 dB, slow | steer | met with the six cells extracted |
-| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 185 ohm | 196 ohm, slow_cold | cm_impedance | met with the six cells extracted |
-| Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.289 dB, fast sample 6 | gain_range | met with the six cells extracted |
-| Largest difference of the extracted capacitance of outp and outn to gnd in a drawn cell on the tank, in percent of the smaller | at most 10 % | 0.215 % | 0.215 %, typical | symmetry | met with the six cells extracted |
-| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code, picked trim code | at least 1 | 1.16 | 1.14, fast | trimmed | met with the six cells extracted |
-| Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03, slow_cold | stability_coupled | met with the six cells extracted |
-| Least common-mode stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.14, fast | stability_coupled | met with the six cells extracted |
-| Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.147 V, slow | supply | met with the six cells extracted |
-| Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.118 V, slow | supply | met with the six cells extracted |
-| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.2, fast lspread=-6 | trim | met with the six cells extracted |
-| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.25, slow lspread=6 | trim | met with the six cells extracted |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0 dB | 0 dB, typical | trimmed | met with the six cells extracted |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, fast, inductance -6% | at most 0.05 dB | not run at typical | 0 dB, fast lspread=-6 | trim | met with the six cells extracted |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, slow, inductance +6% | at most 0.05 dB | not run at typical | 0 dB, slow lspread=6 | trim | met with the six cells extracted |
-| Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 18.7 dB, slow_cold | startup | met with the six cells extracted |
-| Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.304 %, slow_cold | startup | met with the six cells extracted |
-| Gain error against the AC gain of the new code at the same trim code, 50 ns after a gain code change and at the end of its record, with the return of a round trip to its starting gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.025 dB, slow_cold | code_step | met with the six cells extracted |
-| Largest dip below the lower of the two codes' AC gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.104 dB, slow_cold | code_step | met with the six cells extracted |
-| Largest fall of x below its level before a gain code change, either side, same steps; the rails must take the line charge without letting x take M1 out of saturation, which has 0.15 V of room at the low supply | at most 100 mV | not run at typical | 41.7 mV, fast | code_step | met with the six cells extracted |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.79 V, fast temp=-20 | stress | missed with the six cells extracted, pending |
-| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.63 V, fast temp=-20 | stress | missed with the six cells extracted, pending |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=85 | stress | met with the six cells extracted |
-| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=-20 | stress | met with the six cells extracted |
-| Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 %, typical lspread=6 | tank_model | met on the model |
-| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 1 uA | not yet measured | not yet measured | power_down | not yet measured |
-| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 10 uA | not yet measured | not yet measured | power_down | not yet measured |
-| Gain at 2.44 GHz 500 ns after en and the reference rise together, against the AC gain of code 15 at the same trim code | at most 0.5 dB | not yet measured | not yet measured | wake_up | not yet measured |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.65 V | not yet measured | not yet measured | stress | not yet measured |
-| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.5 V | not yet measured | not yet measured | stress | not yet measured |
-| Largest supply current of gain codes 0 to 15, no input | at most 12 mA | not yet measured | not yet measured | supply | not yet measured |
-| Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | not yet measured | not yet measured | input_match | not yet measured |
-| Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | not yet measured | not yet measured | iref_sweep | not yet measured |
+| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.205 dB | 0.273 dB, slow | steer | missed with the nine cells extracted, pending |
+| Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.641 dB, slow | steer | met with the nine cells extracted |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 186 ohm | 195 ohm, slow_cold | cm_impedance | met with the nine cells extracted |
+| Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.357 dB, fast sample 8 | gain_range | met with the nine cells extracted |
+| Largest difference of the extracted capacitance of outp and outn to gnd in a drawn cell on the tank, in percent of the smaller | at most 10 % | 0.215 % | 0.215 %, typical | symmetry | met with the nine cells extracted |
+| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code, picked trim code | at least 1 | 1.16 | 1.14, fast | trimmed | met with the nine cells extracted |
+| Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03, slow_cold | stability_coupled | met with the nine cells extracted |
+| Least common-mode stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.14, fast | stability_coupled | met with the nine cells extracted |
+| Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.141 V, slow | supply | met with the nine cells extracted |
+| Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.112 V, slow | supply | met with the nine cells extracted |
+| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.2, fast lspread=-6 | trim | met with the nine cells extracted |
+| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.26, slow lspread=6 | trim | met with the nine cells extracted |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0 dB | 0 dB, typical | trimmed | met with the nine cells extracted |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, fast, inductance -6% | at most 0.05 dB | not run at typical | 0 dB, fast lspread=-6 | trim | met with the nine cells extracted |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, slow, inductance +6% | at most 0.05 dB | not run at typical | 0 dB, slow lspread=6 | trim | met with the nine cells extracted |
+| Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 18.6 dB, slow_cold | startup | met with the nine cells extracted |
+| Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.333 %, slow_cold | startup | met with the nine cells extracted |
+| Gain error against the AC gain of the new code at the same trim code, 50 ns after a gain code change and at the end of its record, with the return of a round trip to its starting gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.0294 dB, slow_cold | code_step | met with the nine cells extracted |
+| Largest dip below the lower of the two codes' AC gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.137 dB, slow_cold | code_step | met with the nine cells extracted |
+| Largest fall of x below its level before a gain code change, either side, same steps; the rails must take the line charge without letting x take M1 out of saturation, which has 0.15 V of room at the low supply | at most 100 mV | not run at typical | 44.2 mV, fast | code_step | met with the nine cells extracted |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.81 V, fast temp=-20 | stress | missed with the nine cells extracted, pending |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.65 V, fast temp=-20 | stress | missed with the nine cells extracted, pending |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V, fast temp=-20 | stress | met with the nine cells extracted |
+| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V, fast temp=85 | stress | met with the nine cells extracted |
+| Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.56 % (lspread=6) | 0.56 %, typical lspread=6 | tank_model | met on the model |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 1 uA | 0.0266 uA (gaincode=0 trimcode=0), 0.0307 uA (gaincode=0 trimcode=1), 0.0261 uA (gaincode=1 trimcode=0), 0.0302 uA (gaincode=1 trimcode=1) | 0.0307 uA, typical gaincode=0 trimcode=1 | power_down | met with the nine cells extracted |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 10 uA | not run at typical | 1.1 uA, fast gaincode=0 temp=85 trimcode=1 | power_down | met with the nine cells extracted |
+| Gain at 2.44 GHz 500 ns after en and the reference rise together, against the AC gain of code 15 at the same trim code | at most 0.5 dB | not run at typical | 0.0182 dB, slow_cold | wake_up | met with the nine cells extracted |
+| Largest gate to drain, source or bulk voltage of any LV device, code 14, the input at the datasheet's rating (the largest drive at which the steady stress rows hold), through power-down entry, 150 ns of power-down and wake-up | at most 1.65 V | not run at typical | 1.63 V, fast temp=85 | stress | met with the nine cells extracted |
+| Largest drain to source voltage of any LV device, code 14, the input at the datasheet's rating (the largest drive at which the steady stress rows hold), through power-down entry, 150 ns of power-down and wake-up | at most 1.5 V | not run at typical | 1.5 V, fast temp=-20 | stress | met with the nine cells extracted |
+| Largest supply current of gain codes 0 to 15, no input | at most 12 mA | 8.83 mA | 9.32 mA, fast | supply | met with the nine cells extracted |
+| Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | 62.3 ohm | 62.3 ohm, typical | input_match | met with the nine cells extracted |
+| Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | 10.4 mA | 10.4 mA, typical | iref_sweep | met with the nine cells extracted |
 <!-- end of results -->
 
 The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md lists every bench with the rows it feeds, its corners and its run time in CI. The crossings of the supply, temperature, process and passives that the corners leave out were run once outside CI (doc/crossings.md).
 
 ## Set-up
 
-`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), the Debian package xschem where no xschem is on the path, and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. `$PYTHON_EXE` must be Python 3.11 or later, because the datasheet generator reads the sign-off configuration with its tomllib. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit 4fb070f it took 22 minutes 33 seconds on eight cores.
+`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), the Debian package xschem where no xschem is on the path, and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. `$PYTHON_EXE` must be Python 3.11 or later, because the datasheet generator reads the sign-off configuration with its tomllib. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit 97cd4c2 it took 60 minutes 31 seconds on eight cores, twice the 30 minutes it aims at (doc/design_review.rst, Bench times), and failed at its last step, make datasheet, which was mended afterwards.
 
-The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took about 21 minutes of that CI run (873 s for the rows and 363 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules`, `make xschem` and `signoff run` on each of the seven configurations in signoff/.
+The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took about 57 minutes of that CI run (2129 s for the rows and 1269 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules`, `make xschem` and `signoff run` on each of the ten configurations in signoff/.
 
 | Command | What it does |
 |---|---|
@@ -145,7 +145,7 @@ With en low the macro draws only leakage: every bias branch is cut, iref, the pa
 
 ## Datasheet
 
-`make datasheet RUN=build/signoff/wetcoil` writes doc/datasheet.md, its plots and cell pictures, doc/benches.md and the Results table above from one run folder of `signoff run signoff/wetcoil.toml`. The rows, their status and their pending reasons come from the run's spec/table.md, spec/values.csv and report.json, and the other figures from the logs of its benches. The areas of the drawn cells come from the runs of the six analog configurations beside the run folder (build/signoff/wetcoil_CELL). Every figure names its bench, its corner and whether it comes from the model or from transistors with the six cells extracted. `GDS=` names the layouts that the run simulated and `COMMIT=` its commit, for a run made elsewhere than in this tree.
+`make datasheet RUN=build/signoff/wetcoil` writes doc/datasheet.md, its plots and cell pictures, doc/benches.md and the Results table above from one run folder of `signoff run signoff/wetcoil.toml`. The rows, their status and their pending reasons come from the run's spec/table.md, spec/values.csv and report.json, and the other figures from the logs of its benches. The areas of the drawn cells come from the runs of the nine analog configurations beside the run folder (build/signoff/wetcoil_CELL). Every figure names its bench, its corner and whether it comes from the model or from transistors with the nine cells extracted. `GDS=` names the layouts that the run simulated and `COMMIT=` its commit, for a run made elsewhere than in this tree.
 
 A figure that the run's benches do not print yet (a bench added after the run, such as power_down, wake_up, input_match or iref_sweep) is written as not yet measured, and so is a row that the run's table does not hold. A row that the run holds without a figure and without a pending reason, a garbled record, a missing analog run or a layout whose hash differs from the run's stops the generator with a message.
 

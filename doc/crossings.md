@@ -106,3 +106,5 @@ The passive crossings started from the run folders of the same commands at the s
 | power_down (en low) | iref pin with the reference left on | | 17.9 mV | 19.5 mV | 12.4 mV |
 
 Every bench ran to its end at every crossing and no row is missed. The off current is largest at ff_hot_low, where the low supply still leaves the fast devices' leakage at 85 C, and stays under the 1 µA of the typical row there as well. The runs took 1 to 50 s each.
+
+After the power-down was sequenced in the bias cell (commit 97cd4c2: stop clamps iref at once and sleep follows en through an RC), the bias bench (en high) and the power_down bench (en low) were run again at the three crossings in the same way, with configuration copies named crossb_bias and crossb_power_down. The bias cell's own current read 0.235 mA at ff_hot_low, 0.209 mA at ss_passives_fast and 0.312 mA at ff_passives_slow, as before, and the off current 0.873 µA, 0.026 µA and 0.098 µA. Every run ended normally and no row is missed. The other cells did not change.

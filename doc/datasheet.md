@@ -21,7 +21,8 @@ wetcoil is a 2.44 GHz differential transmit driver for the telemetry radio of a 
 
 A pseudo-differential common-source pair turns the input into current, and each side's current is split among fifteen equal cascode units that pass it either to the tank or to vdd. The same fifteen units a side are on at every code, so the impedance at the pair's drains, the supply current and the operating point do not change with the gain code. This constant-impedance current steering is the technique that sets the design apart.
 
-This datasheet comes from the run folder build/signoff/wetcoil of commit 4fb070f, which ended SIGNOFF OPEN.
+This datasheet comes from the run folder build/signoff/wetcoil of commit 97cd4c2, which ended SIGNOFF OPEN.
+The working tree held uncommitted changes to tracked files when it was generated.
 
 ## Pins
 
@@ -34,6 +35,7 @@ This datasheet comes from the run folder build/signoff/wetcoil of commit 4fb070f
 | iref | input | 100 µA into the pin | reference current |
 | gain[3:0] | input | CMOS at vdd | 15 is full gain, 0 mutes |
 | trim[3:0] | input | CMOS at vdd | each step adds bank capacitance |
+| en | input | CMOS at vdd | high to run, low for power-down |
 | det, detref | output | DC | det minus detref is the output amplitude reading |
 
 ## Operating conditions
@@ -49,65 +51,65 @@ The macro is specified from 1.08 to 1.32 V and from -20 to 85 C. It is driven fr
 
 ## Parameters
 
-Figures come from the run named above. The worst figure is the one nearest a limit, over every corner, condition and sample that the row is simulated at. In the source column, "six cells extracted" means that wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are simulated from their extraction wherever the bench contains them, and every other cell as its schematic with estimated wire loads. "model" is the Verilog-A model and "spiral model" the generated spiral model.
+Figures come from the run named above. The worst figure is the one nearest a limit, over every corner, condition and sample that the row is simulated at. In the source column, "nine cells extracted" means that wetcoil_input, wetcoil_core, wetcoil_steer, wetcoil_trim_switch, wetcoil_trim and wetcoil_detector are simulated from their extraction wherever the bench contains them, and every other cell as its schematic with estimated wire loads. "model" is the Verilog-A model and "spiral model" the generated spiral model.
 
 | Parameter | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB | slow | six cells extracted | met |
-| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB | slow | six cells extracted | met (stretch) |
-| Gain range, code 15 to code 1 | at least 20 dB | 23.2 dB | 23.2 dB | slow | six cells extracted | met |
-| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.277 dB | 0.311 dB | slow | six cells extracted | met |
-| Least gain step from one code to the next | at least 0 dB | 0.659 dB | 0.638 dB | slow | six cells extracted | met |
-| Gain range under mismatch | at least 20 dB | 10 samples: 23.2 to 23.3 dB | 23.2 dB | typical sample 6 | six cells extracted | met |
-| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.2 to 0.313 dB | 0.313 dB | typical sample 6 | six cells extracted | met |
-| Least gain step under mismatch | at least 0 dB | 10 samples: 0.654 to 0.666 dB | 0.654 dB | typical sample 4 | six cells extracted | met |
-| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.23 V | slow | six cells extracted | met |
-| Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.23 V | slow | six cells extracted | met (stretch) |
-| Resonance error after trim, transistors | at most 3 % | 0.016 % (lspread=-6), 0.388 % (lspread=0), 0.836 % (lspread=6) | 0.836 % | typical lspread=6 | six cells extracted | met |
-| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.117 dB (lspread=-6), 0 dB (lspread=0), 0.0899 dB (lspread=6) | 0.117 dB | typical lspread=-6 | six cells extracted | met |
-| Resonance error after trim, model | at most 3 % | 0.151 % (lspread=-6), 0.353 % (lspread=0), 0.406 % (lspread=6) | 0.716 % | slow lspread=-6 | model | met |
-| Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.144 dB (lspread=-6), 0 dB (lspread=0), 0.101 dB (lspread=6) | 0.255 dB | slow lspread=-6 | model | met |
-| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03 | fast | six cells extracted | met |
-| Supply current, maximum code | at most 12 mA | 8.77 mA | 8.77 mA | typical | six cells extracted | met |
-| Peak detector settling after an amplitude step | at most 10 ns | 7.96 ns | 8.33 ns | slow | six cells extracted | met |
-| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.3 dB | 17.3 dB | typical | six cells extracted | met |
-| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.3 dB | 15.1 dB | slow | six cells extracted | met |
-| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.0693 dB | 0.0868 dB | fast | model against six cells extracted | met |
+| Voltage gain at 2.44 GHz, maximum code, picked trim code | at least 12 dB | 17.7 dB | 16 dB | slow | nine cells extracted | met |
+| Voltage gain at 2.44 GHz, stretch | at least 15 dB | 17.7 dB | 16 dB | slow | nine cells extracted | met (stretch) |
+| Gain range, code 15 to code 1 | at least 20 dB | 23.2 dB | 23.2 dB | slow | nine cells extracted | met |
+| Worst gain error of codes 1 to 15 against 20log(code/15) | at most 0.5 dB | 0.274 dB | 0.309 dB | slow | nine cells extracted | met |
+| Least gain step from one code to the next | at least 0 dB | 0.658 dB | 0.637 dB | slow | nine cells extracted | met |
+| Gain range under mismatch | at least 20 dB | 10 samples: 23.1 to 23.3 dB | 23.1 dB | typical sample 8 | nine cells extracted | met |
+| Gain step error under mismatch | at most 0.5 dB | 10 samples: 0.254 to 0.382 dB | 0.382 dB | typical sample 8 | nine cells extracted | met |
+| Least gain step under mismatch | at least 0 dB | 10 samples: 0.653 to 0.665 dB | 0.653 dB | typical sample 4 | nine cells extracted | met |
+| Output 1 dB compression, peak differential | at least 0.7 V | not run at typical | 1.23 V | slow | nine cells extracted | met |
+| Output 1 dB compression, stretch | at least 1.0 V | not run at typical | 1.23 V | slow | nine cells extracted | met (stretch) |
+| Resonance error after trim, transistors | at most 3 % | 0.029 % (lspread=-6), 0.373 % (lspread=0), 0.821 % (lspread=6) | 0.821 % | typical lspread=6 | nine cells extracted | met |
+| Gain change after trim against nominal inductance, transistors | at most 0.5 dB | 0.117 dB (lspread=-6), 0 dB (lspread=0), 0.0903 dB (lspread=6) | 0.117 dB | typical lspread=-6 | nine cells extracted | met |
+| Resonance error after trim, model | at most 3 % | 0.164 % (lspread=-6), 0.367 % (lspread=0), 0.56 % (lspread=6) | 0.729 % | slow lspread=-6 | model | met |
+| Gain change after trim against nominal inductance, model | at most 0.5 dB | 0.143 dB (lspread=-6), 0 dB (lspread=0), 0.102 dB (lspread=6) | 0.255 dB | slow lspread=-6 | model | met |
+| Least stability factor mu, 0.1 to 10 GHz, every gain code | at least 1 | 1.03 | 1.03 | fast | nine cells extracted | met |
+| Supply current, maximum code | at most 12 mA | 8.82 mA | 8.82 mA | typical | nine cells extracted | met |
+| Peak detector settling after an amplitude step | at most 10 ns | 8 ns | 8.38 ns | slow | nine cells extracted | met |
+| Whole macro from power-up, transient gain at 2.44 GHz, typical | at least 12 dB | 17.2 dB | 17.2 dB | typical | nine cells extracted | met |
+| Whole macro from power-up, transient gain at 2.44 GHz | at least 12 dB | 17.2 dB | 15 dB | slow | nine cells extracted | met |
+| Model gain against transistors at 2.44 GHz | at most 0.5 dB | 0.069 dB | 0.0858 dB | fast | model against nine cells extracted | met |
 | Inductance of the chosen spiral at 2.44 GHz | 3.5 to 6 nH | 3.53 nH | 3.53 nH | typical | spiral model | met |
 | Quality factor of the chosen spiral at 2.44 GHz, stated | stated | 16.1 | 16.1 | typical | spiral model | stated (stretch) |
-| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.207 dB | 0.274 dB | slow | six cells extracted | unmet, pending |
-| Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.641 dB | slow | six cells extracted | met |
-| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 185 ohm | 196 ohm | slow_cold | six cells extracted | met |
-| Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.289 dB | fast sample 6 | six cells extracted | met |
-| Largest difference of the extracted capacitance of outp and outn to gnd in a drawn cell on the tank, in percent of the smaller | at most 10 % | 0.215 % | 0.215 % | typical | six cells extracted | met |
-| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code, picked trim code | at least 1 | 1.16 | 1.14 | fast | six cells extracted | met |
-| Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03 | slow_cold | six cells extracted | met |
-| Least common-mode stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.14 | fast | six cells extracted | met |
-| Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.147 V | slow | six cells extracted | met |
-| Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.118 V | slow | six cells extracted | met |
-| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.2 | fast lspread=-6 | six cells extracted | met |
-| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.25 | slow lspread=6 | six cells extracted | met |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0 dB | 0 dB | typical | six cells extracted | met |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, fast, inductance -6% | at most 0.05 dB | not run at typical | 0 dB | fast lspread=-6 | six cells extracted | met |
-| AC gain at 2.44 GHz of the best trim code less that of the search's pick, slow, inductance +6% | at most 0.05 dB | not run at typical | 0 dB | slow lspread=6 | six cells extracted | met |
-| Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 18.7 dB | slow_cold | six cells extracted | met |
-| Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.304 % | slow_cold | six cells extracted | met |
-| Gain error against the AC gain of the new code at the same trim code, 50 ns after a gain code change and at the end of its record, with the return of a round trip to its starting gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.025 dB | slow_cold | six cells extracted | met |
-| Largest dip below the lower of the two codes' AC gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.104 dB | slow_cold | six cells extracted | met |
-| Largest fall of x below its level before a gain code change, either side, same steps; the rails must take the line charge without letting x take M1 out of saturation, which has 0.15 V of room at the low supply | at most 100 mV | not run at typical | 41.7 mV | fast | six cells extracted | met |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.79 V | fast temp=-20 | six cells extracted | unmet, pending |
-| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.63 V | fast temp=-20 | six cells extracted | unmet, pending |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V | fast temp=85 | six cells extracted | met |
-| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V | fast temp=-20 | six cells extracted | met |
-| Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.406 % (lspread=6) | 0.406 % | typical lspread=6 | model | met |
-| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 1 uA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 10 uA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Gain at 2.44 GHz 500 ns after en and the reference rise together, against the AC gain of code 15 at the same trim code | at most 0.5 dB | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.65 V | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out, through power-down entry, 40 ns of power-down and wake-up | at most 1.5 V | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Largest supply current of gain codes 0 to 15, no input | at most 12 mA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | not yet measured | not yet measured |  | six cells extracted | not yet measured |
-| Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | not yet measured | not yet measured |  | six cells extracted | not yet measured |
+| Gain step error of the steering array alone against 20log(code/15) | at most 0.25 dB | 0.205 dB | 0.273 dB | slow | nine cells extracted | unmet, pending |
+| Least gain step of the steering array alone | at least 0 dB | 0.661 dB | 0.641 dB | slow | nine cells extracted | met |
+| Common-mode impedance a side, 4 to 6 GHz, trim codes 0 and 15 | at most 200 ohm | 186 ohm | 195 ohm | slow_cold | nine cells extracted | met |
+| Gain step error under mismatch at the fast corner | at most 0.5 dB | not run at typical | 0.357 dB | fast sample 8 | nine cells extracted | met |
+| Largest difference of the extracted capacitance of outp and outn to gnd in a drawn cell on the tank, in percent of the smaller | at most 10 % | 0.215 % | 0.215 % | typical | nine cells extracted | met |
+| Least common-mode stability factor mu, 0.1 to 10 GHz, every gain code, picked trim code | at least 1 | 1.16 | 1.14 | fast | nine cells extracted | met |
+| Least stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.03 | slow_cold | nine cells extracted | met |
+| Least common-mode stability factor mu with 10 fF from each output to its input gate, every gain code | at least 1 | not run at typical | 1.14 | fast | nine cells extracted | met |
+| Drain voltage of M1 above its saturation voltage, code 15 | at least 0.1 V | not run at typical | 0.141 V | slow | nine cells extracted | met |
+| Drain voltage of the bias cell's M1 replica above its saturation voltage | at least 0.1 V | not run at typical | 0.112 V | slow | nine cells extracted | met |
+| Interpolated trim peak, fast corner, inductance -6% | code 1 to 14 | not run at typical | 13.2 | fast lspread=-6 | nine cells extracted | met |
+| Interpolated trim peak, slow corner, inductance +6% | code 1 to 14 | not run at typical | 2.26 | slow lspread=6 | nine cells extracted | met |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, typical, nominal inductance | at most 0.05 dB | 0 dB | 0 dB | typical | nine cells extracted | met |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, fast, inductance -6% | at most 0.05 dB | not run at typical | 0 dB | fast lspread=-6 | nine cells extracted | met |
+| AC gain at 2.44 GHz of the best trim code less that of the search's pick, slow, inductance +6% | at most 0.05 dB | not run at typical | 0 dB | slow lspread=6 | nine cells extracted | met |
+| Least transient gain at 2.44 GHz after a 20 ns or 2 us supply ramp or a reference 500 ns late | at least 12 dB | not run at typical | 18.6 dB | slow_cold | nine cells extracted | met |
+| Spread of the settled supply current over the three start-ups | at most 2 % | not run at typical | 0.333 % | slow_cold | nine cells extracted | met |
+| Gain error against the AC gain of the new code at the same trim code, 50 ns after a gain code change and at the end of its record, with the return of a round trip to its starting gain, steps 7 to 8, 8 to 7, 1 to 15 and 15 to 1 | at most 0.5 dB | not run at typical | 0.0294 dB | slow_cold | nine cells extracted | met |
+| Largest dip below the lower of the two codes' AC gains during a gain code change, same steps | at most 1 dB | not run at typical | 0.137 dB | slow_cold | nine cells extracted | met |
+| Largest fall of x below its level before a gain code change, either side, same steps; the rails must take the line charge without letting x take M1 out of saturation, which has 0.15 V of room at the low supply | at most 100 mV | not run at typical | 44.2 mV | fast | nine cells extracted | met |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, past compression | at most 1.65 V | not run at typical | 1.81 V | fast temp=-20 | nine cells extracted | unmet, pending |
+| Largest drain to source voltage of any LV device, codes 1 and 14, past compression | at most 1.5 V | not run at typical | 1.65 V | fast temp=-20 | nine cells extracted | unmet, pending |
+| Largest gate to drain, source or bulk voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.65 V | not run at typical | 1.34 V | fast temp=-20 | nine cells extracted | met |
+| Largest drain to source voltage of any LV device, codes 1 and 14, 1.0 V peak differential out | at most 1.5 V | not run at typical | 1.32 V | fast temp=85 | nine cells extracted | met |
+| Resonance error after trim, model, typical, inductance +6% | at most 3 % | 0.56 % (lspread=6) | 0.56 % | typical lspread=6 | model | met |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 1 uA | 0.0266 uA (gaincode=0 trimcode=0), 0.0307 uA (gaincode=0 trimcode=1), 0.0261 uA (gaincode=1 trimcode=0), 0.0302 uA (gaincode=1 trimcode=1) | 0.0307 uA | typical gaincode=0 trimcode=1 | nine cells extracted | met |
+| Current from vdd and iref together with en low and the reference off, gain and trim codes 0 and 15 | at most 10 uA | not run at typical | 1.1 uA | fast gaincode=0 temp=85 trimcode=1 | nine cells extracted | met |
+| Gain at 2.44 GHz 500 ns after en and the reference rise together, against the AC gain of code 15 at the same trim code | at most 0.5 dB | not run at typical | 0.0182 dB | slow_cold | nine cells extracted | met |
+| Largest gate to drain, source or bulk voltage of any LV device, code 14, the input at the datasheet's rating (the largest drive at which the steady stress rows hold), through power-down entry, 150 ns of power-down and wake-up | at most 1.65 V | not run at typical | 1.63 V | fast temp=85 | nine cells extracted | met |
+| Largest drain to source voltage of any LV device, code 14, the input at the datasheet's rating (the largest drive at which the steady stress rows hold), through power-down entry, 150 ns of power-down and wake-up | at most 1.5 V | not run at typical | 1.5 V | fast temp=-20 | nine cells extracted | met |
+| Largest supply current of gain codes 0 to 15, no input | at most 12 mA | 8.83 mA | 9.32 mA | fast | nine cells extracted | met |
+| Real part of the differential input impedance at 2.44 GHz, code 15 | at least 0 ohm | 62.3 ohm | 62.3 ohm | typical | nine cells extracted | met |
+| Supply current at 120 uA of reference current, code 15, no input | at most 12 mA | 10.4 mA | 10.4 mA | typical | nine cells extracted | met |
 
 ### Unmet rows
 
@@ -115,49 +117,119 @@ These rows are listed in signoff/pending. The figure is the worst of this run, a
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| steer_step | 0.274 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI run of a51b55c); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
-| stress_gate | 1.79 V | 1.82 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of a51b55c; gear at 20 ps had read 1.77 V); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.20 V peak differential at the input pins at fast and -20 C, the datasheet's rating |
-| stress_drain | 1.63 V | 1.67 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of a51b55c; gear at 20 ps had read 1.62 V); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.20 V peak differential at the input pins |
+| steer_step | 0.273 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI runs of a51b55c and 4fb070f); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
+| stress_gate | 1.81 V | 1.79 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted and the drivers of about 30 ohm as schematic, CI run of 4fb070f; 1.82 V with the former drivers in the CI run of a51b55c); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.25 V peak differential at the input pins at fast and -20 C in the CI run of 4fb070f, the datasheet's rating |
+| stress_drain | 1.65 V | 1.63 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of 4fb070f; 1.67 V in the CI run of a51b55c); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.25 V peak differential at the input pins |
 
 ## Supply current
 
-The supply current of each gain code is not yet measured: the supply bench of this run prints no idd_codeN_ma.
+Current from vdd with no input at trim code 8, after a power-up at gain code 0 and a step of the code every 100 ns, averaged over the last 20 ns of each code (supply bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+
+| Gain code | typical (mA) | slow (mA) | slow_cold (mA) | fast (mA) |
+|---|---|---|---|---|
+| 0 (mute) | 8.823 | 8.364 | 8.389 | 9.318 |
+| 1 | 8.823 | 8.365 | 8.39 | 9.318 |
+| 2 | 8.825 | 8.368 | 8.393 | 9.319 |
+| 3 | 8.824 | 8.366 | 8.391 | 9.318 |
+| 4 | 8.826 | 8.372 | 8.396 | 9.319 |
+| 5 | 8.824 | 8.367 | 8.391 | 9.318 |
+| 6 | 8.825 | 8.368 | 8.392 | 9.319 |
+| 7 | 8.823 | 8.365 | 8.39 | 9.318 |
+| 8 | 8.829 | 8.378 | 8.401 | 9.32 |
+| 9 | 8.824 | 8.368 | 8.392 | 9.318 |
+| 10 | 8.824 | 8.368 | 8.392 | 9.318 |
+| 11 | 8.823 | 8.365 | 8.39 | 9.318 |
+| 12 | 8.825 | 8.37 | 8.395 | 9.319 |
+| 13 | 8.823 | 8.365 | 8.391 | 9.318 |
+| 14 | 8.823 | 8.366 | 8.391 | 9.318 |
+| 15 | 8.822 | 8.364 | 8.389 | 9.317 |
 
 ### Against the reference current
 
-Gain, supply current and compression against the reference current are not yet measured: this run has no iref_sweep bench.
+Gain code 15, the tank at the trim code of largest AC gain at 100 µA, the reference from a PMOS mirror on the supply. Gain is AC at 2.44 GHz, supply current from a 100 ns transient, and compression from a transient whose input steps from 20 to 550 mV (iref_sweep bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+
+| Corner | Reference (µA) | Gain (dB) | Supply current (mA) | Input 1 dB compression (V peak differential) |
+|---|---|---|---|---|
+| typical | 50 | 13.6 | 4.7 | 0.4 |
+| typical | 75 | 16.1 | 6.77 | 0.274 |
+| typical | 100 | 17.7 | 8.82 | 0.222 |
+| typical | 120 | 18.7 | 10.4 | 0.197 |
+| slow | 50 | 12 | 4.42 | 0.389 |
+| slow | 75 | 14.5 | 6.46 | 0.265 |
+| slow | 100 | 16 | 8.36 | 0.219 |
+| slow | 120 | 16.7 | 9.7 | 0.192 |
 
 ## Power-down
 
 With en low every bias branch is cut and the iref pin is held at gnd by a clamp inside the macro. The off current is taken with the reference off, so the SoC must switch its reference current off with en. If it does not, the 100 µA flows through the clamp to gnd. It is then drawn from the SoC's reference source, not from vdd.
 
-The off current is not yet measured: this run has no power_down bench.
+| Where | Current from vdd and iref, en low, reference off (µA) | Current into the iref pin (µA) |
+|---|---|---|
+| typical gaincode=0 trimcode=0 | 0.0266 | 5.47e-05 |
+| typical gaincode=0 trimcode=1 | 0.0307 | 5.46e-05 |
+| typical gaincode=1 trimcode=0 | 0.0261 | 5.46e-05 |
+| typical gaincode=1 trimcode=1 | 0.0302 | 5.46e-05 |
+| fast gaincode=0 temp=85 trimcode=0 | 1.04 | 0.00186 |
+| fast gaincode=0 temp=85 trimcode=1 | 1.1 | 0.00186 |
+| fast gaincode=1 temp=85 trimcode=0 | 1.03 | 0.00186 |
+| fast gaincode=1 temp=85 trimcode=1 | 1.09 | 0.00186 |
 
-The wake-up is not yet measured: this run has no wake_up bench.
+From the power_down bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2.
+
+| Where | Current into the iref pin (µA) | iref pin (mV) | Current from vdd (µA) |
+|---|---|---|---|
+| typical gaincode=0 trimcode=0 | 100.6 | 14.6 | 0.0266 |
+| typical gaincode=0 trimcode=1 | 100.6 | 14.6 | 0.0307 |
+| typical gaincode=1 trimcode=0 | 100.6 | 14.6 | 0.0261 |
+| typical gaincode=1 trimcode=1 | 100.6 | 14.6 | 0.0302 |
+| fast gaincode=0 temp=85 trimcode=0 | 100.9 | 14.8 | 1.04 |
+| fast gaincode=0 temp=85 trimcode=1 | 100.9 | 14.8 | 1.1 |
+| fast gaincode=1 temp=85 trimcode=0 | 100.9 | 14.8 | 1.04 |
+| fast gaincode=1 temp=85 trimcode=1 | 100.9 | 14.8 | 1.09 |
+
+The same power-down with the reference left on at 100 µA (power_down bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+
+| Corner | Gain 500 ns after en and the reference rise, against its settled value (dB) |
+|---|---|
+| slow_cold | 0.0182 |
+| fast | 0.0113 |
+
+From the wake_up bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2.
 
 ## Input
 
-The input impedance is not yet measured: this run has no input_match bench.
+| Corner | Differential input impedance | S11 against 100 Ω differential |
+|---|---|---|
+| typical | 62.3 - j319 Ω | -0.94 dB |
+
+At 2.44 GHz, gain code 15, the tank at the trim code of largest AC gain (input_match bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
 
 ## Tester interface
 
-The DC levels of iref, det and detref are not yet measured: the supply bench of this run prints no iref_v, det_v and detref_v.
+| Corner | iref pin (V) | det (V) | detref (V) | det minus detref (mV) |
+|---|---|---|---|---|
+| typical | 0.611 | 0.469 | 0.469 | -0.001 |
+| slow | 0.644 | 0.367 | 0.367 | -0.004 |
+| slow_cold | 0.688 | 0.306 | 0.306 | -0.003 |
+| fast | 0.575 | 0.577 | 0.577 | 0 |
+
+DC levels with no input at gain code 15 and trim code 8, det and detref each loaded with 2 pF and 100 kΩ (supply bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
 
 | Corner | Picked trim code | Its reading (mV) | Less the larger neighbour (mV) |
 |---|---|---|---|
-| typical | 7 | 25.1 | 0.0107 |
-| slow | 5 | 18.7 | 0.0814 |
-| slow_cold | 5 | 35.7 | 0.222 |
-| fast | 9 | 29.2 | 0.0937 |
+| typical | 7 | 25.1 | 0.0145 |
+| slow | 5 | 18.7 | 0.0844 |
+| slow_cold | 5 | 35.6 | 0.227 |
+| fast | 9 | 29.2 | 0.0991 |
 
-The tester must resolve the difference between the picked reading of det minus detref and the larger of its two neighbours, or it may keep a neighbouring code. Readings of the trim search at nominal inductance (trimmed bench, transistors with the six cells extracted, run build/signoff/wetcoil, commit 4fb070f).
+The tester must resolve the difference between the picked reading of det minus detref and the larger of its two neighbours, or it may keep a neighbouring code. Readings of the trim search at nominal inductance (trimmed bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
 
 ## Absolute maximum ratings
 
 | Rating | Value | Reason |
 |---|---|---|
 | Supply, vdd to gnd | 1.5 V, no signal | Every LV device between vdd and gnd can see the whole supply from drain to source, and the kit allows 1.5 V drain to source and 1.65 V from gate to any terminal (SG13G2 Process Specification, section 2.1). With a signal the outputs swing above vdd, and the stress rows hold only up to the specification's 1.32 V. |
-| Input amplitude at inp and inn | 0.251 V peak differential | Every stress row holds up to this level at fast temp=-20 (stress bench, held_input_vpk, transistors with the six cells extracted), and the next level of the bench, 0.315 V, misses one. |
+| Input amplitude at inp and inn | 0.253 V peak differential | Every stress row holds up to this level at fast temp=-20 (stress bench, held_input_vpk, transistors with the nine cells extracted), and the next level of the bench, 0.319 V, misses one. |
 | gain[3:0], trim[3:0], en | gnd to vdd | CMOS inputs to the gates of LV devices, so no gate sees more than the supply. |
 
 The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out at code 14 to 3 dB past its compression, and the input rating is the highest level below the first that misses a stress row. The two stress rows past compression are out of reach, as the unmet rows above record, so an upstream stage at full power must not drive the input beyond this level.
@@ -166,7 +238,7 @@ The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V 
 
 | Rating | Value | Where | Source |
 |---|---|---|---|
-| Inductance covered by trim codes 1 to 14, every corner | -9.36 to +8.38 % of the tool's value | fast, slow, slow_cold, typical | trimmed bench's model, trim_low_pct and trim_high_pct |
+| Inductance covered by trim codes 1 to 14, every corner | -9.33 to +8.42 % of the tool's value | fast, slow, slow_cold, typical | trimmed bench's model, trim_low_pct and trim_high_pct |
 
 ### Tank spiral
 
@@ -186,19 +258,19 @@ Each side of the tank is a square TopMetal2 spiral, modelled by the spiral tool 
 
 ![gain_frequency](plots/gain_frequency.png)
 
-Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (trimmed bench, gain_frequency.csv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
+Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (trimmed bench, gain_frequency.csv). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
 
 ![gain_code](plots/gain_code.png)
 
-Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (trimmed bench, gainN_db). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
+Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (trimmed bench, gainN_db). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
 
 ![trim_readings](plots/trim_readings.png)
 
-The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
+The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
 
 ![compression](plots/compression.png)
 
-Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit 4fb070f, transistors with the six cells extracted.
+Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
 
 ## Drawn cells
 
@@ -209,31 +281,46 @@ Differential output against input at code 15 at the slow corner, with the small-
 | wetcoil_steer | 6895 |
 | wetcoil_trim_switch | 793 |
 | wetcoil_trim | 5260 |
-| wetcoil_detector | 4507 |
-| sum | 33370 |
+| wetcoil_detector | 4726 |
+| wetcoil_bias | 9189 |
+| wetcoil_steer_drive | 31394 |
+| wetcoil_decap | 27568 |
+| sum | 101740 |
 
-Areas are the CELL.area_um2 figures of the runs of the six analog configurations beside build/signoff/wetcoil. The sum leaves out the undrawn cells, the spirals and the wiring between cells.
+Areas are the CELL.area_um2 figures of the runs of the nine analog configurations beside build/signoff/wetcoil. The sum leaves out the undrawn cells, the spirals and the wiring between cells.
 
 ![wetcoil_input](plots/wetcoil_input.png)
 
-wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_input.gds at commit 4fb070f.
+wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_input.gds at commit 97cd4c2.
 
 ![wetcoil_core](plots/wetcoil_core.png)
 
-wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_core.gds at commit 4fb070f.
+wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_core.gds at commit 97cd4c2.
 
 ![wetcoil_steer](plots/wetcoil_steer.png)
 
-wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_steer.gds at commit 4fb070f.
+wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer.gds at commit 97cd4c2.
 
 ![wetcoil_trim_switch](plots/wetcoil_trim_switch.png)
 
-wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_trim_switch.gds at commit 4fb070f.
+wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim_switch.gds at commit 97cd4c2.
 
 ![wetcoil_trim](plots/wetcoil_trim.png)
 
-wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_trim.gds at commit 4fb070f.
+wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim.gds at commit 97cd4c2.
 
 ![wetcoil_detector](plots/wetcoil_detector.png)
 
-wetcoil_detector, 49.7 by 90.8 µm, rendered by KLayout with the kit's layer properties from /tmp/ci.2Hre/wetcoil/build/gds/wetcoil_detector.gds at commit 4fb070f.
+wetcoil_detector, 49.7 by 95.2 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_detector.gds at commit 97cd4c2.
+
+![wetcoil_bias](plots/wetcoil_bias.png)
+
+wetcoil_bias, 96.1 by 95.7 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_bias.gds at commit 97cd4c2.
+
+![wetcoil_steer_drive](plots/wetcoil_steer_drive.png)
+
+wetcoil_steer_drive, 167 by 188 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer_drive.gds at commit 97cd4c2.
+
+![wetcoil_decap](plots/wetcoil_decap.png)
+
+wetcoil_decap, 135 by 204 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_decap.gds at commit 97cd4c2.

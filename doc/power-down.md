@@ -37,3 +37,18 @@ Raising en and the reference together releases every clamp within a few ns. The 
 | off_current_hot | power_down | fast at 85 C, gain and trim codes 0 and 15 | at most 10 µA |
 | wake_up | wake_up (transient, trap at a fixed 10 ps) | slow_cold and fast | within 0.5 dB 500 ns after the wake |
 | stress_power_down_gate, stress_power_down_drain | stress (code 14, the input at the datasheet's rating, entry at 6 ns, 150 ns off, wake-up) | fast at -20 C and 85 C | 1.65 V and 1.5 V |
+
+## Results
+
+The CI run of commit 97cd4c2 (`signoff run signoff/wetcoil.toml`, every cell extracted) gave these figures:
+
+| Row | Condition | Figure | Limit |
+|---|---|---|---|
+| off_current | typical, gain and trim codes 0 and 15 | 0.026 to 0.031 µA | at most 1 µA |
+| off_current_hot | fast at 85 C, gain and trim codes 0 and 15 | 1.03 to 1.10 µA | at most 10 µA |
+| wake_up | slow_cold | 0.018 dB under the AC gain 500 ns after the wake, within 0.5 dB from 295 ns | at most 0.5 dB |
+| wake_up | fast | 0.011 dB under, within 0.5 dB from 206 ns | at most 0.5 dB |
+| stress_power_down_gate | fast at -20 C and 85 C, input at 0.253 and 0.354 V peak differential | 1.626 and 1.629 V | at most 1.65 V |
+| stress_power_down_drain | the same | 1.496 and 1.447 V | at most 1.5 V |
+
+At the input rating the power-down case reads what steady operation reads at the same drive (1.626 V and 1.496 V at -20 C), so entry, power-down and wake-up add no stress of their own. With the reference left on at typical, 100.6 µA flows into the clamp, the pin sits at 14.6 mV, and the current from vdd does not change. x rests at 112 mV.
