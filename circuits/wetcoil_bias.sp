@@ -4,7 +4,8 @@
 * stop follows en at once and clamps iref, so vbn falls and the pair's gates follow through their
 * resistors. sleep, which cuts the other branches and clamps the rails and lines, follows en through an
 * RC of 100 ns, because rails that fall while the pair still draws current take x to gnd under a tank
-* at full swing. At wake-up stop charges the RC at once, so sleep falls within a few ns.
+* at full swing. At wake-up the falling stop turns xpfast on, which charges the RC at once, so sleep
+* falls within a few ns.
 xpstop stop en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnstop stop en gnd gnd sg13_lv_nmos w=1u l=0.13u
 xirefclamp iref stop gnd gnd sg13_lv_nmos w=4u l=0.13u $ holds the pin near gnd, about 15 mV if the reference is left on
