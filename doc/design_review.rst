@@ -336,6 +336,24 @@ The power-down findings of the plan's review (R25 and R27) were built into the b
      - The power-down is sequenced in the bias cell. stop, en inverted at once, clamps iref, so the pair turns off through its gate resistors in about 20 ns and the spirals' current decays with it. sleep, which cuts the other branches and clamps the rails, lines, gates and detector pins, follows en through 75 kΩ and 1.35 pF, about 90 ns later, and falls within a few ns at wake-up through a PMOS from stop. The power-down case of the stress bench now runs with the input at the rating instead of at 1.0 V out, through entry, 150 ns of power-down and wake-up. At fast, -20 C it reads 1.626 V and 1.496 V, what steady operation at the same drive reads, so entry adds nothing (`signoff sim signoff/wetcoil.toml stress --corner fast --at temp=-20 --samples 0`, every cell extracted). The finding's runs were made by the reviewer on commit 2ba900b.
      - rows stress_power_down_gate and stress_power_down_drain at fast, -20 C and 85 C
 
+Finding on the input rating
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - At code 15 the rated input takes an out steering unit past the kit's 1.5 V drain to source at fast and slow_cold.
+     - a false rating
+     - Rating narrowed to codes 1 to 14.
+     - nothing: the stress bench drives codes 1 and 14
+
 Bench times
 -----------
 

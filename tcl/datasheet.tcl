@@ -1096,15 +1096,18 @@ proc ::datasheet::datasheet_text {settings state} {
         "Every LV device between vdd and gnd can see the whole supply from drain to source, and the kit allows 1.5 V\
         drain to source and 1.65 V from gate to any terminal (SG13G2 Process Specification, section 2.1). With a\
         signal the outputs swing above vdd, and the stress rows hold only up to the specification's 1.32 V."]
-    lappend ratings [list "Input amplitude at inp and inn" "[number_text $held] V peak differential" \
-        "Every stress row holds up to this level at $held_where (stress bench, held_input_vpk, $extracted)[expr {$missed eq "" ? "" : ", and the next level of the bench, [number_text $missed] V, misses one"}]."]
+    lappend ratings [list "Input amplitude at inp and inn" "[number_text $held] V peak differential, gain codes 1 to 14" \
+        "Every stress row holds up to this level at $held_where (stress bench, held_input_vpk, $extracted)[expr {$missed eq "" ? "" : ", and the next level of the bench, [number_text $missed] V, misses one"}].\
+        At gain code 15 this input takes an out steering unit above the kit's 1.5 V drain to source at the fast and\
+        slow_cold corners, so no input rating is given for code 15."]
     lappend ratings [list "gain\[3:0\], trim\[3:0\], en" "gnd to vdd" \
         "CMOS inputs to the gates of LV devices, so no gate sees more than the supply."]
     lappend lines [markdown_table {Rating Value Reason} $ratings] ""
     lappend lines "The stress bench drives codes 1 and 14 at trim code 7 at five levels from 1.0 V peak differential out\
         at code 14 to 3 dB past its compression, and the input rating is the highest level below the first that misses\
-        a stress row. The two stress rows past compression are out of reach, as the unmet rows above record, so an\
-        upstream stage at full power must not drive the input beyond this level." ""
+        a stress row. That bench does not drive code 15, which fails the drain-to-source rating at this input. The\
+        two stress rows past compression are out of reach, as the unmet rows above record, so an upstream stage at\
+        full power must not drive the input beyond this level." ""
 
     lappend lines "## Trim range" ""
     set ratings {}

@@ -28,7 +28,7 @@ The bias cell made vdetb for 2 µm by 1 µm sinks at about 30 µA while the dete
 
 ### Device stress past compression
 
-The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd. A detector follower then saw 2.13 V gate to bulk, which the detector's capacitive gate divider has brought to 1.34 V. An out steering unit still sees up to 1.79 V gate to drain and 1.63 V drain to source at fast and -20 C (stress bench in the CI run of commit 4fb070f, six cells extracted, trap at 10 ps; 1.82 V and 1.67 V with the former drivers in the CI run of a51b55c). The output would have to stay below x + 1.5 V, about 0.73 V a side at fast, and nothing limits its swing yet. A clamp across the outputs must add little capacitance, because the bank has only two spare codes at the low end. Both rows are out of reach after the recorded attempts (doc/attempts) and stay listed in signoff/pending. The bench also drives three levels between the two, evenly spaced in dB. Every stress row holds up to 0.25 V peak differential at the input pins, and the next level, 0.31 V, misses (same run, fast and -20 C). The datasheet states this as the absolute maximum input. With the former drivers the held level was 0.20 V (CI run of a51b55c).
+The stress bench drives codes 1 and 14 to 1.0 V peak differential out and to 3 dB past the compression point of code 14. At 1.0 V peak differential every LV device holds 1.65 V gate to any terminal and 1.5 V drain to source at fast, at -20 C and 85 C. Past compression the output stage is current limited at about 1.0 V a side above and below vdd. A detector follower then saw 2.13 V gate to bulk, which the detector's capacitive gate divider has brought to 1.34 V. An out steering unit still sees up to 1.79 V gate to drain and 1.63 V drain to source at fast and -20 C (stress bench in the CI run of commit 4fb070f, six cells extracted, trap at 10 ps; 1.82 V and 1.67 V with the former drivers in the CI run of a51b55c). The output would have to stay below x + 1.5 V, about 0.73 V a side at fast, and nothing limits its swing yet. A clamp across the outputs must add little capacitance, because the bank has only two spare codes at the low end. Both rows are out of reach after the recorded attempts (doc/attempts) and stay listed in signoff/pending. The bench also drives three levels between the two, evenly spaced in dB. Every stress row holds up to 0.25 V peak differential at the input pins, and the next level, 0.31 V, misses (same run, fast and -20 C). The datasheet states this as the absolute maximum input for codes 1 to 14. Code 15, which the bench does not drive, fails the 1.5 V drain-to-source rating at this input at fast and slow_cold. With the former drivers the held level was 0.20 V (CI run of a51b55c).
 
 ### Trim range after the spiral model
 
