@@ -22,12 +22,12 @@ A pseudo-differential common-source pair turns the input into current, and each 
 
 ## Results
 
-`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit 97cd4c2 (`.ci/run` in a fresh clone with an empty HOME, 60 minutes 31 seconds on eight cores, of which the macro's rows took 2129 s and its planted faults 1269 s; the run failed at its last step, make datasheet, on a row text that two rows share, and that step was rerun on the same run folder once the generator was mended). All nine leaf cells are drawn, and every transistor row simulates their extraction (capacitance only), with estimated wire loads for the routing between cells, which are not yet placed in one floorplan, and the generated spiral model. Every transient that reads an RF amplitude runs with trap integration at a step checked against smaller steps, and the trim search drives a pre-warped source at a fixed 10 ps (doc/transient-accuracy.md).
+`make datasheet` writes the table below from the spec/table.md and spec/values.csv of a `signoff run signoff/wetcoil.toml` and names the run, and doc/datasheet.md, with its plots and ratings, comes from the same run. The table now in place comes from the CI run of commit e4214f3 (`.ci/run` in a fresh clone with an empty HOME, 42 minutes 55 seconds on eight cores, of which the macro's rows took 1530 s and its planted faults 894 s). All nine leaf cells are drawn, and every transistor row simulates their extraction (capacitance only), with estimated wire loads for the routing between cells, which are not yet placed in one floorplan, and the generated spiral model. Every transient that reads an RF amplitude runs with trap integration at a step checked against smaller steps, and the trim search drives a pre-warped source at a fixed 10 ps (doc/transient-accuracy.md).
 
 The rows of the specification after trim (gain, gain_stretch, gain_range, gain_step, gain_monotonic, stability, function, function_typical and model_agreement), with the project's stability_cm and trim_pick_loss_typical, come from one bench, trimmed, which runs the trim search once at each corner and every analysis at its pick. A failure of trimmed at a corner therefore fails all of those rows at that corner. The mismatch samples run the lighter gain_range bench, which tunes the tank to the trim code of largest AC gain. The rows of tank_model and the model's half of model_agreement come from the Verilog-A model (doc/model.md), fitted in the same run to block simulations of those netlists at each corner. The nine analog configurations, one for each drawn cell, ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match. The macro's configuration ended SIGNOFF OPEN: four of its five planted faults were caught, and the fifth, weak pull-downs in the gate-line drivers, is a listed miss because no row can see it. Rows still open are listed in signoff/pending with their reasons and attempts.
 
 <!-- results: written by make datasheet from the run named below -->
-The table below comes from the run folder build/signoff/wetcoil at commit 97cd4c2, which ended SIGNOFF OPEN.
+The table below comes from the run folder build/signoff/wetcoil at commit e4214f3, which ended SIGNOFF OPEN.
 
 | Row | Limit | Typical | Worst, where | Bench | Status |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The bench of each row is a [[bench]] of signoff/wetcoil.toml, and doc/benches.md
 
 ## Set-up
 
-`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), the Debian package xschem where no xschem is on the path, and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. `$PYTHON_EXE` must be Python 3.11 or later, because the datasheet generator reads the sign-off configuration with its tomllib. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit 97cd4c2 it took 60 minutes 31 seconds on eight cores, twice the 30 minutes it aims at (doc/design_review.rst, Bench times), and failed at its last step, make datasheet, which was mended afterwards.
+`.ci/run`, from the project's root, sets up a fresh machine and tests the project. It installs the Debian packages tcl, tcllib, make, patch and gnuplot-nox with apt-get where they are missing (which needs root), the Debian package xschem where no xschem is on the path, and the klayout module with pip where `$PYTHON_EXE` (python3 by default) has none. `$PYTHON_EXE` must be Python 3.11 or later, because the datasheet generator reads the sign-off configuration with its tomllib. ngspice 45, OpenVAF, Magic 8.3 and signoff are not installed by it and must be on the path, and `$PDK_ROOT` must hold the IHP SG13G2 kit (ihp-sg13g2). It then builds the generated files and layouts with `make all`, checks that the spiral model built from source matches the committed circuits/wetcoil_spiral.sp, and runs `make test` and `make datasheet`. In the CI run of commit e4214f3 it took 42 minutes 55 seconds on eight cores, more than the 30 minutes it aims at (doc/design_review.rst, Bench times, gives each bench's time in the CI run of 97cd4c2).
 
 The main job is `signoff run signoff/wetcoil.toml`, which simulates every row of the specification on the extracted netlists and then the planted faults. It needs the same tools, `$PDK_ROOT` and a `make all` first, and took about 57 minutes of that CI run (2129 s for the rows and 1269 s for the faults). Every ngspice run uses one thread, so the time scales with the number of cores. `make test` runs the Tcl tests, `make rules`, `make xschem` and `signoff run` on each of the ten configurations in signoff/.
 

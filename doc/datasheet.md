@@ -21,8 +21,7 @@ wetcoil is a 2.44 GHz differential transmit driver for the telemetry radio of a 
 
 A pseudo-differential common-source pair turns the input into current, and each side's current is split among fifteen equal cascode units that pass it either to the tank or to vdd. The same fifteen units a side are on at every code, so the impedance at the pair's drains, the supply current and the operating point do not change with the gain code. This constant-impedance current steering is the technique that sets the design apart.
 
-This datasheet comes from the run folder build/signoff/wetcoil of commit 97cd4c2, which ended SIGNOFF OPEN.
-The working tree held uncommitted changes to tracked files when it was generated.
+This datasheet comes from the run folder build/signoff/wetcoil of commit e4214f3, which ended SIGNOFF OPEN.
 
 ## Pins
 
@@ -117,13 +116,13 @@ These rows are listed in signoff/pending. The figure is the worst of this run, a
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| steer_step | 0.273 dB | 0.274 dB at slow and at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI runs of a51b55c and 4fb070f); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
-| stress_gate | 1.81 V | 1.79 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted and the drivers of about 30 ohm as schematic, CI run of 4fb070f; 1.82 V with the former drivers in the CI run of a51b55c); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.25 V peak differential at the input pins at fast and -20 C in the CI run of 4fb070f, the datasheet's rating |
-| stress_drain | 1.65 V | 1.63 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, six cells extracted, CI run of 4fb070f; 1.67 V in the CI run of a51b55c); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.25 V peak differential at the input pins |
+| steer_step | 0.273 dB | 0.273 dB at slow and 0.271 dB at fast against 0.25 dB (steer bench, the array extracted with its outputs mirrored, CI run of 97cd4c2; 0.274 dB in the CI runs of a51b55c and 4fb070f); an on unit's output conductance takes mid codes low; out of reach after three recorded attempts (out_of_reach in signoff/wetcoil.toml): unit sizes from 6 um by 0.4 um to 16 um by 1 um, then the 1.2 kohm tank load, then a unit sweep after the vcas change whose best (6 um by 0.6 um, 0.26 dB) costs 1.1 dB of gain at slow |
+| stress_gate | 1.81 V | 1.81 V gate to drain on an off out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, all nine cells extracted, CI run of 97cd4c2; 1.79 V with six cells extracted in the CI run of 4fb070f); out of reach after four recorded attempts (out_of_reach in signoff/wetcoil.toml): vcas from a long diode (kept), vlow raised by a 12 um replica cascode (1.60 V, but 4.4 dB of array step error at slow), by a 3 um one (1.68 V), and a PMOS diode clamp across the outputs (1.59 V, but the trim peak at slow, +6% falls below code 0); every stress row holds up to 0.253 V peak differential at the input pins at fast and -20 C in the CI run of 97cd4c2, through power-down entry as well, the datasheet's rating |
+| stress_drain | 1.65 V | 1.65 V drain to source on an out steering unit at fast and -20 C, 3 dB past compression (stress bench with trap at 10 ps, all nine cells extracted, CI run of 97cd4c2; 1.63 V with six cells extracted in the CI run of 4fb070f); out of reach after the same four attempts (1.90 V before, then 1.49 V, 1.62 V and 1.44 V with the clamp that the trim range cannot take); at 1.0 V peak differential out every device holds, and every stress row up to 0.253 V peak differential at the input pins |
 
 ## Supply current
 
-Current from vdd with no input at trim code 8, after a power-up at gain code 0 and a step of the code every 100 ns, averaged over the last 20 ns of each code (supply bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+Current from vdd with no input at trim code 8, after a power-up at gain code 0 and a step of the code every 100 ns, averaged over the last 20 ns of each code (supply bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3).
 
 | Gain code | typical (mA) | slow (mA) | slow_cold (mA) | fast (mA) |
 |---|---|---|---|---|
@@ -146,7 +145,7 @@ Current from vdd with no input at trim code 8, after a power-up at gain code 0 a
 
 ### Against the reference current
 
-Gain code 15, the tank at the trim code of largest AC gain at 100 µA, the reference from a PMOS mirror on the supply. Gain is AC at 2.44 GHz, supply current from a 100 ns transient, and compression from a transient whose input steps from 20 to 550 mV (iref_sweep bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+Gain code 15, the tank at the trim code of largest AC gain at 100 µA, the reference from a PMOS mirror on the supply. Gain is AC at 2.44 GHz, supply current from a 100 ns transient, and compression from a transient whose input steps from 20 to 550 mV (iref_sweep bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3).
 
 | Corner | Reference (µA) | Gain (dB) | Supply current (mA) | Input 1 dB compression (V peak differential) |
 |---|---|---|---|---|
@@ -174,7 +173,7 @@ With en low every bias branch is cut and the iref pin is held at gnd by a clamp 
 | fast gaincode=1 temp=85 trimcode=0 | 1.03 | 0.00186 |
 | fast gaincode=1 temp=85 trimcode=1 | 1.09 | 0.00186 |
 
-From the power_down bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2.
+From the power_down bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3.
 
 | Where | Current into the iref pin (µA) | iref pin (mV) | Current from vdd (µA) |
 |---|---|---|---|
@@ -187,14 +186,14 @@ From the power_down bench, transistors with the nine cells extracted, run build/
 | fast gaincode=1 temp=85 trimcode=0 | 100.9 | 14.8 | 1.04 |
 | fast gaincode=1 temp=85 trimcode=1 | 100.9 | 14.8 | 1.09 |
 
-The same power-down with the reference left on at 100 µA (power_down bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+The same power-down with the reference left on at 100 µA (power_down bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3).
 
 | Corner | Gain 500 ns after en and the reference rise, against its settled value (dB) |
 |---|---|
 | slow_cold | 0.0182 |
 | fast | 0.0113 |
 
-From the wake_up bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2.
+From the wake_up bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3.
 
 ## Input
 
@@ -202,7 +201,7 @@ From the wake_up bench, transistors with the nine cells extracted, run build/sig
 |---|---|---|
 | typical | 62.3 - j319 Ω | -0.94 dB |
 
-At 2.44 GHz, gain code 15, the tank at the trim code of largest AC gain (input_match bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+At 2.44 GHz, gain code 15, the tank at the trim code of largest AC gain (input_match bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3).
 
 ## Tester interface
 
@@ -213,7 +212,7 @@ At 2.44 GHz, gain code 15, the tank at the trim code of largest AC gain (input_m
 | slow_cold | 0.688 | 0.306 | 0.306 | -0.003 |
 | fast | 0.575 | 0.577 | 0.577 | 0 |
 
-DC levels with no input at gain code 15 and trim code 8, det and detref each loaded with 2 pF and 100 kΩ (supply bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+DC levels with no input at gain code 15 and trim code 8, det and detref each loaded with 2 pF and 100 kΩ (supply bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3).
 
 | Corner | Picked trim code | Its reading (mV) | Less the larger neighbour (mV) |
 |---|---|---|---|
@@ -222,7 +221,7 @@ DC levels with no input at gain code 15 and trim code 8, det and detref each loa
 | slow_cold | 5 | 35.6 | 0.227 |
 | fast | 9 | 29.2 | 0.0991 |
 
-The tester must resolve the difference between the picked reading of det minus detref and the larger of its two neighbours, or it may keep a neighbouring code. Readings of the trim search at nominal inductance (trimmed bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit 97cd4c2).
+The tester must resolve the difference between the picked reading of det minus detref and the larger of its two neighbours, or it may keep a neighbouring code. Readings of the trim search at nominal inductance (trimmed bench, transistors with the nine cells extracted, run build/signoff/wetcoil, commit e4214f3).
 
 ## Absolute maximum ratings
 
@@ -258,19 +257,19 @@ Each side of the tank is a square TopMetal2 spiral, modelled by the spiral tool 
 
 ![gain_frequency](plots/gain_frequency.png)
 
-Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (trimmed bench, gain_frequency.csv). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
+Gain against frequency at codes 1, 3, 7 and 15, typical corner, picked trim code (trimmed bench, gain_frequency.csv). From the run build/signoff/wetcoil, commit e4214f3, transistors with the nine cells extracted.
 
 ![gain_code](plots/gain_code.png)
 
-Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (trimmed bench, gainN_db). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
+Gain at 2.44 GHz against code at the typical corner, beside 20log(code/15) plus the code-15 gain (trimmed bench, gainN_db). From the run build/signoff/wetcoil, commit e4214f3, transistors with the nine cells extracted.
 
 ![trim_readings](plots/trim_readings.png)
 
-The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
+The sixteen trim readings at the typical corner with the inductance 6 % low, nominal and 6 % high (tank_trim bench, trim_readingK_mv). From the run build/signoff/wetcoil, commit e4214f3, transistors with the nine cells extracted.
 
 ![compression](plots/compression.png)
 
-Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit 97cd4c2, transistors with the nine cells extracted.
+Differential output against input at code 15 at the slow corner, with the small-signal gain extended and the 1 dB compression point (compression bench, compression_curve.csv). From the run build/signoff/wetcoil, commit e4214f3, transistors with the nine cells extracted.
 
 ## Drawn cells
 
@@ -291,36 +290,36 @@ Areas are the CELL.area_um2 figures of the runs of the nine analog configuration
 
 ![wetcoil_input](plots/wetcoil_input.png)
 
-wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_input.gds at commit 97cd4c2.
+wetcoil_input, 219 by 68.5 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_input.gds at commit e4214f3.
 
 ![wetcoil_core](plots/wetcoil_core.png)
 
-wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_core.gds at commit 97cd4c2.
+wetcoil_core, 58.9 by 15.4 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_core.gds at commit e4214f3.
 
 ![wetcoil_steer](plots/wetcoil_steer.png)
 
-wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer.gds at commit 97cd4c2.
+wetcoil_steer, 177 by 39 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer.gds at commit e4214f3.
 
 ![wetcoil_trim_switch](plots/wetcoil_trim_switch.png)
 
-wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim_switch.gds at commit 97cd4c2.
+wetcoil_trim_switch, 24.9 by 31.9 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim_switch.gds at commit e4214f3.
 
 ![wetcoil_trim](plots/wetcoil_trim.png)
 
-wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim.gds at commit 97cd4c2.
+wetcoil_trim, 69.2 by 76.1 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_trim.gds at commit e4214f3.
 
 ![wetcoil_detector](plots/wetcoil_detector.png)
 
-wetcoil_detector, 49.7 by 95.2 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_detector.gds at commit 97cd4c2.
+wetcoil_detector, 49.7 by 95.2 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_detector.gds at commit e4214f3.
 
 ![wetcoil_bias](plots/wetcoil_bias.png)
 
-wetcoil_bias, 96.1 by 95.7 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_bias.gds at commit 97cd4c2.
+wetcoil_bias, 96.1 by 95.7 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_bias.gds at commit e4214f3.
 
 ![wetcoil_steer_drive](plots/wetcoil_steer_drive.png)
 
-wetcoil_steer_drive, 167 by 188 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer_drive.gds at commit 97cd4c2.
+wetcoil_steer_drive, 167 by 188 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_steer_drive.gds at commit e4214f3.
 
 ![wetcoil_decap](plots/wetcoil_decap.png)
 
-wetcoil_decap, 135 by 204 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_decap.gds at commit 97cd4c2.
+wetcoil_decap, 135 by 204 µm, rendered by KLayout with the kit's layer properties from build/gds/wetcoil_decap.gds at commit e4214f3.
